@@ -1,0 +1,41 @@
+nosdmtrim modulator, dc input
+.include ../cells/sdm.spice
+
+.param xin=0
+.param code=15
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vrefp vrefp 0 {vrefp}
+vrefn vrefn 0 {vrefn}
+ibias vdda ibias 5u
+.include sdm_drive.inc
+
+* integrators at vcm and latches defined at the start
+.ic v(xdut.x1p)=1.65 v(xdut.x1n)=1.65 v(xdut.x2p)=1.65 v(xdut.x2n)=1.65
+.ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.qr)=0 v(xdut.qrb)={vdd}
+
+* 20 ns steps between edges; the integrators' fastest time constant is 2 us
+.tran 250n 321u 0 20n
+
+.control
+save v(ffq) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdda)
+run
+meas tran x1p_min min v(xdut.x1p)
+meas tran x1p_max max v(xdut.x1p)
+meas tran x1n_min min v(xdut.x1n)
+meas tran x1n_max max v(xdut.x1n)
+meas tran x2p_min min v(xdut.x2p)
+meas tran x2p_max max v(xdut.x2p)
+meas tran x2n_min min v(xdut.x2n)
+meas tran x2n_max max v(xdut.x2n)
+meas tran vdda_level avg v(vdda)
+compose lows values x1p_min x1n_min x2p_min x2n_min
+compose highs values x1p_max x1n_max x2p_max x2n_max
+compose margins values vecmin(lows) vdda_level-vecmax(highs)
+let swing_margin_v = vecmin(margins)
+print swing_margin_v
+linearize v(ffq) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+wrdata bits.txt v(ffq) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.endc
+.end

@@ -1,0 +1,24 @@
+nosdmtrim start-up from a supply ramp
+.include ../cells/sdm.spice
+
+.param xin=0
+.param code=15
+.param ramp=10u
+
+* vdda and the references ramp together, the core supply and clock run from the start
+vdda vdda 0 pwl(0 0 {ramp} {vdd})
+vrefp vrefp 0 pwl(0 0 {ramp} {vrefp})
+vrefn vrefn 0 pwl(0 0 {ramp} {vrefn})
+vddd vddd 0 {vddd}
+ibias vdda ibias 5u
+.include sdm_drive.inc
+
+.tran 250n 202u 0 20n uic
+
+.control
+save v(ffq) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
+run
+linearize v(ffq) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
+wrdata startup.txt v(ffq) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
+.endc
+.end

@@ -1,0 +1,44 @@
+.subckt sdm vdda vddd vssa clk inp inn vrefp vrefn ibias code0 code1 code2 code3 code4 bs
+
+* digital inputs to vdda
+xlclk vdda vddd vssa clk clkh levelup
+xlc0 vdda vddd vssa code0 trim0 levelup
+xlc1 vdda vddd vssa code1 trim1 levelup
+xlc2 vdda vddd vssa code2 trim2 levelup
+xlc3 vdda vddd vssa code3 trim3 levelup
+xlc4 vdda vddd vssa code4 trim4 levelup
+
+xbias vdda vssa ibias vrefp vrefn vcm vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 bias
+
+* loop filter
+xi1 vdda vssa inp inn dac1p dac1n x1p x1n vcm vbp1 vbpc1 vbnc1 vbn1 trim0 trim1 trim2 trim3 trim4 integ1
+xi2 vdda vssa x1p x1n dac2p dac2n dac2p dac2n x2p x2n vcm vbp2 vbpc2 vbnc2 vbn2 trim0 trim1 trim2 trim3 trim4 integ2
+
+* quantizer, retiming and feedback
+xcmp vdda vssa clkh x2p x2n q qb comparator
+xret vdda vssa clkh q qr qrb retimer
+xdac vdda vssa vrefp vrefn qr qrb dac1p dac1n dac2p dac2n dac
+
+xlbs vdda vddd vssa qr bs leveldown
+
+* wire loads
+cw_clkh clkh vssa 20f
+cw_x1p x1p vssa 20f
+cw_x1n x1n vssa 20f
+cw_x2p x2p vssa 20f
+cw_x2n x2n vssa 20f
+cw_q q vssa 5f
+cw_qb qb vssa 5f
+cw_qr qr vssa 20f
+cw_qrb qrb vssa 20f
+cw_dac1p dac1p vssa 20f
+cw_dac1n dac1n vssa 20f
+cw_dac2p dac2p vssa 20f
+cw_dac2n dac2n vssa 20f
+cw_vcm vcm vssa 20f
+cw_trim0 trim0 vssa 20f
+cw_trim1 trim1 vssa 20f
+cw_trim2 trim2 vssa 20f
+cw_trim3 trim3 vssa 20f
+cw_trim4 trim4 vssa 20f
+.ends sdm

@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed twice before circuit work. The first review found R1 to R10 by working concrete
+cases through the plan with ideal-loop arithmetic and the kit's model files, and ran no circuit. The
+second review found S1 to S4 by reading the plan and the specification, and ran nothing either. Each
+line gives the failing case, its severity, the fix taken into the design, and the test or run that
+covers it. Where that test or run does not exist yet, the line says so and the item stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The comparator bit drove the DAC directly, so each DAC edge moved with the regeneration time.
+       A regeneration constant of 0.3 ns already costs the 84 dB.
+     - high
+     - The retimer passes the bit to the DAC on the falling clock edge, so the DAC pulse spans
+       0.5 to 1.5 Ts. The loop coefficients are remapped for that pulse, with the direct term
+       k0 = 0.219 as C_k into integrator 2.
+     - ``make comparator`` prints the resolution time at 1 mV and 10 uV at ss_cold. The modulator
+       rows run through the retimer at every corner. The model's clock-to-Q is pending with the model.
+   * - R2
+     - A trim nominal taken from the undelayed ideal loop picks 2 to 4 codes high, because loop delay
+       raises the 20 to 100 kHz figure as a fall of RC would.
+     - high
+     - Clock-fixed DAC delay, a nominal table made by the model with the typical block parameters,
+       a coarse-to-fine search, and an accuracy goal of 1.5% of RC.
+     - Pending: the production trim and the model are not built. rc_trim runs today on the
+       RC-nearest code from the transistor block runs.
+   * - R3
+     - A 2.7 Mohm rppd R_dac2 lags by about 0.22 Ts, and the kit's rppd model hides the lag because
+       its capacitance sits at the terminals.
+     - high
+     - C2 = 4 pF with x2 scaled by 0.5, R_dac2 = 1 Mohm as a bridged T of 250 kohm arms, and every rppd
+       above 200 kohm netlisted as eight segments.
+     - ``tests/test_rppd_lag.py`` holds an eight-segment 500 kohm resistor's lag to RC/6 within 20%
+       and shows that a single instance has none. The rctrim bench prints each path's lag.
+   * - R4
+     - Swing taken over the whole run included the operating point, where the open integrators rail.
+     - high
+     - Each modulator deck starts with the integrator outputs at vcm and the latches set. Power-up
+       belongs to the start-up row.
+     - swing and startup rows at every corner.
+   * - R5
+     - The PSRR deck had no DC operating point, because integrator 1 is open at DC and its mismatch
+       offset rails it.
+     - medium
+     - A bench DC servo below 1 Hz drives the DAC pins, and PSRR is the ratio of the supply and input
+       transfers. The loop-gain deck holds the DAC pins at vcm.
+     - psrr row, five mismatch samples at three corners, printing each sample's output common mode
+       and offset.
+   * - R6
+     - Above 0.5 of full scale x2 could reach twice the planned swing while the model had no output
+       limit.
+     - medium
+     - x2 is scaled by 0.5. The measured OTA output limit goes into the model.
+     - swing row. The swing sweep at 0.6, 0.8 and 0.9 of full scale and the model's limit are pending.
+   * - R7
+     - A 1.2 V code bit on a vdda trim switch leaves both switches half on, and the retiming flop was
+       never simulated.
+     - medium
+     - hv level shifters inside the macro with a vddd pin. Transistor runs include the shifters and
+       the retimer, and load bs with a kit flip-flop on vddd.
+     - modulator rows through the shifters. The flow's input delay for bs is pending with the logic.
+   * - R8
+     - The MOhm CMFB sense resistors put a pole near 0.4 MHz at the sense node, which leaves the
+       common-mode loop with almost no phase margin.
+     - medium
+     - Each sense resistor is bypassed by a cap_cmim counted in the OTA load.
+     - pm_cm_ota1 and pm_cm_ota2 at every corner, measured with a probe on the sense net.
+   * - R9
+     - The trim budget left 0.4% of margin once the tc2 drift of rppd at 105 C is counted.
+     - medium
+     - Drift with tc2 is in the budget, and the procedure's accuracy is set at 1.5% of RC.
+     - rc_trim at every corner. Judging it on the procedure's code is pending with the procedure.
+   * - R10
+     - The alias row read as a 500 Hz alias needs more than 2,000 transistor cycles a corner.
+     - medium
+     - The supply tone sits at exactly fs, phase-locked at 0 and 90 degrees, over 320 cycles.
+     - Pending: the alias bench. The seconds per modulator cycle of the first typical run are in the
+       README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - C_k does not follow the trim code, so k0 is 22% high at code 6 and 19% low at code 27. A
+       nominal table made at code 15 then reads the change of the 20 to 100 kHz figure as an RC
+       error of about 8%, some three codes.
+     - high
+     - The nominal table of the production trim is indexed by code, each entry made at nominal
+       RC·fs with that code's C_k/C2, and the model's k0 depends on the code in the same way.
+     - The rctrim bench prints k0_ratio at the chosen code. The code-indexed table and the model's
+       k0 are pending with the procedure and the model.
+   * - S2
+     - Unequal 0-to-1 and 1-to-0 DAC edge delays give an error that follows the square of the
+       signal. 0.35 ns of difference costs the 84 dB, and neither the density rows nor a model with
+       one clock-to-Q delay can see it.
+     - high
+     - qr and qrb come from a symmetric slave latch in the retimer. The difference between the two
+       DAC edge delays is limited to 0.1 ns, mismatch included, and the model takes both delays.
+     - The dac block bench prints the four edge delays and their worst difference. A bench row with
+       mismatch and the model's two delays are pending.
+   * - S3
+     - The clock's duty cycle sets the loop delay, so a 45% duty clock moves the trim by about five
+       codes, and even 51% costs 2% of RC.
+     - high
+     - The clk high time is specified as 500 ns within 3 ns in the datasheet and the trim procedure,
+       and the model takes the delay from comparator sampling to DAC edge through the clock level
+       shifter.
+     - The levelup block bench prints its rise and fall delays. The datasheet, the procedure and the
+       model are pending.
+   * - S4
+     - The overload flag's condition and clearing, and the trim code after reset, are not defined.
+       A flag set by 8 equal bits fires at 0.8 of full scale, one set by 64 can miss 0.9, and a trim
+       register reset to 0 puts a bcs part at 1.76 times the loop gain.
+     - medium
+     - The run length that sets overload is chosen on the model between 0.8 and 0.9 of full scale,
+       the flag is sticky until a write clears it, and the trim register resets to code 15.
+     - Pending with sdm_ctrl and its bench.

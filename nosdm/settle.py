@@ -1,0 +1,46 @@
+import sys
+
+import numpy as np
+
+from .density import FIRST_EDGE, PERIOD, register_bits
+from .waves import MeasurementError, read_columns, sample
+
+RAMP_END = 10e-6
+CYCLES = 200
+WINDOW = 64
+COMMON_MODE_TOLERANCE = 0.05
+DENSITY_TOLERANCE = 0.05
+
+
+def settle_cycles(common_error, bits, first):
+    """First cycle from which both common modes stay within tolerance and the next 64 bits average one half."""
+    common_error = np.asarray(common_error, dtype=float)
+    bits = np.asarray(bits, dtype=float)
+    if len(common_error) != len(bits):
+        raise MeasurementError("common-mode and bit records differ in length")
+    outside = np.nonzero(common_error > COMMON_MODE_TOLERANCE)[0]
+    start = max(first, outside[-1] + 1 if len(outside) else 0)
+    for cycle in range(start, len(bits) - WINDOW + 1):
+        if abs(bits[cycle:cycle + WINDOW].mean() - 0.5) <= DENSITY_TOLERANCE:
+            return cycle - first
+    raise MeasurementError(f"the modulator did not settle within {len(bits)} cycles")
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 -m nosdm.settle STARTUP_FILE")
+    try:
+        time, columns = read_columns(argv[1], ["register", "x1p", "x1n", "x2p", "x2n", "vcm"])
+        at = FIRST_EDGE + PERIOD * (np.arange(CYCLES) + 0.75)
+        values = {name: sample(time, column, at) for name, column in columns.items() if name != "register"}
+        common = np.maximum(np.abs((values["x1p"] + values["x1n"]) / 2 - values["vcm"]),
+                            np.abs((values["x2p"] + values["x2n"]) / 2 - values["vcm"]))
+        bits = register_bits(time, columns["register"], CYCLES)
+        first = int(np.ceil((0.9 * RAMP_END - FIRST_EDGE) / PERIOD))
+        print(f"settle_cycles = {settle_cycles(common, bits, first)}")
+    except MeasurementError as error:
+        raise SystemExit(f"settle: {error}") from None
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,71 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .waves import MeasurementError
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# gmin and source stepping print warnings on their way to a good operating point; only these end a run
+FAILURE = re.compile(r"(?im)^(?:error\b.*|.*\btimestep too small\b.*|.*\bsimulation\(s\) aborted\b.*|.*\btransient op started\b.*|.*\bno such vector\b.*)$")
+
+
+def environment(name):
+    try:
+        return os.environ[name]
+    except KeyError:
+        raise MeasurementError(f"{name} is not set; run this through signoff or set it by hand") from None
+
+
+def header_at(header, temp=None, vdd=None):
+    """The corner's header with its temperature or supply replaced and its model sections kept."""
+    text = header
+    if temp is not None:
+        text, count = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp}", text)
+        if count != 1:
+            raise MeasurementError("the header has no single .temp line")
+    if vdd is not None:
+        text, count = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd}", text)
+        if count != 1:
+            raise MeasurementError("the header has no single .param vdd line")
+    return text
+
+
+def run(deck, folder, name):
+    """Run one ngspice deck in batch mode and return the figures that it printed."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log.write_text(done.stdout + done.stderr)
+    text = done.stdout + "\n" + done.stderr
+    if done.returncode != 0:
+        raise MeasurementError(f"ngspice stopped with code {done.returncode} on {path}; see {log}")
+    failures = [line for line in FAILURE.findall(text) if "osdi" not in line.lower()]
+    if failures:
+        raise MeasurementError(f"ngspice on {path}: {failures[0].strip()}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match[1].lower()] = float(match[2])
+    return figures
+
+
+def read_complex(path, names):
+    """wrdata of complex vectors: frequency, then real and imaginary part of each vector."""
+    import numpy as np
+
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"no data file {path}: {error.strerror}") from None
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError:
+        raise MeasurementError(f"{path}: not a table of numbers") from None
+    if data.ndim != 2 or data.shape[1] != 3 * len(names) or len(data) < 2:
+        raise MeasurementError(f"{path}: expected {3 * len(names)} columns in at least two rows")
+    frequency = data[:, 0]
+    return frequency, {name: data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index, name in enumerate(names)}

@@ -1,0 +1,105 @@
+import numpy as np
+import pytest
+
+from nosdm.loopgain import break_loops
+from nosdm.rctrim import PATHS, nearest_code, worst_error
+from nosdm.settle import settle_cycles
+from nosdm.spice import header_at
+from nosdm.waves import MeasurementError
+
+HEADER = """* tt
+.lib /kit/cornerMOShv.lib mos_tt
+.temp 105
+.param vdd=3.6
+.param vrefp=2.15
+"""
+
+
+def test_header_moves_to_production_conditions():
+    text = header_at(HEADER, temp=27, vdd=3.3)
+    assert ".temp 27\n" in text and ".param vdd=3.3\n" in text
+    assert "mos_tt" in text and ".param vrefp=2.15" in text
+
+
+def test_header_without_temperature_is_refused():
+    with pytest.raises(MeasurementError):
+        header_at(HEADER.replace(".temp 105\n", ""), temp=27)
+    with pytest.raises(MeasurementError):
+        header_at(HEADER + ".param vdd=3.0\n", vdd=3.3)
+
+
+def paths(error):
+    return {path: {"error_pct": error, "lag_ns": 0.0} for path in PATHS}
+
+
+def test_nearest_code_in_either_order():
+    results = {code: paths(2.4 * (code - 6.3)) for code in range(32)}
+    assert nearest_code(results) == 6
+    assert nearest_code(dict(reversed(list(results.items())))) == 6
+
+
+def test_nearest_code_tie_goes_low():
+    results = {5: paths(-1.0), 6: paths(1.0)}
+    assert nearest_code(results) == 5
+    assert nearest_code({6: paths(1.0), 5: paths(-1.0)}) == 5
+
+
+def test_worst_error_takes_the_largest_magnitude():
+    result = paths(0.5)
+    result["dac2"]["error_pct"] = -3.0
+    assert worst_error(result) == 3.0
+    result["in1"]["error_pct"] = 4.0
+    assert worst_error(result) == 4.0
+
+
+def test_nearest_code_needs_results():
+    with pytest.raises(MeasurementError):
+        nearest_code({})
+
+
+def test_settle_counts_from_the_ramp():
+    common = np.concatenate([np.full(20, 0.3), np.full(180, 0.01)])
+    bits = np.array([1] * 30 + [0, 1] * 85)
+    # from cycle 23 the next 64 bits hold 35 ones, the first window within 0.05 of one half
+    assert settle_cycles(common, bits, 9) == 23 - 9
+
+
+def test_settle_waits_for_common_mode_in_either_order():
+    bits = np.array([0, 1] * 100)
+    late = np.full(200, 0.01)
+    late[50] = 0.2
+    assert settle_cycles(late, bits, 9) == 51 - 9
+    early = np.full(200, 0.01)
+    early[5] = 0.2
+    assert settle_cycles(early, bits, 9) == 0
+
+
+def test_settle_fails_when_never_settled():
+    with pytest.raises(MeasurementError):
+        settle_cycles(np.full(200, 0.01), np.ones(200), 9)
+    with pytest.raises(MeasurementError):
+        settle_cycles(np.full(100, 0.01), np.ones(200), 9)
+
+
+OTA = """.subckt ota vdda vssa inp inn outp outn vcm vbp
+xm1 f1 inp tail vdda sg13_hv_pmos w=10u l=1u
+xm2 f2 inn tail vdda sg13_hv_pmos w=10u l=1u
+xm3 x cms s vssa sg13_hv_nmos w=2u l=1u
+cw_inp inp vssa 5f
+.ends ota
+"""
+
+
+def test_break_loops_moves_only_gates():
+    text = break_loops(OTA)
+    assert "xm1 f1 inp_gate tail vdda" in text
+    assert "xm2 f2 inn_gate tail vdda" in text
+    assert "xm3 x cms_gate s vssa" in text
+    assert "cw_inp inp vssa 5f" in text
+
+
+def test_break_loops_refuses_a_missing_sense_net():
+    with pytest.raises(MeasurementError):
+        break_loops(OTA.replace(" cms ", " other "))
+    with pytest.raises(MeasurementError):
+        break_loops(OTA.replace(".subckt ota", ".subckt amp"))
