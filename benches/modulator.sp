@@ -15,8 +15,8 @@ ibias vdda ibias 5u
 .ic v(xdut.x1p)=1.65 v(xdut.x1n)=1.65 v(xdut.x2p)=1.65 v(xdut.x2n)=1.65
 .ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.qr)=0 v(xdut.qrb)={vdd}
 
-* 20 ns steps between edges; the integrators' fastest time constant is 2 us
-.tran 250n 321u 0 20n
+* 5 ns steps between edges: with 20 ns the kit models stopped on timestep too small at a clock edge
+.tran 250n 321u 0 5n
 
 .control
 save v(ffq) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdda)

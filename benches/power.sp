@@ -14,7 +14,7 @@ ibias vdda ibias 5u
 .ic v(xdut.x1p)=1.65 v(xdut.x1n)=1.65 v(xdut.x2p)=1.65 v(xdut.x2n)=1.65
 .ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.qr)=0 v(xdut.qrb)={vdd}
 
-.tran 250n 100.5u 0 20n
+.tran 250n 100.5u 0 5n
 
 .control
 save i(vdda) i(vrefp) i(vrefn) i(vddd) v(vdda) v(vrefp) v(vrefn) v(vddd)

@@ -36,6 +36,15 @@ cw_dac1n dac1n vssa 20f
 cw_dac2p dac2p vssa 20f
 cw_dac2n dac2n vssa 20f
 cw_vcm vcm vssa 20f
+cw_vbp1 vbp1 vssa 20f
+cw_vbpc1 vbpc1 vssa 20f
+cw_vbnc1 vbnc1 vssa 20f
+cw_vbn1 vbn1 vssa 20f
+cw_vbp2 vbp2 vssa 20f
+cw_vbpc2 vbpc2 vssa 20f
+cw_vbnc2 vbnc2 vssa 20f
+cw_vbn2 vbn2 vssa 20f
+cw_ibias ibias vssa 20f
 cw_trim0 trim0 vssa 20f
 cw_trim1 trim1 vssa 20f
 cw_trim2 trim2 vssa 20f

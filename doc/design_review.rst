@@ -109,8 +109,9 @@ Second review
      - high
      - The nominal table of the production trim is indexed by code, each entry made at nominal
        RC·fs with that code's C_k/C2, and the model's k0 depends on the code in the same way.
-     - The rctrim bench prints k0_ratio at the chosen code. The code-indexed table and the model's
-       k0 are pending with the procedure and the model.
+     - The case holds. The rctrim bench prints C_k/C2 at the chosen code: 0.133 at code 6 (ss_cold)
+       and 0.089 at code 26 (ff_hot) against 0.111 at code 15. The code-indexed table and the
+       model's k0 are pending with the procedure and the model.
    * - S2
      - Unequal 0-to-1 and 1-to-0 DAC edge delays give an error that follows the square of the
        signal. 0.35 ns of difference costs the 84 dB, and neither the density rows nor a model with
@@ -118,8 +119,9 @@ Second review
      - high
      - qr and qrb come from a symmetric slave latch in the retimer. The difference between the two
        DAC edge delays is limited to 0.1 ns, mismatch included, and the model takes both delays.
-     - The dac block bench prints the four edge delays and their worst difference. A bench row with
-       mismatch and the model's two delays are pending.
+     - ``make dac`` gave a worst difference of 20 ps at ss_cold, and a retimer run made while
+       designing (not kept as a bench) put qr and qrb within 35 ps of each other, both without
+       mismatch. A mismatch run and the model's two delays are pending.
    * - S3
      - The clock's duty cycle sets the loop delay, so a 45% duty clock moves the trim by about five
        codes, and even 51% costs 2% of RC.
@@ -127,8 +129,9 @@ Second review
      - The clk high time is specified as 500 ns within 3 ns in the datasheet and the trim procedure,
        and the model takes the delay from comparator sampling to DAC edge through the clock level
        shifter.
-     - The levelup block bench prints its rise and fall delays. The datasheet, the procedure and the
-       model are pending.
+     - The datasheet states the high time. ``make levelup`` gave rise and fall delays that
+       differ by -0.26 to +0.36 ns over the corners, so the macro itself moves the high time by
+       less than 0.4 ns. The procedure and the model are pending.
    * - S4
      - The overload flag's condition and clearing, and the trim code after reset, are not defined.
        A flag set by 8 equal bits fires at 0.8 of full scale, one set by 64 can miss 0.9, and a trim

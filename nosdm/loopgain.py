@@ -1,6 +1,5 @@
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -16,8 +15,8 @@ LOOPS = {
     "cm2": [("c", "xi2.xota.cms_gate", "xi2.xota.cms", 1)],
 }
 BROKEN = ("inp", "inn", "cms")
-# The integrators are open at DC. These inductors close them for the operating point alone and are
-# above 60 Gohm from 10 Hz up, against the 20 Mohm of the integrating capacitors there.
+# The integrators are open at DC. These inductors close them for the operating point alone. From
+# 1 kHz, where the sweep starts, they are above 6 Tohm against 20 Mohm for the integrating capacitor.
 DC_PATHS = ["lop1p x1n xi1.sp 1g", "lop1n x1p xi1.sn 1g", "lop2p x2n xi2.sp 1g", "lop2n x2p xi2.sn 1g"]
 
 
@@ -99,9 +98,7 @@ def measure(folder, header, cells, loop):
 
 
 def main():
-    folder = Path(spice.environment("SIGNOFF_DIR"))
-    header = Path(spice.environment("SIGNOFF_HEADER")).read_text()
-    cells = Path(spice.environment("SIGNOFF_NETLIST")).read_text()
+    folder, header, cells = spice.bench_files()
     (folder / "cells_broken.spice").write_text(break_loops(cells))
     for loop in LOOPS:
         frequency, gain = measure(folder, header, cells, loop)

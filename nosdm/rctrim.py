@@ -1,6 +1,5 @@
 import math
 import sys
-from pathlib import Path
 
 from . import spice
 from .loopgain import DC_PATHS, bias_nets
@@ -103,9 +102,7 @@ def search(folder, header, cells, vdd):
 
 
 def main():
-    folder = Path(spice.environment("SIGNOFF_DIR"))
-    header = Path(spice.environment("SIGNOFF_HEADER")).read_text()
-    cells = Path(spice.environment("SIGNOFF_NETLIST")).read_text()
+    folder, header, cells = spice.bench_files()
     (folder / "cells.spice").write_text(cells)
     vdd = float(spice.environment("SIGNOFF_VDD"))
 

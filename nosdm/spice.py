@@ -17,6 +17,12 @@ def environment(name):
         raise MeasurementError(f"{name} is not set; run this through signoff or set it by hand") from None
 
 
+def bench_files():
+    """The run folder, corner header and cell netlist that signoff hands a command bench."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    return folder, Path(environment("SIGNOFF_HEADER")).read_text(), Path(environment("SIGNOFF_NETLIST")).read_text()
+
+
 def header_at(header, temp=None, vdd=None):
     """The corner's header with its temperature or supply replaced and its model sections kept."""
     text = header

@@ -41,7 +41,7 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | Runs the project's own tests (`python3 -m pytest -q tests`). |
 
 Further targets run one bench at one corner (`make loopgain CORNER=ff`, and likewise `rctrim`,
-`psrr`, `power`, `startup`) and the comparator's resolution bench at ss_cold (`make comparator`).
+`psrr`, `power`, `startup`, and the block benches `dac` and `levelup`) and the comparator's resolution bench at ss_cold (`make comparator`).
 `make signoff` runs the whole sign-off.
 
 ## Sign-off
