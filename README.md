@@ -28,8 +28,22 @@ code0 to code4, bs) are at the core supply vddd and level-shifted inside the mac
 
 ## Results
 
-Figures at the typical corner (tt, 3.3 V, 27 C), from the schematic with estimated wire loads.
-RESULTS_TABLE
+<!-- results table: written by scripts/results_table.py -->
+<!-- end of results table -->
+
+Block benches outside the locked rows, each from one `signoff sim` run on the schematic:
+
+| Bench | Corner | Figure | Value |
+|---|---|---|---|
+| `make comparator` | ss_cold | resolution time, 1 mV input | 0.91 ns |
+| `make comparator` | ss_cold | resolution time, 10 uV input | 1.24 ns |
+| `make comparator` | ss_cold | kickback on the inputs, peak to peak | 6.0 mV |
+| `make dac` | ss_cold | worst difference of the DAC edge delays | 20 ps |
+| `make levelup` | ss_cold | clock rise minus fall delay | -0.26 ns |
+
+The first modulator run at tt (xin = 0.5, 320 cycles, reltol 1e-4 and a 5 ns step limit) took
+23.5 minutes on one core, or 4.4 seconds a modulator cycle. Looser settings ran at 1.8 seconds a
+cycle but stopped at clock edges (see `doc/failures/timestep-at-clock-edges.md`).
 
 ## Use
 
@@ -41,8 +55,12 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | Runs the project's own tests (`python3 -m pytest -q tests`). |
 
 Further targets run one bench at one corner (`make loopgain CORNER=ff`, and likewise `rctrim`,
-`psrr`, `power`, `startup`, and the block benches `dac` and `levelup`) and the comparator's resolution bench at ss_cold (`make comparator`).
-`make signoff` runs the whole sign-off.
+`psrr`, `power`, `startup`, and the block benches `dac` and `levelup`). `make comparator` runs
+the comparator's resolution bench at ss_cold, and `make signoff` runs the whole sign-off.
+
+The modulator, start-up and power benches run at trim code 15 at every corner, since the
+production trim does not exist yet. The rctrim bench chooses its own code, the one whose RC·fs
+lies nearest design at 27 C and 3.3 V for the corner's process.
 
 ## Sign-off
 
@@ -64,5 +82,12 @@ runs `make test`, runs `signoff run` on each configuration in `signoff/`, and pr
 | `benches/` | ngspice decks for the sign-off rows |
 | `nosdm/` | measurement scripts of the benches (bit density, start-up, loop gain, RC trim) |
 | `signoff/` | sign-off configuration, the copied limits and the pending list |
+| `scripts/` | generators of the README's results table and the plots in `doc/figures` |
+
+## Not built yet
+
+The real-number model, the production trim procedure, the companion logic `sdm_ctrl` with its
+flow, the drawn first integrator and the alias bench are not built yet. Each stands in
+`signoff/pending` with its reason, as do the rows that wait for them.
 | `tests/` | tests of the measurement scripts and of the segmented resistor model |
 | `doc/` | datasheet, design review and notes on design failures |

@@ -43,4 +43,6 @@ to 1.21 (slow resistors and capacitors) and 0.81 (fast) of nominal, which need c
 
 ## Performance
 
-FIGURES_TABLE
+The figures at the typical corner are in the results table of the README, which names the run
+that made them. Every figure so far comes from the schematic with estimated wire loads; no part
+of the macro is drawn yet.
