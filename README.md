@@ -29,7 +29,42 @@ code0 to code4, bs) are at the core supply vddd and level-shifted inside the mac
 ## Results
 
 <!-- results table: written by scripts/results_table.py -->
+
+Figures at tt, from the signoff sim runs of each bench at tt made while designing (the modulator, start-up and power runs predate the 20 fF wire loads on the top-level bias nets), simulated on the schematic with estimated wire loads.
+
+| Row | Figure | Limit | Value |
+|---|---|---|---|
+| function_tt | density error, xin = -0.5, 0, +0.5 | at most 0.015 | 0 to 0.00103 |
+| swing | least integrator output distance from a rail | at least 0.5 V | 1.038 to 1.109 V |
+| startup | cycles to settle after the vdda ramp | at most 64 | 1 |
+| pm_dm_ota1 | OTA1 differential phase margin | at least 55 deg | 72.26 deg |
+| pm_dm_ota2 | OTA2 differential phase margin | at least 55 deg | 88.26 deg |
+| pm_cm_ota1 | OTA1 common-mode phase margin | at least 45 deg | 110 deg |
+| pm_cm_ota2 | OTA2 common-mode phase margin | at least 45 deg | 90.78 deg |
+| psrr | input-referred supply rejection, 5 mismatch samples | at least 60 dB | 101.7 to 124.3 dB |
+| rc_trim | RC·fs error at the code chosen at 27 C, 3.3 V | at most 5 % | 0.977 % |
+| rc_before_trim | RC·fs error at code 15 | printed | 1.788 % |
+| power | power from vdda, vrefp, vrefn and vddd | at most 0.9 mW | 0.6179 mW |
+
 <!-- end of results table -->
+
+At the other corners, from `signoff sim` runs made while designing on the same netlists (worst
+of the three inputs or five samples where a row has several):
+
+| Row | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 105 C) |
+|---|---|---|
+| function | 0.0021 | 0.0013 |
+| swing | -1.13 V (one excursion at xin = 0, in `signoff/pending`); 0.80 V at ±0.5 | 0.53 V |
+| startup | 3 cycles | 1 cycle |
+| pm_dm_ota1, pm_dm_ota2 | 71.4, 88.3 deg | 73.1, 87.3 deg |
+| pm_cm_ota1, pm_cm_ota2 | 101.1, 106.9 deg | 129.0, 78.6 deg |
+| psrr | 96.3 dB | 102.6 dB |
+| rc_trim (code), before trim | 1.07 % (code 6), 21.3 % | 2.90 % (code 26), 16.5 % |
+
+![Loop gain of both OTAs at tt](doc/figures/loop_gain_tt.png)
+![Integrator states and bitstream at tt, xin = 0.5](doc/figures/modulator_tt.png)
+
+The plots are written by `scripts/plots.py` from the same runs at tt.
 
 Block benches outside the locked rows, each from one `signoff sim` run on the schematic:
 
