@@ -80,6 +80,10 @@ The first modulator run at tt (xin = 0.5, 320 cycles, reltol 1e-4 and a 5 ns ste
 23.5 minutes on one core, or 4.4 seconds a modulator cycle. Looser settings ran at 1.8 seconds a
 cycle but stopped at clock edges (see `doc/failures/timestep-at-clock-edges.md`).
 
+The whole `.ci/run` on a clean clone with eight cores took 56 minutes (01:10 to 02:06 on this
+machine), most of it in the nine 320-cycle modulator runs. It ended SIGNOFF OPEN with every item
+that failed listed in `signoff/pending`.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine:
