@@ -37,16 +37,31 @@ xrdacn6 rdacn_6 rdacn_7 vssa rppd w=0.5u l=122.8u b=0
 xrdacn7 rdacn_7 sp vssa rppd w=0.5u l=122.8u b=0
 
 * integrating capacitors, 8p at code 15
-xtbp0 sp outn trim0 trim1 trim2 trim3 trim4 vdda vssa trimbank  ; two 4p banks in parallel
-xtbp1 sp outn trim0 trim1 trim2 trim3 trim4 vdda vssa trimbank
-xtbn0 sn outp trim0 trim1 trim2 trim3 trim4 vdda vssa trimbank
-xtbn1 sn outp trim0 trim1 trim2 trim3 trim4 vdda vssa trimbank
+xtbp sp outn trim0 trim1 trim2 trim3 trim4 clear0 clear1 clear2 clear3 clear4 vdda vssa trimbank1
+xtbn sn outp trim0 trim1 trim2 trim3 trim4 clear0 clear1 clear2 clear3 clear4 vdda vssa trimbank1
 
-xota vdda vssa sp sn outp outn vcm vbp vbpc vbnc vbn ota
+* trim complements, shared by both banks
+xclear0n clear0 trim0 vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static, minimum
+xclear0p clear0 trim0 vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static, minimum
+xclear1n clear1 trim1 vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclear1p clear1 trim1 vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclear2n clear2 trim2 vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclear2p clear2 trim2 vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclear3n clear3 trim3 vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclear3p clear3 trim3 vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclear4n clear4 trim4 vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclear4p clear4 trim4 vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xota vdda vssa sp sn outp outn vcm vbp vbpc vbnc vbn ota1
 
 * wire loads
 cw_sp sp vssa 20f
 cw_sn sn vssa 20f
 cw_outp outp vssa 20f
 cw_outn outn vssa 20f
+cw_clear0 clear0 vssa 5f
+cw_clear1 clear1 vssa 5f
+cw_clear2 clear2 vssa 5f
+cw_clear3 clear3 vssa 5f
+cw_clear4 clear4 vssa 5f
 .ends integ1

@@ -22,7 +22,7 @@ DC_PATHS = ["lop1p x1n xi1.sp 1g", "lop1n x1p xi1.sn 1g", "lop2p x2n xi2.sp 1g",
 
 def break_loops(netlist):
     """Move the gates on inp, inn and cms inside the ota onto nets of their own, so that probes can sit between."""
-    blocks = list(re.finditer(r"(?ims)^\.subckt\s+ota\b.*?^\.ends\b[^\n]*", netlist))
+    blocks = list(re.finditer(r"(?ims)^\.subckt\s+ota[12]?\b.*?^\.ends\b[^\n]*", netlist))
     if not blocks:
         raise MeasurementError("the netlist has no subcircuit ota")
     pieces, end = [], 0
@@ -53,7 +53,7 @@ def bias_nets(netlist, cell):
 
 
 def deck(header, cells, loop, injection):
-    ota_bias = bias_nets(cells, "ota")[7:]
+    ota_bias = bias_nets(cells, "ota1")[7:]
     bias1 = " ".join(f"{net}1" for net in ota_bias)
     bias2 = " ".join(f"{net}2" for net in ota_bias)
     lines = [f"loop gain {loop} {injection}", header, ".include cells_broken.spice", "",

@@ -23,7 +23,7 @@ def bits(code):
 
 
 def circuit(header, cells):
-    ota_bias = bias_nets(cells, "ota")[7:]
+    ota_bias = bias_nets(cells, "ota1")[7:]
     bias1 = " ".join(f"{net}1" for net in ota_bias)
     bias2 = " ".join(f"{net}2" for net in ota_bias)
     return [header, ".include cells.spice", "",

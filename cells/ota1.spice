@@ -1,4 +1,4 @@
-.subckt ota vdda vssa inp inn outp outn vcm vbp vbpc vbnc vbn
+.subckt ota1 vdda vssa inp inn outp outn vcm vbp vbpc vbnc vbn
 
 * input pair and tail
 xin_p foldn inp tail tail sg13_hv_pmos w=288u l=0.9u ng=16 as=60.12p ad=54.72p ps=330.7u pd=294.1u  ; gate area for 1/f noise, gm/id about 16
@@ -72,4 +72,4 @@ cw_sensen4 sensen4 vssa 5f
 cw_sensen5 sensen5 vssa 5f
 cw_sensen6 sensen6 vssa 5f
 cw_sensen7 sensen7 vssa 5f
-.ends ota
+.ends ota1
