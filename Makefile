@@ -3,12 +3,14 @@ CORNER ?= tt
 XIN ?= 0.5
 VDD ?=
 TEMP ?=
+CODE ?=
 JOBS ?= 8
 
 corner_name = $(or $(filter $(1),tt ss_cold ff_hot),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(error CORNER=$(1) is none of tt ss ff ss_cold ff_hot))
-conditions = --at xin=$(XIN) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+conditions = --at xin=$(XIN) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(CODE),--at code=$(CODE))
+modulator_at = signoff sim $(CONFIG) modulator --corner $(1) --at xin=$(2) $(3) --out build/$(4)/$(1)_$(2) > build/$(4)/$(1)_$(2).log 2>&1
 
-.PHONY: sim comparator loopgain rctrim psrr power startup dac levelup test signoff pending clean
+.PHONY: sim comparator loopgain rctrim psrr power startup dac levelup untrimmed swing-sweep settings-check test signoff pending clean
 
 sim:
 	signoff sim $(CONFIG) modulator --corner $(call corner_name,$(CORNER)) $(conditions) --out build/sim
@@ -18,6 +20,26 @@ comparator:
 
 loopgain rctrim psrr power startup dac levelup:
 	signoff sim $(CONFIG) $@ --corner $(call corner_name,$(CORNER)) --out build/$@
+
+# code 15 at the extreme corners: the part as it comes up, before firmware writes its code
+untrimmed:
+	mkdir -p build/untrimmed
+	for corner in ss_cold ff_hot; do for xin in -0.5 0 0.5; do \
+	  $(call modulator_at,$$corner,$$xin,--at code=15,untrimmed) & done; done; wait
+	python3 scripts/sweep_table.py build/untrimmed
+
+swing-sweep:
+	mkdir -p build/swing-sweep
+	for corner in tt ff_hot; do for xin in 0.6 0.8 0.9; do \
+	  $(call modulator_at,$$corner,$$xin,,swing-sweep) & done; done; wait
+	python3 scripts/sweep_table.py build/swing-sweep
+
+# the sign-off settings against reltol 1e-4 with a 2 ns step limit, tt, xin = 0.5
+settings-check:
+	mkdir -p build/settings-check/signoff build/settings-check/tight
+	$(call modulator_at,tt,0.5,,settings-check/signoff) & \
+	NOSDM_RELTOL=1e-4 NOSDM_MAXSTEP=2n $(call modulator_at,tt,0.5,,settings-check/tight) & wait
+	python3 scripts/sweep_table.py build/settings-check/signoff build/settings-check/tight
 
 test:
 	python3 -m pytest -q tests

@@ -11,12 +11,12 @@ vrefn vrefn 0 {vrefn}
 ibias vdda ibias 5u
 .include sdm_drive.inc
 
-* integrators at vcm and latches defined at the start
+* zero state: integrator outputs and summing nodes at vcm, so no integrating capacitor holds charge
 .ic v(xdut.x1p)=1.65 v(xdut.x1n)=1.65 v(xdut.x2p)=1.65 v(xdut.x2n)=1.65
+.ic v(xdut.xi1.sp)=1.65 v(xdut.xi1.sn)=1.65 v(xdut.xi2.sp)=1.65 v(xdut.xi2.sn)=1.65
 .ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.qr)=0 v(xdut.qrb)={vdd}
 
-* 5 ns steps between edges: with 20 ns the kit models stopped on timestep too small at a clock edge
-.tran 250n 321u 0 5n
+.tran 250n 321u 0 50n
 
 .control
 save v(ffq) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdda)
@@ -35,7 +35,8 @@ compose highs values x1p_max x1n_max x2p_max x2n_max
 compose margins values vecmin(lows) vdda_level-vecmax(highs)
 let swing_margin_v = vecmin(margins)
 print swing_margin_v
-linearize v(ffq) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-wrdata bits.txt v(ffq) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+wrdata states.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+linearize v(ffq)
+wrdata bits.txt v(ffq)
 .endc
 .end

@@ -1,0 +1,139 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import density, rctrim, spice
+from .netlist import inner_nets
+from .waves import MeasurementError, read_columns
+
+STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+PRODUCTION = {"temp": 27, "vdd": 3.3}
+# a forward-biased junction conducts well below 0.3 V only at pA
+JUNCTION_LIMIT = 0.3
+SPIKE = 20e-9
+CHUNK = 24
+
+
+def production_code(folder, header, cells):
+    """The code that the trim picks at 27 C and 3.3 V for this corner's process: the RC-nearest code of the rctrim search."""
+    forced = os.environ.get("SIGNOFF_CODE")
+    if forced:
+        return int(float(forced))
+    results = rctrim.search(folder, spice.header_at(header, **PRODUCTION), cells, PRODUCTION["vdd"])
+    return rctrim.nearest_code(results)
+
+
+def set_param(body, name, value):
+    body, count = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value}", body)
+    if count != 1:
+        raise MeasurementError(f"the deck has no single .param {name} line")
+    return body
+
+
+def node_watch(nets):
+    """ngspice lines that save every inner net and print the lowest and highest voltage any of them reached."""
+    chunks = [nets[start:start + CHUNK] for start in range(0, len(nets), CHUNK)]
+    saves = ["save " + " ".join(f"v({net})" for net in chunk) for chunk in chunks]
+    report = ["let node_low_v = 1e3", "let node_high_v = -1e3", "set lowest = none", "set highest = none"]
+    for chunk in chunks:
+        report += ["foreach net " + " ".join(chunk),
+                   "let extreme = vecmin(v($net))", "if extreme < node_low_v", "let node_low_v = extreme", "set lowest = $net", "end",
+                   "let extreme = vecmax(v($net))", "if extreme > node_high_v", "let node_high_v = extreme", "set highest = $net", "end",
+                   "end"]
+    report += ["print node_low_v node_high_v", "echo lowest node $lowest", "echo highest node $highest"]
+    return saves, report
+
+
+def build(template, header, cells, settings, watch=()):
+    text = Path(template).read_text()
+    title, body = text.split("\n", 1)
+    for name, value in settings.items():
+        body = set_param(body, name, value)
+    standard = Path(spice.environment("PDK_ROOT")) / STANDARD_CELLS
+    body, count = re.subn(r"(?m)^\.include \.\./cells/sdm\.spice$", f".include cells.spice\n.include {Path.cwd() / 'cells/sdm.spice'}\n.include {standard}", body)
+    if count != 1:
+        raise MeasurementError(f"{template} does not include the sdm cell")
+    drive = Path(template).with_name("sdm_drive.inc")
+    body = body.replace(".include sdm_drive.inc", drive.read_text())
+    step = os.environ.get("NOSDM_MAXSTEP")
+    if step:
+        body, count = re.subn(r"(?m)^(\.tran \S+ \S+ \S+) \S+$", rf"\1 {step}", body)
+        if count != 1:
+            raise MeasurementError(f"{template} has no single .tran line with a step limit")
+    reltol = os.environ.get("NOSDM_RELTOL")
+    if reltol:
+        header += f".option reltol={reltol}\n"
+    if watch:
+        saves, report = node_watch(list(watch))
+        body, count = re.subn(r"(?m)^run$", "\n".join(saves + ["run"] + report), body)
+        if count != 1:
+            raise MeasurementError(f"{template} has no single run line")
+    return f"{title}\n{header}\n{body}"
+
+
+def step_floor(time):
+    steps = np.diff(time)
+    if len(steps) == 0 or np.any(steps <= 0):
+        raise MeasurementError("the record's time does not increase")
+    return float(steps.min())
+
+
+def settled_peak(time, difference, edges, window=SPIKE):
+    """Largest magnitude of a differential state with the window after each DAC edge left out."""
+    keep = np.ones(len(time), dtype=bool)
+    for edge in edges:
+        keep &= ~((time >= edge) & (time < edge + window))
+    if not keep.any():
+        raise MeasurementError("nothing is left outside the DAC edge windows")
+    return float(np.max(np.abs(difference[keep])))
+
+
+def modulator(folder, figures, vdd):
+    time, states = read_columns(folder / "states.txt", ["x1p", "x1n", "x2p", "x2n"])
+    bits_time, bits = read_columns(folder / "bits.txt", ["register"])
+    cycles = density.SETTLE + density.LENGTH
+    register = density.register_bits(bits_time, bits["register"], cycles)
+    x1 = states["x1p"] - states["x1n"]
+    x2 = states["x2p"] - states["x2n"]
+    falling = density.FIRST_EDGE + density.PERIOD * (np.arange(cycles + 1) + 0.5)
+    try:
+        low, high = figures["node_low_v"], figures["node_high_v"]
+    except KeyError:
+        raise MeasurementError("ngspice printed no node extremes") from None
+    xin = float(spice.environment("SIGNOFF_XIN"))
+    return {"density": density.weighted_density(register), "density_error": density.density_error(register, xin),
+            "x1_peak_v": float(np.max(np.abs(x1))), "x2_peak_v": float(np.max(np.abs(x2))),
+            "x2_settled_peak_v": settled_peak(time, x2, falling),
+            "junction_excursion_v": max(-low, high - vdd), "min_step_ps": 1e12 * step_floor(time)}
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 -m nosdm.trimmed DECK")
+    folder, header, cells = spice.bench_files()
+    (folder / "cells.spice").write_text(cells)
+    vdd = float(spice.environment("SIGNOFF_VDD"))
+    code = production_code(folder, header, cells)
+    settings = {"code": code}
+    name = Path(argv[1]).stem
+    watch = ()
+    if name == "modulator":
+        settings["xin"] = float(spice.environment("SIGNOFF_XIN"))
+        watch = inner_nets(cells + Path("cells/sdm.spice").read_text(), "sdm", "xdut.")
+    figures = spice.run(build(argv[1], header, cells, settings, watch), folder, name)
+    print(f"trim_code = {code}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    if name == "modulator":
+        for key, value in modulator(folder, figures, vdd).items():
+            print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasurementError as error:
+        sys.exit(f"trimmed: {error}")

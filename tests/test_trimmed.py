@@ -1,0 +1,64 @@
+import numpy as np
+import pytest
+
+from nosdm.netlist import inner_nets, subcircuits
+from nosdm.trimmed import node_watch, set_param, settled_peak, step_floor
+from nosdm.waves import MeasurementError
+
+CELLS = """.subckt inner a b vdd
+xm1 a b mid vdd sg13_hv_pmos w=1u l=1u
+xr1 mid vdd vdd rppd w=0.5u l=10u b=0
+cw_mid mid 0 5f
+.ends inner
+.subckt top in out vdd
+xa in node vdd inner
+xb node out
++ vdd inner
+c1 node 0 1f
+.ends top
+"""
+
+
+def test_subcircuits_join_continuation_lines():
+    cells = subcircuits(CELLS)
+    assert cells["top"][0] == ["in", "out", "vdd"]
+    assert "xb node out vdd inner" in cells["top"][1]
+
+
+def test_inner_nets_walk_down_the_hierarchy():
+    assert inner_nets(CELLS, "top", "xdut.") == ["xdut.xa.mid", "xdut.xb.mid", "xdut.node"]
+
+
+def test_inner_nets_refuse_a_missing_cell():
+    with pytest.raises(MeasurementError):
+        inner_nets(CELLS, "sdm", "xdut.")
+
+
+def test_step_floor_finds_the_shortest_step():
+    assert step_floor(np.array([0, 1e-9, 1e-9 + 1e-19, 2e-9])) == pytest.approx(1e-19)
+    with pytest.raises(MeasurementError):
+        step_floor(np.array([0, 1e-9, 1e-9]))
+
+
+def test_settled_peak_leaves_out_the_edge_windows():
+    time = np.arange(0, 2e-6, 1e-9)
+    difference = np.full(len(time), 0.3)
+    difference[(time >= 0.5e-6) & (time < 0.51e-6)] = -0.9
+    difference[(time >= 1.5e-6) & (time < 1.51e-6)] = 0.8
+    assert settled_peak(time, difference, [0.5e-6, 1.5e-6]) == pytest.approx(0.3)
+    assert settled_peak(time, difference, [1.5e-6]) == pytest.approx(0.9)
+    assert settled_peak(time, difference, [0.5e-6]) == pytest.approx(0.8)
+
+
+def test_set_param_needs_exactly_one_line():
+    assert ".param code=6" in set_param(".param code=15\n", "code", 6)
+    with pytest.raises(MeasurementError):
+        set_param(".param xin=0\n", "code", 6)
+
+
+def test_node_watch_saves_and_reports_every_net():
+    nets = [f"xdut.n{index}" for index in range(50)]
+    saves, report = node_watch(nets)
+    assert sum(line.count("v(") for line in saves) == 50
+    assert sum(line.count("xdut.") for line in report if line.startswith("foreach")) == 50
+    assert "print node_low_v node_high_v" in report
