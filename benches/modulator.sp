@@ -21,6 +21,7 @@ ibias vdda ibias 5u
 .control
 save v(ffq) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdda)
 run
+rusage trantime
 meas tran x1p_min min v(xdut.x1p)
 meas tran x1p_max max v(xdut.x1p)
 meas tran x1n_min min v(xdut.x1n)

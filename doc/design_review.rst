@@ -140,3 +140,62 @@ Second review
      - The run length that sets overload is chosen on the model between 0.8 and 0.9 of full scale,
        the flag is sticky until a write clears it, and the trim register resets to code 15.
      - Pending with sdm_ctrl and its bench.
+
+Review of the first landing
+---------------------------
+
+The landed netlists were read and loopgain, psrr, rctrim and the modulator were rerun at one or
+more corners. D1 to D7 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A 320-cycle modulator run cost 4.4 s a cycle at reltol 1e-4 with a 5 ns step limit, and
+       looser settings stopped on "timestep too small" at clock edges with steps near 1e-19 s.
+     - high
+     - The stop was traced to the first Newton attempt across the clkh edge, after which the
+       kit's OSDI models retry from the failed iterate. The clock shifter's output stage is now
+       1u/2u, which spreads the edge over several steps. The trim banks lost 100 of their 180
+       transistors. The sign-off settings are reltol 1e-3 with a 50 ns step limit.
+     - Seconds a cycle in the README, every modulator row at three corners with no stop, and
+       ``make settings-check`` comparing the sign-off settings with reltol 1e-4 and a 2 ns limit.
+   * - D2
+     - The decks held the integrator outputs at vcm but left the summing nodes free, so the
+       integrating capacitors started charged and x1 jumped at release.
+     - high
+     - Every modulator and power deck starts from the zero state, with the summing nodes at vcm
+       too. The input is a step from that state.
+     - swing at every corner.
+   * - D3
+     - C_k stepped OTA2's outputs at every DAC edge before OTA2 could answer.
+     - medium
+     - D3_FIX
+     - k0_ratio in rctrim, and x2_peak_v beside x2_settled_peak_v in every modulator run.
+   * - D4
+     - The ss_cold excursion of x1p to -1.13 V was a collapsed step accepted as a solution.
+     - high
+     - The cause is that of D1. Every modulator run prints junction_excursion_v and min_step_ps,
+       held by the rows node_range and step_floor of the project's own configuration.
+     - node_range and step_floor at every corner and input.
+   * - D5
+     - OTA2's common-mode loop crossed at 0.6 MHz against OTA1's 5.4 MHz.
+     - medium
+     - D5_FIX
+     - pm_cm_ota2 and the loopgain bench's ugf_cm2_mhz at every corner.
+   * - D6
+     - Path lag at ff_hot was 19 to 24 ns against the plan's 10 ns.
+     - medium
+     - D6_FIX
+     - The rctrim bench's lag printout at every corner.
+   * - D7
+     - Extraction adds capacitance to the summing nodes and outputs of integ1.
+     - medium
+     - integ1 is drawn, and every bench simulates its extracted netlist.
+     - loopgain, psrr and rctrim on the extracted integ1 at three corners.

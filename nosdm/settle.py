@@ -26,18 +26,22 @@ def settle_cycles(common_error, bits, first):
     raise MeasurementError(f"the modulator did not settle within {len(bits)} cycles")
 
 
+def startup_cycles(path):
+    time, columns = read_columns(path, ["register", "x1p", "x1n", "x2p", "x2n", "vcm"])
+    at = FIRST_EDGE + PERIOD * (np.arange(CYCLES) + 0.75)
+    values = {name: sample(time, column, at) for name, column in columns.items() if name != "register"}
+    common = np.maximum(np.abs((values["x1p"] + values["x1n"]) / 2 - values["vcm"]),
+                        np.abs((values["x2p"] + values["x2n"]) / 2 - values["vcm"]))
+    bits = register_bits(time, columns["register"], CYCLES)
+    first = int(np.ceil((0.9 * RAMP_END - FIRST_EDGE) / PERIOD))
+    return settle_cycles(common, bits, first)
+
+
 def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: python3 -m nosdm.settle STARTUP_FILE")
     try:
-        time, columns = read_columns(argv[1], ["register", "x1p", "x1n", "x2p", "x2n", "vcm"])
-        at = FIRST_EDGE + PERIOD * (np.arange(CYCLES) + 0.75)
-        values = {name: sample(time, column, at) for name, column in columns.items() if name != "register"}
-        common = np.maximum(np.abs((values["x1p"] + values["x1n"]) / 2 - values["vcm"]),
-                            np.abs((values["x2p"] + values["x2n"]) / 2 - values["vcm"]))
-        bits = register_bits(time, columns["register"], CYCLES)
-        first = int(np.ceil((0.9 * RAMP_END - FIRST_EDGE) / PERIOD))
-        print(f"settle_cycles = {settle_cycles(common, bits, first)}")
+        print(f"settle_cycles = {startup_cycles(argv[1])}")
     except MeasurementError as error:
         raise SystemExit(f"settle: {error}") from None
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import density, rctrim, spice
-from .netlist import inner_nets
+from . import density, rctrim, settle, spice
+from .netlist import inner_nets, mos_models
 from .waves import MeasurementError, read_columns
 
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -15,6 +15,8 @@ PRODUCTION = {"temp": 27, "vdd": 3.3}
 JUNCTION_LIMIT = 0.3
 SPIKE = 20e-9
 CHUNK = 24
+RESET_CODE = 15
+CYCLES_RUN = 321
 
 
 def production_code(folder, header, cells):
@@ -47,6 +49,18 @@ def node_watch(nets):
     return saves, report
 
 
+def quiet_gate_noise(models):
+    """Lines that switch induced gate noise off in each MOS card once the circuit is set up.
+
+    With swign = 1 the PSP card keeps its gate-noise node in the transient equations, and that
+    node's conductance jumps between nearly zero and 1e40 S as a channel crosses flat band, which
+    Newton cannot cross. In a transient the node carries no current either way.
+    """
+    if not models:
+        raise MeasurementError("the deck holds no kit MOS")
+    return ["op"] + [f"altermod {model} swign=0" for model in models]
+
+
 def build(template, header, cells, settings, watch=()):
     text = Path(template).read_text()
     title, body = text.split("\n", 1)
@@ -66,11 +80,11 @@ def build(template, header, cells, settings, watch=()):
     reltol = os.environ.get("NOSDM_RELTOL")
     if reltol:
         header += f".option reltol={reltol}\n"
-    if watch:
-        saves, report = node_watch(list(watch))
-        body, count = re.subn(r"(?m)^run$", "\n".join(saves + ["run"] + report), body)
-        if count != 1:
-            raise MeasurementError(f"{template} has no single run line")
+    saves, report = node_watch(list(watch)) if watch else ([], [])
+    switches = quiet_gate_noise(mos_models(cells + Path("cells/sdm.spice").read_text() + standard.read_text(), body))
+    body, count = re.subn(r"(?m)^run$", "\n".join(saves + switches + ["run"] + report), body)
+    if count != 1:
+        raise MeasurementError(f"{template} has no single run line")
     return f"{title}\n{header}\n{body}"
 
 
@@ -116,9 +130,9 @@ def main(argv):
     folder, header, cells = spice.bench_files()
     (folder / "cells.spice").write_text(cells)
     vdd = float(spice.environment("SIGNOFF_VDD"))
-    code = production_code(folder, header, cells)
-    settings = {"code": code}
     name = Path(argv[1]).stem
+    code = RESET_CODE if name == "startup" else production_code(folder, header, cells)
+    settings = {"code": code}
     watch = ()
     if name == "modulator":
         settings["xin"] = float(spice.environment("SIGNOFF_XIN"))
@@ -130,6 +144,12 @@ def main(argv):
     if name == "modulator":
         for key, value in modulator(folder, figures, vdd).items():
             print(f"{key} = {value:.6g}")
+        seconds = re.search(r"Transient analysis time = ([0-9.eE+-]+)", (folder / f"{name}.log").read_text())
+        if not seconds:
+            raise MeasurementError("ngspice printed no transient analysis time")
+        print(f"seconds_per_cycle = {float(seconds[1]) / CYCLES_RUN:.3f}")
+    if name == "startup":
+        print(f"settle_cycles = {settle.startup_cycles(folder / 'startup.txt')}")
 
 
 if __name__ == "__main__":

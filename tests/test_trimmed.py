@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from nosdm.netlist import inner_nets, subcircuits
-from nosdm.trimmed import node_watch, set_param, settled_peak, step_floor
+from nosdm.netlist import inner_nets, mos_models, subcircuits
+from nosdm.trimmed import node_watch, quiet_gate_noise, set_param, settled_peak, step_floor
 from nosdm.waves import MeasurementError
 
 CELLS = """.subckt inner a b vdd
@@ -62,3 +62,27 @@ def test_node_watch_saves_and_reports_every_net():
     assert sum(line.count("v(") for line in saves) == 50
     assert sum(line.count("xdut.") for line in report if line.startswith("foreach")) == 50
     assert "print node_low_v node_high_v" in report
+
+
+MOS_CELLS = """.subckt inverter in out vdd vss
+xn out in vss vss sg13_hv_nmos w=1u l=0.45u
+xp out in vdd vdd sg13_hv_pmos w=2u l=0.4u
+.ends inverter
+.subckt pair in out vdd vss
+x1 in mid vdd vss inverter
+x2 mid out vdd vss inverter
+.ends pair
+"""
+
+
+def test_mos_models_name_every_card_below_the_top():
+    deck = "vdd vdd 0 3.3\nxdut a b vdd 0 pair\nxlone b c vdd 0 sg13_lv_nmos w=1u l=0.13u\n"
+    assert mos_models(MOS_CELLS, deck) == ["xdut.x1.xn:sg13g2_hv_nmos_psp", "xdut.x1.xp:sg13g2_hv_pmos_psp",
+                                           "xdut.x2.xn:sg13g2_hv_nmos_psp", "xdut.x2.xp:sg13g2_hv_pmos_psp",
+                                           "xlone:sg13g2_lv_nmos_psp"]
+
+
+def test_gate_noise_switch_refuses_a_deck_without_mos():
+    assert quiet_gate_noise(["x1:card"]) == ["op", "altermod x1:card swign=0"]
+    with pytest.raises(MeasurementError):
+        quiet_gate_noise([])
