@@ -47,27 +47,3 @@ def inner_nets(text, cell, prefix):
     walk(cell.lower(), prefix)
     return nets
 
-
-KIT_MOS = {"sg13_hv_nmos": "sg13g2_hv_nmos_psp", "sg13_hv_pmos": "sg13g2_hv_pmos_psp",
-           "sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg13g2_lv_pmos_psp"}
-
-
-def mos_models(text, deck):
-    """ngspice's name of the model card of every kit MOS below the deck's top-level instances (path:card)."""
-    cells = subcircuits(text)
-    top = [line for line in subcircuits(f".subckt bench_top\n{deck}\n.ends\n")["bench_top"][1] if line[0].lower() == "x"]
-    found = []
-
-    def visit(line, path):
-        nodes, model = element_nets(line, cells)
-        name = f"{path}{line.split()[0].lower()}"
-        if model in KIT_MOS:
-            found.append(f"{name}:{KIT_MOS[model]}")
-        elif model in cells:
-            for inner in cells[model][1]:
-                if inner[0].lower() == "x":
-                    visit(inner, f"{name}.")
-
-    for line in top:
-        visit(line, "")
-    return found

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from nosdm.netlist import inner_nets, mos_models, subcircuits
-from nosdm.trimmed import node_watch, quiet_gate_noise, set_param, settled_peak, step_floor
+from nosdm.netlist import inner_nets, subcircuits
+from nosdm.trimmed import CARD_FILES, node_watch, quiet_gate_noise, set_param, settled_peak, step_floor
 from nosdm.waves import MeasurementError
 
 CELLS = """.subckt inner a b vdd
@@ -64,25 +64,22 @@ def test_node_watch_saves_and_reports_every_net():
     assert "print node_low_v node_high_v" in report
 
 
-MOS_CELLS = """.subckt inverter in out vdd vss
-xn out in vss vss sg13_hv_nmos w=1u l=0.45u
-xp out in vdd vdd sg13_hv_pmos w=2u l=0.4u
-.ends inverter
-.subckt pair in out vdd vss
-x1 in mid vdd vss inverter
-x2 mid out vdd vss inverter
-.ends pair
-"""
+
+def test_gate_noise_copy_sets_swign_off_and_keeps_other_libraries(tmp_path):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    for name in CARD_FILES:
+        (kit / name).write_text("+ swgidl = 0.0   swign         =  1.0   qmc = 1.0\n")
+    header = f".lib {kit}/cornerMOShv.lib mos_ss\n.lib {kit}/cornerMOSlv.lib mos_ss\n.lib {kit}/cornerRES.lib res_wcs\n"
+    folder = tmp_path / "run"
+    folder.mkdir()
+    quiet = quiet_gate_noise(header, folder)
+    assert f".lib {folder}/models/cornerMOShv.lib mos_ss" in quiet
+    assert f".lib {kit}/cornerRES.lib res_wcs" in quiet
+    assert "swign         =  0.0" in (folder / "models" / CARD_FILES[0]).read_text()
+    assert "swign         =  1.0" in (kit / CARD_FILES[0]).read_text()
 
 
-def test_mos_models_name_every_card_below_the_top():
-    deck = "vdd vdd 0 3.3\nxdut a b vdd 0 pair\nxlone b c vdd 0 sg13_lv_nmos w=1u l=0.13u\n"
-    assert mos_models(MOS_CELLS, deck) == ["xdut.x1.xn:sg13g2_hv_nmos_psp", "xdut.x1.xp:sg13g2_hv_pmos_psp",
-                                           "xdut.x2.xn:sg13g2_hv_nmos_psp", "xdut.x2.xp:sg13g2_hv_pmos_psp",
-                                           "xlone:sg13g2_lv_nmos_psp"]
-
-
-def test_gate_noise_switch_refuses_a_deck_without_mos():
-    assert quiet_gate_noise(["x1:card"]) == ["op", "altermod x1:card swign=0"]
+def test_gate_noise_copy_refuses_a_header_without_mos():
     with pytest.raises(MeasurementError):
-        quiet_gate_noise([])
+        quiet_gate_noise(".lib /kit/cornerRES.lib res_typ\n", "/tmp")
