@@ -8,7 +8,7 @@ JOBS ?= 8
 corner_name = $(or $(filter $(1),tt ss_cold ff_hot),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(error CORNER=$(1) is none of tt ss ff ss_cold ff_hot))
 conditions = --at xin=$(XIN) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim comparator loopgain rctrim psrr power startup dac levelup test signoff pending clean
+.PHONY: sim comparator loopgain rctrim psrr power startup dac levelup ck_step test signoff pending clean
 
 sim:
 	signoff sim $(CONFIG) modulator --corner $(call corner_name,$(CORNER)) $(conditions) --out build/sim
@@ -16,7 +16,7 @@ sim:
 comparator:
 	signoff sim $(CONFIG) comparator --corner $(call corner_name,$(or $(filter-out tt,$(CORNER)),ss_cold)) --out build/comparator
 
-loopgain rctrim psrr power startup dac levelup:
+loopgain rctrim psrr power startup dac levelup ck_step:
 	signoff sim $(CONFIG) $@ --corner $(call corner_name,$(CORNER)) --out build/$@
 
 test:

@@ -61,8 +61,12 @@ xrbr6 rbr_6 rbr_7 vssa rppd w=0.5u l=61.2u b=0
 xrbr7 rbr_7 midn vssa rppd w=0.5u l=61.2u b=0
 
 * direct dac branch, k0 = 0.219 scaled by 0.5
-xckp dackp sn cap_cmim w=17.13u l=17.13u  ; 0.44p = 0.11 x c2
-xckn dackn sp cap_cmim w=17.13u l=17.13u
+* The series resistor spreads the c_k charge over 44 ns so that ota2 can follow it, instead of c2
+* passing the step to the outputs. The charge is settled to 1e-5 at the next decision.
+xrkp dackp kp vssa rppd w=0.5u l=196.5u b=0  ; 100k, one segment, tau 44 ns with c_k
+xckp kp sn cap_cmim w=17.13u l=17.13u  ; 0.44p = 0.11 x c2
+xrkn dackn kn vssa rppd w=0.5u l=196.5u b=0
+xckn kn sp cap_cmim w=17.13u l=17.13u
 
 * integrating capacitors, 4p at code 15
 xtbp sp outn trim0 trim1 trim2 trim3 trim4 clear0 clear1 clear2 clear3 clear4 vdda vssa trimbank2
@@ -94,4 +98,6 @@ cw_clear3 clear3 vssa 5f
 cw_clear4 clear4 vssa 5f
 cw_midp midp vssa 5f
 cw_midn midn vssa 5f
+cw_kp kp vssa 5f
+cw_kn kn vssa 5f
 .ends integ2

@@ -1,13 +1,15 @@
 .subckt ota2 vdda vssa inp inn outp outn vcm vbp vbpc vbnc vbn
 
 * input pair and tail
-xin_p foldn inp tail tail sg13_hv_pmos w=288u l=0.9u ng=16 as=60.12p ad=54.72p ps=330.7u pd=294.1u  ; gate area for 1/f noise, gm/id about 16
-xin_n foldp inn tail tail sg13_hv_pmos w=288u l=0.9u ng=16 as=60.12p ad=54.72p ps=330.7u pd=294.1u  ; same as xin_p
-xtail tail vbp vdda vdda sg13_hv_pmos w=304u l=2u ng=38 as=60.16p ad=57.76p ps=335u pd=318.4u  ; 38 source fingers
+xin_p foldn inp tail tail sg13_hv_pmos w=192u l=0.5u ng=16 as=40.08p ad=36.48p ps=222.7u pd=198.1u  ; gm/id about 20 at 17 ua, short for a light summing node
+xin_n foldp inn tail tail sg13_hv_pmos w=192u l=0.5u ng=16 as=40.08p ad=36.48p ps=222.7u pd=198.1u  ; same as xin_p
+xtail tail vbp vdda vdda sg13_hv_pmos w=272u l=2u ng=34 as=54.08p ad=51.68p ps=301.5u pd=284.9u  ; 34 source fingers, 34 ua
 
-* folding sinks
-xsink_p foldp vbn vssa vssa sg13_hv_nmos w=44u l=8u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; 22 sink fingers, long and low gm for 1/f noise
-xsink_n foldn vbn vssa vssa sg13_hv_nmos w=44u l=8u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; same as xsink_p
+* folding sinks, fixed part and cmfb part
+xsink_p foldp vbn vssa vssa sg13_hv_nmos w=10u l=8u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u  ; 5 sink fingers, the fixed part of the sink
+xsink_n foldn vbn vssa vssa sg13_hv_nmos w=10u l=8u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u  ; same as xsink_p
+xctrl_p foldp cmfb vssa vssa sg13_hv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; 8 times xcm_diode, about 17 ua of the sink under cm control
+xctrl_n foldn cmfb vssa vssa sg13_hv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; same as xctrl_p
 
 * cascodes
 xncas_p outp vbnc foldp vssa sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; short, keeps the folding pole high
@@ -15,18 +17,17 @@ xncas_n outn vbnc foldn vssa sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps
 xpcas_p outp vbpc topp vdda sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; wide for a small vdsat at the top of the swing
 xpcas_n outn vbpc topn vdda sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; same as xpcas_p
 
-* top sources, fixed part and cmfb part
-xsource_p topp vbp vdda vdda sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 1 source finger
-xsource_n topn vbp vdda vdda sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 1 source finger
-xtrim_p topp cmfb vdda vdda sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; twice xcm_diode, +-5 ua of trim range
-xtrim_n topn cmfb vdda vdda sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; twice xcm_diode
+* top sources
+xsource_p topp vbp vdda vdda sg13_hv_pmos w=40u l=2u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u  ; 5 source fingers, 5 ua
+xsource_n topn vbp vdda vdda sg13_hv_pmos w=40u l=2u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u  ; same as xsource_p
 
 * common-mode error amplifier
-xcm_sense cmx cms cmtail vssa sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; weak inversion, sets the cm loop gain
-xcm_ref cmfb vcm cmtail vssa sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; same as xcm_sense
-xcm_tail cmtail vbn vssa vssa sg13_hv_nmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; 2 sink fingers
-xcm_load cmx cmx vdda vdda sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 1 source finger, balances xcm_diode
-xcm_diode cmfb cmfb vdda vdda sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 1 source finger, small load on cmfb
+* The cm loop acts on the sinks, which carry current anyway, so the cm gain costs no extra supply current.
+xcm_sense cmx cms cmtail cmtail sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; weak inversion, sets the cm loop gain
+xcm_ref cmfb vcm cmtail cmtail sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; same as xcm_sense
+xcm_tail cmtail vbp vdda vdda sg13_hv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u  ; 4 source fingers, 4 ua
+xcm_load cmx cmx vssa vssa sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; balances xcm_diode
+xcm_diode cmfb cmfb vssa vssa sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; small gate, keeps the cmfb pole well above the cm crossing
 
 * output common-mode sense
 xsense_p1 outp sensep1 vssa rppd w=0.5u l=615u b=0  ; 8 x 312k, 2.5 meg keeps the gain loss small
@@ -55,8 +56,8 @@ cw_foldn foldn vssa 5f
 cw_topp topp vssa 5f
 cw_topn topn vssa 5f
 cw_cmx cmx vssa 5f
-cw_cmfb cmfb vssa 20f
 cw_cmtail cmtail vssa 5f
+cw_cmfb cmfb vssa 20f
 cw_cms cms vssa 20f
 cw_sensep1 sensep1 vssa 5f
 cw_sensep2 sensep2 vssa 5f

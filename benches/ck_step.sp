@@ -1,0 +1,94 @@
+nosdmtrim integrator 2 step at the dac edges
+.include ../cells/integ2.spice
+.include ../cells/dac.spice
+.include ../cells/bias.spice
+.include ../cells/comparator.spice
+
+* supplies and bias
+vdda vdda 0 {vdd}
+vrefp vrefp 0 {vrefp}
+vrefn vrefn 0 {vrefn}
+ibias vdda ibias 5u
+xbias vdda 0 ibias vrefp vrefn vcm vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 bias
+
+* retimer stand-in, bits 1 0 1 1 0 0 1 0 on the falling clock edges
+vqr qrs 0 pwl(0 0 0.5u 0 0.501u {vdd} 1.5u {vdd} 1.501u 0 2.5u 0 2.501u {vdd} 4.5u {vdd} 4.501u 0 6.5u 0 6.501u {vdd} 7.5u {vdd} 7.501u 0)
+vqrb qrbs 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 1.5u 0 1.501u {vdd} 2.5u {vdd} 2.501u 0 4.5u 0 4.501u {vdd} 6.5u {vdd} 6.501u 0 7.5u 0 7.501u {vdd})
+rqr qrs qr 1k
+rqrb qrbs qrb 1k
+xdac vdda 0 vrefp vrefn qr qrb dac1p dac1n dac2p dac2n dac
+cw_dac2p dac2p 0 20f
+cw_dac2n dac2n 0 20f
+
+* integrator 1 outputs held at the common mode
+vx1 x1s 0 1.65
+rx1p x1s x1p 1k
+rx1n x1s x1n 1k
+
+* code 15, the comparator in reset loads the outputs
+xi2 vdda 0 x1p x1n dac2p dac2n dac2p dac2n x2p x2n vcm vbp2 vbpc2 vbnc2 vbn2 vdda vdda vdda vdda 0 integ2
+xcmp vdda 0 0 x2p x2n q qb comparator
+cw_x2p x2p 0 20f
+cw_x2n x2n 0 20f
+
+* zero state, as in the modulator decks
+.ic v(x2p)=1.65 v(x2n)=1.65 v(xi2.sp)=1.65 v(xi2.sn)=1.65
+
+.control
+save v(x2p) v(x2n) v(dac2p) v(dac2n)
+tran 0.1n 8u 0 1n
+
+let none = -999
+let x2 = v(x2p) - v(x2n)
+let cm = (v(x2p) + v(x2n)) / 2
+let edge_worst = 0
+let cm_worst = 0
+let cm_late_worst = 0
+let failed = 0
+
+* each dac edge: the x2 step in the first 30 ns against its value just before the edge,
+* and the common-mode kick within 100 ns and after 300 ns
+foreach edge 2.5u 4.5u 6.5u 7.5u
+  let before = none
+  let top = none
+  let bottom = none
+  let cm_before = none
+  let cm_top = none
+  let cm_bottom = none
+  let cm_late = none
+  meas tran before find x2 at=$edge
+  meas tran cm_before find cm at=$edge
+  let start = $edge + 1n
+  let stop = $edge + 30n
+  meas tran top max x2 from=$&start to=$&stop
+  meas tran bottom min x2 from=$&start to=$&stop
+  let stop = $edge + 100n
+  meas tran cm_top max cm from=$&start to=$&stop
+  meas tran cm_bottom min cm from=$&start to=$&stop
+  let late = $edge + 300n
+  meas tran cm_late find cm at=$&late
+  foreach m before top bottom cm_before cm_top cm_bottom cm_late
+    if $m = none
+      echo error: meas $m failed at $edge
+      let failed = 1
+    end
+  end
+  let jump = abs(top - before)
+  let drop = abs(bottom - before)
+  let step = (jump + drop + abs(jump - drop)) / 2
+  let edge_worst = (edge_worst + step + abs(edge_worst - step)) / 2
+  let kick = (abs(cm_top - cm_before) + abs(cm_bottom - cm_before) + abs(abs(cm_top - cm_before) - abs(cm_bottom - cm_before))) / 2
+  let cm_worst = (cm_worst + kick + abs(cm_worst - kick)) / 2
+  let rest = abs(cm_late - cm_before)
+  let cm_late_worst = (cm_late_worst + rest + abs(cm_late_worst - rest)) / 2
+end
+
+let x2_step_mv = 1000 * edge_worst
+let cm_kick_mv = 1000 * cm_worst
+let cm_after_300ns_mv = 1000 * cm_late_worst
+print x2_step_mv cm_kick_mv cm_after_300ns_mv
+if failed = 1
+  quit 1
+end
+.endc
+.end

@@ -30,7 +30,7 @@ code0 to code4, bs) are at the core supply vddd and level-shifted inside the mac
 
 <!-- results table: written by scripts/results_table.py -->
 
-Figures at tt, from the signoff sim runs of each bench at tt made while designing (the modulator, start-up and power runs predate the 20 fF wire loads on the top-level bias nets), simulated on the schematic with estimated wire loads.
+Figures at tt, from the signoff sim runs of each bench at tt made while designing (the modulator and start-up runs predate the 20 fF wire loads on the top-level bias nets and the present OTA2), simulated on the schematic with estimated wire loads.
 
 | Row | Figure | Limit | Value |
 |---|---|---|---|
@@ -38,28 +38,29 @@ Figures at tt, from the signoff sim runs of each bench at tt made while designin
 | swing | least integrator output distance from a rail | at least 0.5 V | 1.038 to 1.109 V |
 | startup | cycles to settle after the vdda ramp | at most 64 | 1 |
 | pm_dm_ota1 | OTA1 differential phase margin | at least 55 deg | 72.26 deg |
-| pm_dm_ota2 | OTA2 differential phase margin | at least 55 deg | 88.26 deg |
+| pm_dm_ota2 | OTA2 differential phase margin | at least 55 deg | 96.41 deg |
 | pm_cm_ota1 | OTA1 common-mode phase margin | at least 45 deg | 110 deg |
-| pm_cm_ota2 | OTA2 common-mode phase margin | at least 45 deg | 90.78 deg |
+| pm_cm_ota2 | OTA2 common-mode phase margin | at least 45 deg | 95.4 deg |
 | psrr | input-referred supply rejection, 5 mismatch samples | at least 60 dB | 101.7 to 124.3 dB |
-| rc_trim | RC·fs error at the code chosen at 27 C, 3.3 V | at most 5 % | 0.977 % |
-| rc_before_trim | RC·fs error at code 15 | printed | 1.788 % |
-| power | power from vdda, vrefp, vrefn and vddd | at most 0.9 mW | 0.6179 mW |
+| rc_trim | RC·fs error at the code chosen at 27 C, 3.3 V | at most 5 % | 0.888 % |
+| rc_before_trim | RC·fs error at code 15 | printed | 1.897 % |
+| power | power from vdda, vrefp, vrefn and vddd | at most 0.9 mW | 0.6237 mW |
 
 <!-- end of results table -->
 
-At the other corners, from `signoff sim` runs made while designing on the same netlists (worst
-of the three inputs or five samples where a row has several):
+At the other corners, from `signoff sim` runs made while designing (worst of the three inputs or
+five samples where a row has several). The loop-gain and rctrim figures come from the present
+netlist, the others predate the present OTA2:
 
 | Row | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 105 C) |
 |---|---|---|
 | function | 0.0021 | 0.0013 |
 | swing | -1.13 V (one excursion at xin = 0, in `signoff/pending`); 0.80 V at ±0.5 | 0.53 V |
 | startup | 3 cycles | 1 cycle |
-| pm_dm_ota1, pm_dm_ota2 | 71.4, 88.3 deg | 73.1, 87.3 deg |
-| pm_cm_ota1, pm_cm_ota2 | 101.1, 106.9 deg | 129.0, 78.6 deg |
+| pm_dm_ota1, pm_dm_ota2 | 69.7, 92.4 deg | 71.5, 98.6 deg |
+| pm_cm_ota1, pm_cm_ota2 | 97.8, 94.8 deg | 123.0, 97.3 deg |
 | psrr | 96.3 dB | 102.6 dB |
-| rc_trim (code), before trim | 1.07 % (code 6), 21.3 % | 2.90 % (code 26), 16.5 % |
+| rc_trim (code), before trim | 0.94 % (code 6), 21.4 % | 3.02 % (code 26), 16.4 % |
 
 ![Loop gain of both OTAs at tt](doc/figures/loop_gain_tt.png)
 ![Integrator states and bitstream at tt, xin = 0.5](doc/figures/modulator_tt.png)
@@ -75,6 +76,8 @@ Block benches outside the locked rows, each from one `signoff sim` run on the sc
 | `make comparator` | ss_cold | kickback on the inputs, peak to peak | 6.0 mV |
 | `make dac` | ss_cold | worst difference of the DAC edge delays | 20 ps |
 | `make levelup` | ss_cold | clock rise minus fall delay | -0.26 ns |
+| `make ck_step` | tt | x2 excursion within 30 ns of a DAC edge | 38 mV |
+| `make ck_step` | tt | output common-mode dip at a DAC edge | 30 mV |
 
 The first modulator run at tt (xin = 0.5, 320 cycles, reltol 1e-4 and a 5 ns step limit) took
 23.5 minutes on one core, or 4.4 seconds a modulator cycle. Looser settings ran at 1.8 seconds a
