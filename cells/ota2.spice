@@ -27,7 +27,7 @@ xcm_sense cmx cms cmtail cmtail sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps
 xcm_ref cmfb vcm cmtail cmtail sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; same as xcm_sense
 xcm_tail cmtail vbp vdda vdda sg13_hv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u  ; 4 source fingers, 4 ua
 xcm_load cmx cmx vssa vssa sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; balances xcm_diode
-xcm_diode cmfb cmfb vssa vssa sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; small gate, keeps the cmfb pole well above the cm crossing
+xcm_diode cmfb cmfb vssa vssa sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; small gate, puts the cmfb pole near 20 mhz at tt
 
 * output common-mode sense
 xsense_p1 outp sensep1 vssa rppd w=0.5u l=615u b=0  ; 8 x 312k, 2.5 meg keeps the gain loss small

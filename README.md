@@ -77,7 +77,7 @@ Block benches outside the locked rows, each from one `signoff sim` run on the sc
 | `make dac` | ss_cold | worst difference of the DAC edge delays | 20 ps |
 | `make levelup` | ss_cold | clock rise minus fall delay | -0.26 ns |
 | `make ck_step` | tt | x2 excursion within 30 ns of a DAC edge | 38 mV |
-| `make ck_step` | tt | output common-mode dip at a DAC edge | 30 mV |
+| `make ck_step` | tt | output common-mode kick at a DAC edge | 30 mV |
 
 The first modulator run at tt (xin = 0.5, 320 cycles, reltol 1e-4 and a 5 ns step limit) took
 23.5 minutes on one core, or 4.4 seconds a modulator cycle. Looser settings ran at 1.8 seconds a

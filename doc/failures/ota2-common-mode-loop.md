@@ -25,9 +25,10 @@ summing node above a few MHz, which lowers the common-mode load.
 | ff_hot | 4.32 MHz | 0.54 MHz | 8.89 MHz | 79.4 deg | 97.3 deg |
 
 The figures come from the loopgain bench on the schematic, one `signoff sim` run at each corner
-for each netlist. In the ck_step bench at tt (schematic), the output common mode now dips by
-30 mV at a DAC edge instead of 59 mV, and is within 1.0 mV of its level 300 ns after the edge
-instead of 3.9 mV.
+for each netlist. In the ck_step bench (schematic), the output common-mode kick at a DAC edge
+is now 27, 30 and 32 mV at ss_cold, tt and ff_hot instead of 102, 59 and 55 mV, and 300 ns after
+the edge the common mode is within 0.5 to 1.5 mV of its level instead of 2.8 to 4.5 mV. Part of
+this comes from the resistor in the C_k branch, which is in the same runs.
 
 Note that the mirror ratio does not match the needed sink current exactly, so the sense pair runs
 at 1.8 and 2.2 uA and the outputs sit about 12 mV above vcm at tt.
