@@ -33,3 +33,7 @@ edge, so the decision sees the same state. The rctrim bench prints C_k/C2 as k0_
 against 0.111, 0.1333 and 0.0886 before (schematic, one `signoff sim` run at each corner for each
 netlist). A bench-only copy of the present netlist without the two resistors gives 0.1109 at tt, so the
 resistor and the new OTA2 each move the ratio by about 0.1%.
+
+One modulator run with the present netlist at tt and xin = 0.5 (320 cycles, schematic) gave a swing
+margin of 1.133 V, with x2 peaking at 0.575 V differential, and a density error of 0.00097. The
+other inputs and corners of the modulator were not rerun.
