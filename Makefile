@@ -10,7 +10,7 @@ corner_name = $(or $(filter $(1),tt ss_cold ff_hot),$(if $(filter ss,$(1)),ss_co
 conditions = --at xin=$(XIN) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(CODE),--at code=$(CODE))
 modulator_at = signoff sim $(CONFIG) modulator --corner $(1) --at xin=$(2) $(3) --out build/$(4)/$(1)_$(2) > build/$(4)/$(1)_$(2).log 2>&1
 
-.PHONY: sim comparator loopgain rctrim psrr power startup dac levelup untrimmed swing-sweep settings-check test signoff pending clean
+.PHONY: sim comparator loopgain rctrim psrr power startup dac levelup ck_step untrimmed swing-sweep settings-check test signoff pending clean
 
 sim:
 	signoff sim $(CONFIG) modulator --corner $(call corner_name,$(CORNER)) $(conditions) --out build/sim
@@ -18,7 +18,7 @@ sim:
 comparator:
 	signoff sim $(CONFIG) comparator --corner $(call corner_name,$(or $(filter-out tt,$(CORNER)),ss_cold)) --out build/comparator
 
-loopgain rctrim psrr power startup dac levelup:
+loopgain rctrim psrr power startup dac levelup ck_step:
 	signoff sim $(CONFIG) $@ --corner $(call corner_name,$(CORNER)) --out build/$@
 
 # code 15 at the extreme corners: the part as it comes up, before firmware writes its code
