@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -16,8 +15,6 @@ PRODUCTION = {"temp": 27, "vdd": 3.3}
 JUNCTION_LIMIT = 0.3
 SPIKE = 20e-9
 CHUNK = 24
-KIT_MOS_LIBRARY = re.compile(r"(?m)^\.lib (\S+)/(cornerMOS[lh]v\.lib) (\S+)$")
-CARD_FILES = ["sg13g2_moshv_parm.lib", "sg13g2_moslv_parm.lib"]
 RESET_CODE = 15
 CYCLES_RUN = 321
 
@@ -50,28 +47,6 @@ def node_watch(nets):
                    "end"]
     report += ["print node_low_v node_high_v", "echo lowest node $lowest", "echo highest node $highest"]
     return saves, report
-
-
-def quiet_gate_noise(header, folder):
-    """The header with the kit's MOS libraries taken from a copy whose cards set swign = 0.
-
-    With swign = 1 each PSP instance keeps its induced-gate-noise node in the transient equations,
-    and that node's conductance jumps between nearly zero and 1e40 S with the channel charge, which
-    Newton cannot always cross. In a transient the node has no source and carries no current.
-    """
-    found = KIT_MOS_LIBRARY.findall(header)
-    if not found:
-        raise MeasurementError("the header loads no kit MOS library")
-    kit = Path(found[0][0])
-    copy = Path(folder) / "models"
-    if not copy.exists():
-        shutil.copytree(kit, copy)
-        for name in CARD_FILES:
-            text, count = re.subn(r"(?m)(\bswign\s*=\s*)1\.0\b", r"\g<1>0.0", (copy / name).read_text())
-            if count == 0:
-                raise MeasurementError(f"{kit / name} sets no swign = 1.0")
-            (copy / name).write_text(text)
-    return KIT_MOS_LIBRARY.sub(lambda match: f".lib {copy}/{match[2]} {match[3]}", header)
 
 
 def build(template, header, cells, settings, watch=()):
@@ -149,7 +124,7 @@ def main(argv):
     if name == "modulator":
         settings["xin"] = float(spice.environment("SIGNOFF_XIN"))
         watch = inner_nets(cells + Path("cells/sdm.spice").read_text(), "sdm", "xdut.")
-    figures = spice.run(build(argv[1], quiet_gate_noise(header, folder), cells, settings, watch), folder, name)
+    figures = spice.run(build(argv[1], header, cells, settings, watch), folder, name)
     print(f"trim_code = {code}")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

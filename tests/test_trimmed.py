@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from nosdm.netlist import inner_nets, subcircuits
-from nosdm.trimmed import CARD_FILES, node_watch, quiet_gate_noise, set_param, settled_peak, step_floor
+from nosdm.trimmed import node_watch, set_param, settled_peak, step_floor
 from nosdm.waves import MeasurementError
 
 CELLS = """.subckt inner a b vdd
@@ -64,22 +64,3 @@ def test_node_watch_saves_and_reports_every_net():
     assert "print node_low_v node_high_v" in report
 
 
-
-def test_gate_noise_copy_sets_swign_off_and_keeps_other_libraries(tmp_path):
-    kit = tmp_path / "kit"
-    kit.mkdir()
-    for name in CARD_FILES:
-        (kit / name).write_text("+ swgidl = 0.0   swign         =  1.0   qmc = 1.0\n")
-    header = f".lib {kit}/cornerMOShv.lib mos_ss\n.lib {kit}/cornerMOSlv.lib mos_ss\n.lib {kit}/cornerRES.lib res_wcs\n"
-    folder = tmp_path / "run"
-    folder.mkdir()
-    quiet = quiet_gate_noise(header, folder)
-    assert f".lib {folder}/models/cornerMOShv.lib mos_ss" in quiet
-    assert f".lib {kit}/cornerRES.lib res_wcs" in quiet
-    assert "swign         =  0.0" in (folder / "models" / CARD_FILES[0]).read_text()
-    assert "swign         =  1.0" in (kit / CARD_FILES[0]).read_text()
-
-
-def test_gate_noise_copy_refuses_a_header_without_mos():
-    with pytest.raises(MeasurementError):
-        quiet_gate_noise(".lib /kit/cornerRES.lib res_typ\n", "/tmp")
