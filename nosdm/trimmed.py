@@ -108,7 +108,7 @@ def modulator(folder, figures, vdd):
     return {"density": density.weighted_density(register), "density_error": density.density_error(register, xin),
             "x1_peak_v": float(np.max(np.abs(x1))), "x2_peak_v": float(np.max(np.abs(x2))),
             "x2_settled_peak_v": settled_peak(time, x2, falling),
-            "junction_excursion_v": max(-low, high - vdd), "min_step_ps": 1e12 * step_floor(time)}
+            "junction_excursion_v": max(0.0, -low, high - vdd), "min_step_ps": 1e12 * step_floor(time)}
 
 
 def main(argv):
