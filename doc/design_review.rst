@@ -176,7 +176,8 @@ more corners. D1 to D7 are its findings.
    * - D3
      - C_k stepped OTA2's outputs at every DAC edge before OTA2 could answer.
      - medium
-     - D3_FIX
+     - A 100 kohm rppd in series with each C_k spreads the charge over 44 ns. The x2 step within
+       30 ns of a DAC edge fell from 554 to 38 mV at tt, and k0_ratio moved from 0.111 to 0.1108.
      - k0_ratio in rctrim, and x2_peak_v beside x2_settled_peak_v in every modulator run.
    * - D4
      - The ss_cold excursion of x1p to -1.13 V was a collapsed step accepted as a solution.
@@ -187,12 +188,17 @@ more corners. D1 to D7 are its findings.
    * - D5
      - OTA2's common-mode loop crossed at 0.6 MHz against OTA1's 5.4 MHz.
      - medium
-     - D5_FIX
+     - OTA2's common-mode loop now acts on its folding sinks. It crosses at 11.5 MHz at tt (OTA1
+       6.6 MHz), 14.5 MHz at ss_cold and 8.9 MHz at ff_hot, with 95 to 97 degrees of margin.
      - pm_cm_ota2 and the loopgain bench's ugf_cm2_mhz at every corner.
    * - D6
      - Path lag at ff_hot was 19 to 24 ns against the plan's 10 ns.
      - medium
-     - D6_FIX
+     - Kept, with its cost worked out. About 7.5 ns is the resistors' line (6.2 ns on the bridged T)
+       and 9 to 11 ns is C/gm of each single-stage OTA, which only four to five times the OTA
+       current would bring inside 10 ns. In the ideal loop the measured lags leave the SQNR within
+       its 0.5 dB scatter and move the 20 to 100 kHz figure by +0.16 to +0.18 dB, so the model must
+       carry each path's lag.
      - The rctrim bench's lag printout at every corner.
    * - D7
      - Extraction adds capacitance to the summing nodes and outputs of integ1.
