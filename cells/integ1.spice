@@ -54,14 +54,4 @@ xclear4p clear4 trim4 vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p 
 
 xota vdda vssa sp sn outp outn vcm vbp vbpc vbnc vbn ota1
 
-* wire loads
-cw_sp sp vssa 20f
-cw_sn sn vssa 20f
-cw_outp outp vssa 20f
-cw_outn outn vssa 20f
-cw_clear0 clear0 vssa 5f
-cw_clear1 clear1 vssa 5f
-cw_clear2 clear2 vssa 5f
-cw_clear3 clear3 vssa 5f
-cw_clear4 clear4 vssa 5f
 .ends integ1

@@ -96,11 +96,4 @@ xout4n plate4 trim4 out vssa sg13_hv_nmos w=14.4u l=0.45u ng=4 as=4.896p ad=2.73
 xout4p plate4 clear4 out vdda sg13_hv_pmos w=41.6u l=0.4u ng=10 as=9.152p ad=9.152p ps=54.32u pd=54.32u $ covers out above 1.6 V
 xsum4 sum clear4 plate4 vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ only sets the free plate's dc level
 
-* wire
-cw_plate0 plate0 vssa 5f
-cw_plate1 plate1 vssa 5f
-cw_plate2 plate2 vssa 5f
-cw_plate3 plate3 vssa 5f
-cw_plate4 plate4 vssa 5f
-
 .ends trimbank1
