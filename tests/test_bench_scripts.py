@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from nosdm.loopgain import break_loops
+from nosdm.loopgain import LOOPS, break_loops, flat_integrators, loops
 from nosdm.rctrim import PATHS, nearest_code, worst_error
 from nosdm.settle import settle_cycles
 from nosdm.spice import header_at
@@ -103,3 +103,42 @@ def test_break_loops_refuses_a_missing_sense_net():
         break_loops(OTA.replace(" cms ", " other "))
     with pytest.raises(MeasurementError):
         break_loops(OTA.replace(".subckt ota", ".subckt amp"))
+
+
+FLAT = """.subckt integ1 vdda vssa inp inn outp outn
+X0 xota_foldn sp xota_tail xota_tail sg13_hv_pmos w=18u l=0.9u
+X1 xota_foldp sn xota_tail xota_tail sg13_hv_pmos w=18u l=0.9u
+X2 xota_cmx xota_cms xota_cmtail vssa sg13_hv_nmos w=10u l=1u
+X3 sp outn cap_cmim l=10.28u w=10.28u
+X4 outn trim0 sp vssa sg13_hv_nmos w=1u l=0.45u
+C0 sp vssa 2f
+.ends integ1
+.subckt integ2 vdda vssa inp inn outp outn
+xota vdda vssa sp sn outp outn vcm ota2
+.ends integ2
+"""
+
+
+def test_break_loops_moves_gates_of_a_flat_integrator():
+    text = break_loops(FLAT + OTA.replace(".subckt ota ", ".subckt ota2 ").replace(".ends ota", ".ends ota2"))
+    assert "X0 xota_foldn xota_inp_gate xota_tail xota_tail" in text
+    assert "X1 xota_foldp xota_inn_gate xota_tail xota_tail" in text
+    assert "X2 xota_cmx xota_cms_gate xota_cmtail vssa" in text
+    assert "X4 outn trim0 sp vssa" in text and "X3 sp outn cap_cmim" in text and "C0 sp vssa 2f" in text
+    assert "xm1 f1 inp_gate tail vdda" in text
+
+
+def test_flat_integrators_are_found_and_probed_by_their_own_names():
+    assert flat_integrators(FLAT) == {"integ1"}
+    table = loops({"integ1"})
+    assert table["dm1"] == [("p", "xi1.xota_inp_gate", "xi1.sp", 1), ("n", "xi1.xota_inn_gate", "xi1.sn", -1)]
+    assert table["cm1"] == [("c", "xi1.xota_cms_gate", "xi1.xota_cms", 1)]
+    assert table["cm2"] == [("c", "xi2.xota.cms_gate", "xi2.xota.cms", 1)]
+    assert loops() == LOOPS and LOOPS["dm2"][0] == ("p", "xi2.xota.inp_gate", "xi2.sp", 1)
+
+
+def test_flat_integrator_without_its_sense_gate_is_refused():
+    with pytest.raises(MeasurementError):
+        break_loops(FLAT.replace("xota_cms xota_cmtail", "other xota_cmtail"))
+    with pytest.raises(MeasurementError):
+        break_loops(FLAT.replace(" sp xota_tail", " spx xota_tail"))
