@@ -326,7 +326,6 @@ proc resistor_row {} {
         sensep [chain outp sensep cms 40] sensen [chain outn sensen cms 40]]
     set used [dict create]
     set items {}
-    set dummy {res_dummy 123 vssa vssa}
 
     # sense strings split round the input and dac array, p n n p in each block
     set sense {}

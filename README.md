@@ -84,6 +84,88 @@ The whole `.ci/run` on a clean clone with eight cores took 56 minutes (01:10 to 
 machine), most of it in the nine 320-cycle modulator runs. It ended SIGNOFF OPEN with every item
 that failed listed in `signoff/pending`.
 
+## Drawn first integrator
+
+integ1 is drawn by `layout/integ1.tcl`, a Magic script that calls the kit's device generators
+(sg13_hv_pmos and sg13_hv_nmos each inside its own guard ring, rppd, cap_cmim) and wires them by
+hand-placed rules. The devices stand in rows. Sources, drains and guard-ring taps leave on Metal2
+upwards, and gates and the lower ends of resistors and capacitors leave on Metal4 downwards, into
+the channel between two rows, where each net has a Metal3 track. Nets that reach more than one
+channel, and every port, also get a Metal4 trunk along the left edge, and the ports are labelled
+on their trunks.
+
+The OTA1 input pair is a cross-quad. Each input transistor is drawn as two halves of eight
+fingers (w = 18 um, l = 0.9 um), placed A B in one row and B A in the row above, with two-finger
+dummies tied to the tail at both ends of each row. The folding sinks are split into halves of 11
+fingers in the same crossed way, and the tail into two halves of 19 fingers. R_in1 and R_dac1 are
+one array of 32 segments in the order inp, dacn, dacp, inn, inn, dacp, dacn, inp, repeated four
+times, so that the input and DAC resistors of each side share their gradients, with a dummy at
+each end. The CMFB sense strings stand in blocks of p n n p on both sides of that array, again
+with dummies. The two trim banks share one array of 12 columns by 11 units. Its columns run
+p n n p three times, so the k-th column of each bank sits beside the k-th column of the other and
+both are filled in the same order. The summing nodes are the units' top plates, joined in
+TopMetal1. The cell is 249.6 um by 472.9 um (0.118 mm²), against the 0.06 to 0.08 mm² that the
+architecture estimated, mostly because of the routing channels, the guard ring round each device
+and the 14 um pitch of the MIM units.
+
+![integ1 as drawn, from make layout](doc/figures/integ1_layout.png)
+
+| Change to the schematic | Reason |
+|---|---|
+| Each 2.5 Mohm CMFB sense string is 40 segments of 123 um, not 8 of 615 um | straight segments of the same length as R_in1's, at the same total |
+| The cw_ wire-load capacitors in integ1, ota1 and trimbank1 are removed | a drawn block takes its wiring from extraction |
+| The input pair, the sinks and the tail are drawn in parallel halves | cross-quad and crossed sinks; LVS merges parallel devices, so the schematic keeps one instance |
+| Bit 3's PMOS switch is drawn with fingers of 3.465 um (20.79 um against 20.8 um) | the generator's 5 nm grid; within LVS's 1% |
+
+`make layout extract` gives zero errors in the kit's KLayout deck (run on one thread, density
+rules left out) and an LVS match. `signoff run signoff/integ1.toml -j 2` ended SIGNOFF PASS:
+DRC, LVS, extraction (6.34 pF of wiring capacitance in all), the psrr row on the extracted cell at
+three corners with five samples each, and the planted layout fault, which LVS caught. Extraction
+is C only.
+
+| Net pair | sp, sn | outp, outn | foldp, foldn (OTA1) |
+|---|---|---|---|
+| extracted capacitance on each net, total | 439, 432 fF | 441, 432 fF | 275, 262 fF |
+
+The largest shares are couplings between the two halves where their trunks run side by side
+(sp to sn 123 fF, foldp to foldn 104 fF).
+
+Figures of the extracted integ1 against the schematic of the same netlists (integ1 without wire
+loads, `--schematic`), each from one `signoff sim` run of the models configuration made for this
+comparison (runs named BENCH_ext_CORNER and BENCH_sch_CORNER):
+
+| Bench | Figure | tt, extracted / schematic | ss_cold | ff_hot |
+|---|---|---|---|---|
+| loopgain | OTA1 differential phase margin (pm_dm1) | 61.58 / 70.31 deg | 61.14 / 69.34 deg | 62.14 / 71.30 deg |
+| loopgain | OTA1 differential unity-gain frequency | 41.1 / 77.1 MHz | 47.8 / 89.3 MHz | 34.8 / 65.2 MHz |
+| loopgain | OTA1 common-mode phase margin (pm_cm1) | 125.67 / 103.07 deg | 115.34 / 95.47 deg | 110.49 / 116.77 deg |
+| loopgain | OTA1 common-mode unity-gain frequency | 2.10 / 8.38 MHz | 3.45 / 10.65 MHz | 0.82 / 5.88 MHz |
+| loopgain | OTA2 margins, differential and common mode | 88.16, 91.65 / 88.16, 91.81 deg | 88.09, 108.13 / 88.09, 108.12 deg | 87.27, 79.22 / 87.27, 79.48 deg |
+| rctrim | code chosen at 27 C, 3.3 V | 13 / 14 | 5 / 6 | 25 / 26 |
+| rctrim | worst RC·fs error at that code (rc_trim) | 2.383 / 0.893 % | 3.044 / 0.945 % | 2.596 / 2.892 % |
+| rctrim | RC·fs error of in1 and in2 at that code | 0.451, -2.282 / -0.893, -0.250 % | 0.161, -2.939 / -0.945, -0.516 % | 2.588, 1.208 / 1.936, 2.892 % |
+| rctrim | RC·fs error at code 15 (rc_before_trim) | 3.145 / 1.784 % | 22.965 / 21.292 % | 15.712 / 16.431 % |
+| rctrim | lag of the in1 and dac1 paths | 19.96, 20.74 / 16.79, 16.79 ns | 18.76, 19.58 / 15.74, 15.74 ns | 22.34, 23.10 / 19.15, 19.15 ns |
+| psrr | least supply rejection of 5 samples | 88.02 / 81.51 dB | 87.11 / 93.24 dB | 88.84 / 97.60 dB |
+
+The extracted psrr figures are those of the sign-off run above (build/signoff/integ1). In the
+schematic run at tt, samples 3 and 4 settled at an operating point with x1 at 0.05 V and the
+servo's DAC offset near 100 V, so their 81.5 dB is no measurement of the integrator. Every
+extracted sample settled with its DAC offset within 1.5 mV and x1's common mode within 15 mV of
+1.65 V.
+
+Extraction roughly halves OTA1's differential unity-gain frequency and takes 8 to 9 degrees from
+its differential margin, which stays above the 55 degree limit but below the plan's 65 degree
+target (see `doc/failures/integ1-extracted-margin.md`). Integrator 1's time constants come out
+0.9 to 1.4% longer than on the schematic (code 15, before trim), from the wiring capacitance
+across the integrating capacitors and the slower OTA. The shared code therefore moves one step
+down at each corner, and integ2, still a schematic, is left 2.3 to 3.0% off at tt and ss_cold. The extracted supply rejection is
+87.1 to 88.9 dB over all 15 samples, with a spread of 0.1 dB at each corner, so it is set by an
+asymmetry of the drawn cell, not by mismatch.
+
+The modulator, startup and power benches now simulate the extracted integ1 too. None of them was
+rerun on it.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine:
@@ -92,6 +174,7 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | `make sim` | Runs the whole modulator on transistors at tt with a DC input of 0.5 of full scale, and prints the bitstream density and the integrator swing. `make sim CORNER=ss VDD=3.0 TEMP=-40 XIN=-0.5` runs it elsewhere. |
 | `make test` | Runs the project's own tests (`python3 -m pytest -q tests`). |
+| `make layout extract` | Draws integ1 into `build/layout`, runs the kit's KLayout DRC on one thread, redraws `doc/figures/integ1_layout.png`, and runs LVS and C-only extraction through `signoff extract`. Every configuration that simulates integ1 needs `make layout` first. |
 
 Further targets run one bench at one corner (`make loopgain CORNER=ff`, and likewise `rctrim`,
 `psrr`, `power`, `startup`, and the block benches `dac` and `levelup`). `make comparator` runs
@@ -122,11 +205,12 @@ runs `make test`, runs `signoff run` on each configuration in `signoff/`, and pr
 | `nosdm/` | measurement scripts of the benches (bit density, start-up, loop gain, RC trim) |
 | `signoff/` | sign-off configuration, the copied limits and the pending list |
 | `scripts/` | generators of the README's results table and the plots in `doc/figures` |
+| `layout/` | the Magic script that draws integ1, and the GDS fix-up that follows it |
+| `tests/` | tests of the measurement scripts and of the segmented resistor model |
+| `doc/` | datasheet, design review and notes on design failures |
 
 ## Not built yet
 
 The real-number model, the production trim procedure, the companion logic `sdm_ctrl` with its
-flow, the drawn first integrator and the alias bench are not built yet. Each stands in
+flow and the alias bench are not built yet. Each stands in
 `signoff/pending` with its reason, as do the rows that wait for them.
-| `tests/` | tests of the measurement scripts and of the segmented resistor model |
-| `doc/` | datasheet, design review and notes on design failures |
