@@ -127,8 +127,8 @@ is C only.
 |---|---|---|---|
 | extracted capacitance on each net, total | 439, 432 fF | 441, 432 fF | 275, 262 fF |
 
-The largest shares are couplings between the two halves where their trunks run side by side
-(sp to sn 123 fF, foldp to foldn 104 fF).
+The largest shares are couplings between the two halves, largely where their trunks run side by
+side (sp to sn 123 fF, foldp to foldn 104 fF).
 
 Figures of the extracted integ1 against the schematic of the same netlists (integ1 without wire
 loads, `--schematic`), each from one `signoff sim` run of the models configuration made for this
@@ -156,12 +156,12 @@ extracted sample settled with its DAC offset within 1.5 mV and x1's common mode 
 
 Extraction roughly halves OTA1's differential unity-gain frequency and takes 8 to 9 degrees from
 its differential margin, which stays above the 55 degree limit but below the plan's 65 degree
-target (see `doc/failures/integ1-extracted-margin.md`). Integrator 1's time constants come out
-0.9 to 1.4% longer than on the schematic (code 15, before trim), from the wiring capacitance
+target (see the failure note "OTA1 margin after extraction"). Integrator 1's time constants come
+out 0.9 to 1.4% longer than on the schematic (code 15, before trim), from the wiring capacitance
 across the integrating capacitors and the slower OTA. The shared code therefore moves one step
-down at each corner, and integ2, still a schematic, is left 2.3 to 3.0% off at tt and ss_cold. The extracted supply rejection is
-87.1 to 88.9 dB over all 15 samples, with a spread of 0.1 dB at each corner, so it is set by an
-asymmetry of the drawn cell, not by mismatch.
+down at each corner, and integ2, still a schematic, is left 2.3 to 3.0% off at tt and ss_cold.
+The extracted supply rejection is 87.1 to 88.9 dB over all 15 samples, with a spread of 0.1 dB at
+each corner, so it is set by an asymmetry of the drawn cell, not by mismatch.
 
 The modulator, startup and power benches now simulate the extracted integ1 too. None of them was
 rerun on it.
