@@ -88,7 +88,7 @@ def bias_nets(netlist, cell):
 
 
 def deck(header, cells, loop, injection, table=LOOPS):
-    ota_bias = bias_nets(cells, "ota1")[7:]
+    ota_bias = bias_nets(cells, "integ1")[9:13]
     bias1 = " ".join(f"{net}1" for net in ota_bias)
     bias2 = " ".join(f"{net}2" for net in ota_bias)
     lines = [f"loop gain {loop} {injection}", header, ".include cells_broken.spice", "",

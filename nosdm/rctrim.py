@@ -23,7 +23,7 @@ def bits(code):
 
 
 def circuit(header, cells):
-    ota_bias = bias_nets(cells, "ota1")[7:]
+    ota_bias = bias_nets(cells, "integ1")[9:13]
     bias1 = " ".join(f"{net}1" for net in ota_bias)
     bias2 = " ".join(f"{net}2" for net in ota_bias)
     return [header, ".include cells.spice", "",
@@ -39,24 +39,36 @@ def circuit(header, cells):
             "cw_x1p x1p 0 20f", "cw_x1n x1n 0 20f", "cw_x2p x2p 0 20f", "cw_x2n x2n 0 20f", *DC_PATHS]
 
 
-def control(codes, vdd):
+def excitations():
+    """The paths grouped by the sources they drive, so that paths sharing a drive share one ac run."""
+    groups = {}
+    for path, (driven, *_) in PATHS.items():
+        groups.setdefault(tuple(sorted(driven.items())), []).append(path)
+    return groups
+
+
+def control(codes, vdd, with_k=True):
+    # every ac run solves its own operating point, which dominates on an extracted integrator
     lines = [".control"]
     for code in codes:
         lines += [f"alter vt{bit} dc = {vdd * value}" for bit, value in enumerate(bits(code))]
-        for path, (driven, (outp, outn), (inp, inn), _, _) in PATHS.items():
-            lines += [f"alter @{source}[acmag] = {driven.get(source, 0)}" for source in SOURCES]
+        for driven, paths in excitations().items():
+            lines += [f"alter @{source}[acmag] = {dict(driven).get(source, 0)}" for source in SOURCES]
+            lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+            for path in paths:
+                _, (outp, outn), (inp, inn), _, _ = PATHS[path]
+                lines += [f"let h = (v({outp}) - v({outn})) / (v({inp}) - v({inn}))",
+                          f"let mag_{path}_{code} = mag(h)", f"let ph_{path}_{code} = ph(h)",
+                          f"print mag_{path}_{code} ph_{path}_{code}"]
+        if with_k:
+            lines += [f"alter @{source}[acmag] = {0.5 if source.startswith('vk2') else 0}" for source in SOURCES]
             lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-                      f"let h = (v({outp}) - v({outn})) / (v({inp}) - v({inn}))",
-                      f"let mag_{path}_{code} = mag(h)", f"let ph_{path}_{code} = ph(h)",
-                      f"print mag_{path}_{code} ph_{path}_{code}"]
-        lines += [f"alter @{source}[acmag] = {0.5 if source.startswith('vk2') else 0}" for source in SOURCES]
-        lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-                  f"let kratio_{code} = mag((v(x2p) - v(x2n)) / (v(k2p) - v(k2n)))", f"print kratio_{code}"]
+                      f"let kratio_{code} = mag((v(x2p) - v(x2n)) / (v(k2p) - v(k2n)))", f"print kratio_{code}"]
     return lines + [".endc", ".end", ""]
 
 
-def sweep(folder, name, header, cells, codes, vdd):
-    deck = "\n".join([f"rc trim {name}", *circuit(header, cells), *control(codes, vdd)])
+def sweep(folder, name, header, cells, codes, vdd, with_k=True):
+    deck = "\n".join([f"rc trim {name}", *circuit(header, cells), *control(codes, vdd, with_k)])
     figures = spice.run(deck, folder, name)
     result = {}
     for code in codes:
@@ -91,14 +103,14 @@ def nearest_code(results):
 
 
 def search(folder, header, cells, vdd):
-    """RC is linear in the code, so the two ends place the estimate and its neighbours are measured."""
-    ends = sweep(folder, "production_ends", header, cells, [CODES[0], CODES[-1]], vdd)
+    """RC is linear in the code, so the two ends place the estimate, and it and its two neighbours are measured."""
+    ends = sweep(folder, "production_ends", header, cells, [CODES[0], CODES[-1]], vdd, with_k=False)
     low, high = mean_error(ends[CODES[0]]), mean_error(ends[CODES[-1]])
     if (low > 0) == (high > 0):
         return ends
     estimate = CODES[0] + (CODES[-1] - CODES[0]) * low / (low - high)
-    near = [code for code in range(int(estimate) - 1, int(estimate) + 3) if code in CODES and code not in ends]
-    return ends | sweep(folder, "production_near", header, cells, near, vdd)
+    near = [code for code in range(round(estimate) - 1, round(estimate) + 2) if code in CODES and code not in ends]
+    return ends | sweep(folder, "production_near", header, cells, near, vdd, with_k=False)
 
 
 def main():
