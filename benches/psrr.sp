@@ -49,6 +49,11 @@ let offset_mv = 1000 * (v(dacp) - v(dacn))
 let x1_cm_v = (v(x1p) + v(x1n)) / 2
 let x1_diff_mv = 1000 * (v(x1p) - v(x1n))
 print offset_mv x1_cm_v x1_diff_mv
+* a servo that railed leaves integ1 in triode, where the ac result means nothing
+if abs(offset_mv) > 100 | abs(x1_cm_v - 1.65) > 0.2 | abs(x1_diff_mv) > 20
+  echo error: the dc servo did not settle integ1 at its operating point
+  quit 1
+end
 
 alter @vinp[acmag] = 0.5
 alter @vinn[acmag] = 0.5
