@@ -1,6 +1,8 @@
 * clock, inputs and code pins through their source resistance, the macro, and its bitstream register
 .param rsrc=1k
 
+* The bench runner writes this pulse as the same waveform in pwl, with five extra points of
+* equal level before each edge, so that ngspice enters the edge in steps of a few times.
 vclk clks 0 pulse(0 {vddd} 0.5u 1n 1n 499n 1u)
 rclk clks clk {rsrc}
 vinp inps 0 {1.65 + xin/2}

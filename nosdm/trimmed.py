@@ -49,6 +49,26 @@ def node_watch(nets):
     return saves, report
 
 
+APPROACH = [40e-9, 12e-9, 4e-9, 1.3e-9, 0.4e-9]
+CLOCK = re.compile(r"(?m)^vclk (\S+) (\S+) pulse\(0 \{vddd\} ([\d.]+)u ([\d.]+)n ([\d.]+)n ([\d.]+)n ([\d.]+)u\)$")
+
+
+def clock_pwl(delay, rise, fall, width, period, stop):
+    """Time and level points of the bench clock, with extra points of the same level before each edge.
+
+    ngspice starts a step after a breakpoint at a tenth of the gap to the next one, so an edge
+    met straight after a 50 ns step cuts the step by several hundred at once. The extra points
+    bring the step down in stages of about three, and the waveform stays the pulse it replaces.
+    """
+    points, start = [(0.0, 0)], delay
+    while start < stop:
+        for edge, length, level in ((start, rise, 1), (start + rise + width, fall, 0)):
+            points += [(edge - lead, 1 - level) for lead in APPROACH if edge - lead > points[-1][0]]
+            points += [(edge, 1 - level), (edge + length, level)]
+        start += period
+    return points
+
+
 def build(template, header, cells, settings, watch=()):
     text = Path(template).read_text()
     title, body = text.split("\n", 1)
@@ -58,8 +78,19 @@ def build(template, header, cells, settings, watch=()):
     body, count = re.subn(r"(?m)^\.include \.\./cells/sdm\.spice$", f".include cells.spice\n.include {Path.cwd() / 'cells/sdm.spice'}\n.include {standard}", body)
     if count != 1:
         raise MeasurementError(f"{template} does not include the sdm cell")
-    drive = Path(template).with_name("sdm_drive.inc")
-    body = body.replace(".include sdm_drive.inc", drive.read_text())
+    drive = Path(template).with_name("sdm_drive.inc").read_text()
+    pulse = CLOCK.search(drive)
+    if not pulse:
+        raise MeasurementError("sdm_drive.inc has no clock pulse of the expected form")
+    stop = float(re.search(r"(?m)^\.tran \S+ (\S+)u", body)[1]) * 1e-6 if re.search(r"(?m)^\.tran \S+ (\S+)u", body) else None
+    if stop is None:
+        raise MeasurementError(f"{template} has no .tran line with its stop time in us")
+    delay, rise, fall, width, period = (float(pulse[3]) * 1e-6, float(pulse[4]) * 1e-9, float(pulse[5]) * 1e-9,
+                                        float(pulse[6]) * 1e-9, float(pulse[7]) * 1e-6)
+    points = clock_pwl(delay, rise, fall, width, period, stop)
+    rows = [f"+ {time:.6e} {'{vddd}' if level else 0}" for time, level in points]
+    drive = drive.replace(pulse[0], f"vclk {pulse[1]} {pulse[2]} pwl(\n" + "\n".join(rows) + "\n+ )")
+    body = body.replace(".include sdm_drive.inc", drive)
     step = os.environ.get("NOSDM_MAXSTEP")
     if step:
         body, count = re.subn(r"(?m)^(\.tran \S+ \S+ \S+) \S+$", rf"\1 {step}", body)

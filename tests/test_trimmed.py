@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from nosdm.netlist import inner_nets, subcircuits
-from nosdm.trimmed import node_watch, set_param, settled_peak, step_floor
+from nosdm.trimmed import build, clock_pwl, node_watch, set_param, settled_peak, step_floor
 from nosdm.waves import MeasurementError
 
 CELLS = """.subckt inner a b vdd
@@ -64,3 +64,39 @@ def test_node_watch_saves_and_reports_every_net():
     assert "print node_low_v node_high_v" in report
 
 
+
+
+def pulse(time, delay=0.5e-6, rise=1e-9, fall=1e-9, width=499e-9, period=1e-6):
+    phase = (time - delay) % period if time >= delay else -1
+    if phase < 0:
+        return 0.0
+    if phase < rise:
+        return phase / rise
+    if phase < rise + width:
+        return 1.0
+    if phase < rise + width + fall:
+        return 1 - (phase - rise - width) / fall
+    return 0.0
+
+
+def test_clock_pwl_is_the_pulse_it_replaces():
+    points = clock_pwl(0.5e-6, 1e-9, 1e-9, 499e-9, 1e-6, 5e-6)
+    times = np.array([time for time, _ in points])
+    levels = np.array([level for _, level in points], dtype=float)
+    assert np.all(np.diff(times) > 0)
+    probe = np.linspace(0, 4.9e-6, 20011)
+    assert np.max(np.abs(np.interp(probe, times, levels) - [pulse(time) for time in probe])) < 1e-6
+    before = times[(times > 0.45e-6) & (times < 0.5e-6)]
+    assert len(before) == 5 and before[-1] == pytest.approx(0.4996e-6)
+
+
+def test_build_refuses_a_clock_it_cannot_read(tmp_path, monkeypatch):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "sdm_drive.inc").write_text("vclk clks 0 sin(0 1 1meg)\n")
+    (benches / "modulator.sp").write_text("title\n.include ../cells/sdm.spice\n.include sdm_drive.inc\n.tran 250n 321u 0 50n\nrun\n")
+    (tmp_path / "cells").mkdir()
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        build(str(benches / "modulator.sp"), "", "", {})
