@@ -1,4 +1,4 @@
-# Step collapse in the kit's MOS cards
+# Step collapse at the clock edges
 
 Modulator runs at reltol 1e-3 with a 50 ns step limit stopped with "timestep too small" at a
 clock edge (ff_hot at 34.5 us, ss_cold at 56.5 us, tt at 35 to 59 us). With reltol 1e-4 and a
@@ -15,32 +15,30 @@ on the whole modulator or on a cut-down deck at ff_hot, still stopped: every rpp
 ideal resistor, every cap_cmim by a plain capacitor without its 55 mohm plate resistance, the trim
 banks by fixed capacitors, either OTA by a behavioural transconductor, the DAC by behavioural
 drivers, the bench flip-flop, the code level shifters, the level-down shifter or the retimer
-removed, the comparator's kickback dummies removed, pivrel 0.1, pivtol up to 1e-9, itl4 = 200,
-maxord = 1, and breakpoints placed every few hundred picoseconds after each clock edge. A clkh
-driven straight from a pulse source ran through, because its edges then lie on breakpoints, but
-the same clkh from a tanh source without breakpoints stopped within two cycles.
+removed, the comparator's kickback dummies removed, a smaller clock buffer in the shifter, pivrel
+0.1, pivtol up to 1e-9, itl4 = 200 and maxord = 1. A copy of the kit's MOS cards with induced gate
+noise off (swign = 0) ran four decks through and then stopped the next one at 34.5 us, so those
+passes were chance. A clkh driven straight from a pulse source ran through, and the same clkh
+from a tanh source, which sets no breakpoints, stopped within two cycles.
 
 ## Cause
 
-The kit's PSP 103.6 cards set swign = 1 (induced gate noise). The compiled model keeps the noise
-correlation node NOI in every analysis, with a real branch I = V(NOI)/mig. mig is bias-dependent
-and becomes very large towards weak inversion, so the node's conductance falls towards zero, but
-the model sets mig = 1e-40 as soon as the normalised gate voltage xg drops to zero, which makes
-the conductance jump to 1e40 S. Every clock edge swings some gates through flat band against
-their bulk (the DAC's PMOS on a vrefp bulk and the level-down shifter's PMOS on a vddd bulk reach
-accumulation, for example), so Newton meets that jump at each edge and, once an attempt fails,
-does not recover at any shorter step. A copy of the kit's model cards with swign = 0, used only
-for this test, let the whole modulator run all 320 cycles at ff_hot and at ss_cold (xin = 0.5,
-where both had stopped), and let the two cut-down decks that stopped in the first few cycles run
-through.
+Every stop came at the first step after a clock breakpoint. There ngspice cuts the integration
+order to one and starts with a tenth of the gap to the next breakpoint, 0.1 ns at a 1 ns edge,
+straight after steps of up to 50 ns, a cut of several hundred. The kit's MOS (PSP 103.6) and rppd
+(r3_cmc) are OSDI models, which evaluate at the last Newton iterate, and reading ngspice's OSDI
+load and transient loop shows that after a failed Newton attempt the retry starts from that
+failed iterate rather than from the last accepted solution. So the first failed attempt at the
+edge is never recovered, and the step falls to delmin. Which device makes the first attempt fail
+was not found. The cause therefore lies in the simulator's step control against these models,
+not in a block of the macro.
 
 ## Fix
 
-In a transient the NOI node has no source, so it carries no current and leaves every device
-current and charge unchanged, whatever swign is. The transient benches of the whole modulator
-(modulator, startup and power) therefore set swign = 0 in every MOS card of the deck with
-altermod, after the circuit is set up and before the run. AC, noise and operating-point benches
-keep the kit's cards as they are. RESULTS_PLACEHOLDER
+The bench runner writes the bench clock as the same 1 ns-edge waveform in pwl, with five extra
+points of equal level 40, 12, 4, 1.3 and 0.4 ns before every edge. Each point is a breakpoint,
+so the step comes down in stages of about three and enters the edge at about 40 ps. The first
+test, on the tt deck at xin = 0 that had stopped at 34.5 us, ran all 321 cycles. RESULTS_PLACEHOLDER
 
 Every modulator run also prints the distance beyond a rail that any inner net of the macro
 reached (junction_excursion_v) and the shortest accepted step (min_step_ps), held by the rows
