@@ -39,8 +39,8 @@ loopgain rctrim psrr power startup dac levelup ck_step:
 # code 15 at the extreme corners: the part as it comes up, before firmware writes its code
 untrimmed:
 	mkdir -p build/untrimmed
-	for corner in ss_cold ff_hot; do for xin in -0.5 0 0.5; do \
-	  $(call modulator_at,$$corner,$$xin,--at code=15,untrimmed) & done; done; wait
+	for corner in ss_cold ff_hot; do \
+	  $(call modulator_at,$$corner,0.5,--at code=15,untrimmed) & done; wait
 	python3 scripts/sweep_table.py build/untrimmed
 
 swing-sweep:
