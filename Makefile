@@ -4,11 +4,14 @@ XIN ?= 0.5
 VDD ?=
 TEMP ?=
 JOBS ?= 8
+SWEEP_JOBS ?= 2
+CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot
+CROSSING_BENCHES ?= loopgain rctrim psrr comparator dac levelup edges startup
 
 corner_name = $(or $(filter $(1),tt ss_cold ff_hot),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(error CORNER=$(1) is none of tt ss ff ss_cold ff_hot))
 conditions = --at xin=$(XIN) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim comparator loopgain rctrim psrr power startup dac levelup test signoff pending clean
+.PHONY: sim comparator loopgain rctrim psrr power startup dac levelup edges offsets crossings test signoff pending clean
 
 sim:
 	signoff sim $(CONFIG) modulator --corner $(call corner_name,$(CORNER)) $(conditions) --out build/sim
@@ -16,8 +19,21 @@ sim:
 comparator:
 	signoff sim $(CONFIG) comparator --corner $(call corner_name,$(or $(filter-out tt,$(CORNER)),ss_cold)) --out build/comparator
 
-loopgain rctrim psrr power startup dac levelup:
+loopgain rctrim psrr power startup dac levelup edges:
 	signoff sim $(CONFIG) $@ --corner $(call corner_name,$(CORNER)) --out build/$@
+
+offsets:
+	signoff sim sweeps/offsets.toml ota1_offset comparator_offset --corner tt,ss_cold,ff_hot -j $(SWEEP_JOBS) --out build/offsets
+	python3 scripts/sweep_tables.py spread build/offsets/spec/values.csv > build/offsets/spread.md
+	@cat build/offsets/spread.md
+
+# every crossing runs even when one fails, and the target still fails at the end
+crossings:
+	@status=0; for corner in $(CROSSINGS); do \
+	  signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(SWEEP_JOBS) --out build/crossings/$$corner || status=1; \
+	done; \
+	python3 scripts/sweep_tables.py corners $(foreach corner,$(CROSSINGS),$(corner)=build/crossings/$(corner)/spec/table.md) > build/crossings/table.md || status=1; \
+	cat build/crossings/table.md; exit $$status
 
 test:
 	python3 -m pytest -q tests

@@ -1,0 +1,121 @@
+"""Tables for the documents from signoff sim runs: mismatch spread per corner, and one column per corner."""
+
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+VALUE_COLUMNS = {"row", "where", "value", "unit"}
+TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+
+
+class TableError(ValueError):
+    pass
+
+
+def read_values(text, source="values"):
+    records = list(csv.DictReader(text.splitlines()))
+    if not records or not VALUE_COLUMNS <= set(records[0]):
+        raise TableError(f"{source}: not a values table of a signoff run")
+    for record in records:
+        try:
+            record["value"] = float(record["value"])
+        except (TypeError, ValueError):
+            raise TableError(f"{source}: {record['row']} at {record['where']} has no number") from None
+        if not math.isfinite(record["value"]) or not record["where"]:
+            raise TableError(f"{source}: {record['row']} has a value that is not a figure")
+    return records
+
+
+def spread(records):
+    """Count, mean, sample sigma, least and greatest of each row at each corner."""
+    groups = {}
+    for record in records:
+        corner = record["where"].split()[0]
+        groups.setdefault((record["row"], corner), []).append(record)
+    result = {}
+    for key, group in groups.items():
+        numbers = [record["value"] for record in group]
+        mean = sum(numbers) / len(numbers)
+        sigma = math.sqrt(sum((x - mean) ** 2 for x in numbers) / (len(numbers) - 1)) if len(numbers) > 1 else float("nan")
+        result[key] = {"count": len(numbers), "mean": mean, "sigma": sigma, "least": min(numbers),
+                       "greatest": max(numbers), "unit": group[0]["unit"]}
+    return result
+
+
+def spread_table(result):
+    lines = ["| Row | Corner | Samples | Mean | Sigma | Least | Greatest | Unit |", "|---|---|---|---|---|---|---|---|"]
+    for (row, corner), figures in sorted(result.items()):
+        lines.append(f"| {row} | {corner} | {figures['count']} | {figures['mean']:.3g} | {figures['sigma']:.3g} "
+                     f"| {figures['least']:.3g} | {figures['greatest']:.3g} | {figures['unit']} |")
+    return "\n".join(lines)
+
+
+def read_table(text, source="table"):
+    """The rows of a spec/table.md that signoff leaves, keyed by the row's description."""
+    lines = [line.strip() for line in text.splitlines() if line.strip().startswith("|")]
+    if len(lines) < 3:
+        raise TableError(f"{source}: no rows")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if header != TABLE_COLUMNS:
+        raise TableError(f"{source}: not a spec table of a signoff run")
+    rows = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(TABLE_COLUMNS):
+            raise TableError(f"{source}: a row has {len(cells)} cells")
+        rows[cells[0]] = dict(zip(TABLE_COLUMNS, cells))
+    return rows
+
+
+def corner_table(tables):
+    """One line for each row, one column for each corner, as each corner's run judged it."""
+    corners = list(tables)
+    names = []
+    for corner in corners:
+        names += [name for name in tables[corner] if name not in names]
+    lines = ["| Row | Limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for name in names:
+        limit = next(tables[corner][name]["Limit"] for corner in corners if name in tables[corner])
+        cells = []
+        for corner in corners:
+            row = tables[corner].get(name)
+            if row is None:
+                cells.append("not run")
+            elif row["Worst"] in ("", "-", "—"):
+                cells.append(row["Status"])
+            else:
+                cells.append(f"{row['Worst']} {row['Unit']} ({row['Status']})".replace(" ()", ""))
+        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    spread_command = commands.add_parser("spread", help="mean and sigma from values.csv files")
+    spread_command.add_argument("values", type=Path, nargs="+")
+    corner_command = commands.add_parser("corners", help="merge spec/table.md files, given as CORNER=PATH")
+    corner_command.add_argument("tables", nargs="+")
+    options = parser.parse_args(arguments)
+    try:
+        if options.command == "spread":
+            records = []
+            for path in options.values:
+                records += read_values(path.read_text(), str(path))
+            print(spread_table(spread(records)))
+        else:
+            tables = {}
+            for item in options.tables:
+                corner, separator, path = item.partition("=")
+                if not separator:
+                    raise TableError(f"{item}: give CORNER=PATH")
+                tables[corner] = read_table(Path(path).read_text(), path)
+            print(corner_table(tables))
+    except (TableError, OSError) as error:
+        sys.exit(f"error: {error}")
+
+
+if __name__ == "__main__":
+    main()

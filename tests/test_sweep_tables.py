@@ -1,0 +1,83 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from sweep_tables import TableError, corner_table, main, read_table, read_values, spread  # noqa: E402
+
+VALUES = """row,where,value,unit,netlist
+comparator_offset,tt sample 1,1.0,mV,schematic
+comparator_offset,tt sample 2,3.0,mV,schematic
+comparator_offset,tt sample 3,-4.0,mV,schematic
+comparator_offset,ss_cold sample 1,2.0,mV,schematic
+"""
+
+TABLE_TT = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Differential phase margin of OTA1 in its integrator | at least 55 | 72.3 | deg | tt | 72.3 | 72.3 | met on the schematic |
+| Comparator kickback | at most 20 | 6.0 | mV | tt | 6.0 | 6.0 | met on the schematic |
+"""
+
+TABLE_HOT = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Differential phase margin of OTA1 in its integrator | at least 55 | 41.0 | deg | ff_wcs_hot | 41.0 | 41.0 | missed on the schematic |
+"""
+
+
+def test_spread_known_answer():
+    result = spread(read_values(VALUES))
+    tt = result[("comparator_offset", "tt")]
+    assert tt["count"] == 3
+    assert tt["mean"] == pytest.approx(0.0)
+    assert tt["sigma"] == pytest.approx(math.sqrt(13.0))
+    assert (tt["least"], tt["greatest"]) == (-4.0, 3.0)
+    assert result[("comparator_offset", "ss_cold")]["count"] == 1
+
+
+def test_spread_least_and_greatest_in_either_order():
+    lines = VALUES.splitlines()
+    reversed_values = "\n".join([lines[0]] + lines[:0:-1])
+    for text in (VALUES, reversed_values):
+        tt = spread(read_values(text))[("comparator_offset", "tt")]
+        assert (tt["least"], tt["greatest"]) == (-4.0, 3.0)
+
+
+def test_garbled_values_fail():
+    with pytest.raises(TableError):
+        read_values("")
+    with pytest.raises(TableError):
+        read_values("name,value\nx,1\n")
+    with pytest.raises(TableError):
+        read_values(VALUES.replace("3.0,mV", "n/a,mV"))
+    with pytest.raises(TableError):
+        read_values(VALUES.replace("-4.0,mV", "nan,mV"))
+
+
+def test_corner_table_keeps_each_corner_verdict():
+    text = corner_table({"tt": read_table(TABLE_TT), "ff_wcs_hot": read_table(TABLE_HOT)})
+    lines = text.splitlines()
+    assert lines[0] == "| Row | Limit | tt | ff_wcs_hot |"
+    margin = next(line for line in lines if line.startswith("| Differential"))
+    assert "72.3 deg (met on the schematic)" in margin and "41.0 deg (missed on the schematic)" in margin
+    kickback = next(line for line in lines if line.startswith("| Comparator kickback"))
+    assert kickback.endswith("| not run |")
+
+
+def test_garbled_table_fails():
+    with pytest.raises(TableError):
+        read_table("")
+    with pytest.raises(TableError):
+        read_table(TABLE_TT.replace("| Status |", "| State |"))
+    with pytest.raises(TableError):
+        read_table(TABLE_TT.replace(" | 6.0 | mV |", " | 6.0 |"))
+
+
+def test_command_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        main(["spread", str(tmp_path / "values.csv")])
+    assert stop.value.code != 0
+    with pytest.raises(SystemExit) as stop:
+        main(["corners", str(tmp_path / "table.md")])
+    assert stop.value.code != 0
