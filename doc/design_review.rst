@@ -119,9 +119,9 @@ Second review
      - high
      - qr and qrb come from a symmetric slave latch in the retimer. The difference between the two
        DAC edge delays is limited to 0.1 ns, mismatch included, and the model takes both delays.
-     - ``make dac`` gave a worst difference of 20 ps at ss_cold, and a retimer run made while
-       designing (not kept as a bench) put qr and qrb within 35 ps of each other, both without
-       mismatch. A mismatch run and the model's two delays are pending.
+     - The row dac_edge_skew holds the difference to 100 ps over 10 mismatch samples at each
+       corner, with the clock levelup, comparator and retimer driving the DAC (``make edges``). Its
+       worst is 38 ps at ss_cold on the schematic. The model's two delays are pending.
    * - S3
      - The clock's duty cycle sets the loop delay, so a 45% duty clock moves the trim by about five
        codes, and even 51% costs 2% of RC.

@@ -74,6 +74,7 @@ Block benches outside the locked rows, each from one `signoff sim` run on the sc
 | `make comparator` | ss_cold | resolution time, 10 uV input | 1.24 ns |
 | `make comparator` | ss_cold | kickback on the inputs, peak to peak | 6.0 mV |
 | `make dac` | ss_cold | worst difference of the DAC edge delays | 20 ps |
+| `make edges` | ss_cold | worst difference of the 0-to-1 and 1-to-0 DAC delays, 10 mismatch samples | 38 ps |
 | `make levelup` | ss_cold | clock rise minus fall delay | -0.26 ns |
 
 The first modulator run at tt (xin = 0.5, 320 cycles, reltol 1e-4 and a 5 ns step limit) took
@@ -94,8 +95,14 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | Runs the project's own tests (`python3 -m pytest -q tests`). |
 
 Further targets run one bench at one corner (`make loopgain CORNER=ff`, and likewise `rctrim`,
-`psrr`, `power`, `startup`, and the block benches `dac` and `levelup`). `make comparator` runs
-the comparator's resolution bench at ss_cold, and `make signoff` runs the whole sign-off.
+`psrr`, `power`, `startup`, and the block benches `dac`, `edges` and `levelup`). `make comparator`
+runs the comparator's resolution bench at ss_cold, and `make signoff` runs the whole sign-off.
+
+Two longer sweeps run outside CI, two simulations at a time, and write their tables under
+`build/`. `make offsets` runs OTA1's and the comparator's input offsets over 20 mismatch samples
+at each locked corner and prints their mean and sigma. `make crossings` runs the block benches at
+the crossings of the specification's ranges beyond the locked corners. Their configurations are
+in `sweeps/`, and their recorded results are in the notes Mismatch spread and Block benches at the crossings under `doc/`.
 
 The modulator, start-up and power benches run at trim code 15 at every corner, since the
 production trim does not exist yet. The rctrim bench chooses its own code, the one whose RC·fs
@@ -121,12 +128,13 @@ runs `make test`, runs `signoff run` on each configuration in `signoff/`, and pr
 | `benches/` | ngspice decks for the sign-off rows |
 | `nosdm/` | measurement scripts of the benches (bit density, start-up, loop gain, RC trim) |
 | `signoff/` | sign-off configuration, the copied limits and the pending list |
-| `scripts/` | generators of the README's results table and the plots in `doc/figures` |
+| `scripts/` | generators of the README's results table, the plots in `doc/figures` and the sweep tables |
+| `sweeps/` | configurations of the offset and crossing sweeps, which CI does not run |
+| `tests/` | tests of the measurement scripts and of the segmented resistor model |
+| `doc/` | datasheet, design review, mismatch and crossing results, and notes on design failures |
 
 ## Not built yet
 
 The real-number model, the production trim procedure, the companion logic `sdm_ctrl` with its
 flow, the drawn first integrator and the alias bench are not built yet. Each stands in
 `signoff/pending` with its reason, as do the rows that wait for them.
-| `tests/` | tests of the measurement scripts and of the segmented resistor model |
-| `doc/` | datasheet, design review and notes on design failures |
