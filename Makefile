@@ -29,10 +29,10 @@ offsets:
 
 # every crossing runs even when one fails, and the target still fails at the end
 crossings:
-	@status=0; for corner in $(CROSSINGS); do \
-	  signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(SWEEP_JOBS) --out build/crossings/$$corner || status=1; \
-	done; \
-	python3 scripts/sweep_tables.py corners $(foreach corner,$(CROSSINGS),$(corner)=build/crossings/$(corner)/spec/table.md) > build/crossings/table.md || status=1; \
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim sweeps/crossings.toml $$bench --corner $$corner -j $(SWEEP_JOBS) --out build/crossings/$$corner/$$bench || status=1; \
+	done; done; \
+	python3 scripts/sweep_tables.py corners $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(corner)=build/crossings/$(corner)/$(bench)/spec/table.md)) > build/crossings/table.md || status=1; \
 	cat build/crossings/table.md; exit $$status
 
 test:

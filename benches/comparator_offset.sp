@@ -36,8 +36,9 @@ let fine_steps = 30
 save v(q)
 
 * coarse ramp
+* 5 ns steps, because 9 of 20 samples at ff_hot stopped on timestep too small at a clock edge with 20 ns
 let stop = 0.5u + coarse_steps*1u
-tran 1n $&stop 0 20n
+tran 1n $&stop 0 5n
 let rise_coarse = 0
 meas tran rise_coarse when v(q)=$&half rise=1 td=0.4u
 let edge = floor((rise_coarse - 0.5u)/1u)
@@ -53,7 +54,7 @@ alterparam step = $&fine_step
 alterparam steps = $&fine_steps
 reset
 let stop = 0.5u + fine_steps*1u
-tran 1n $&stop 0 20n
+tran 1n $&stop 0 5n
 let rise_fine = 0
 meas tran rise_fine when v(q)=$&half rise=1 td=0.4u
 let edge = floor((rise_fine - 0.5u)/1u)

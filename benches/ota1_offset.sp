@@ -32,9 +32,11 @@ cw_x1n x1n 0 20f
 vmid mid 0 1.65
 xload vdda 0 x1p x1n mid mid mid mid x2p x2n vcm vbp2 vbpc2 vbnc2 vbn2 t0 t1 t2 t3 t4 integ2
 
-* bench dc servo into the dac pins, which holds x1p - x1n at zero
+* bench dc servo into the dac pins, as in the psrr bench, which holds x1p - x1n at zero
+* A finite servo gain (1 Gohm at the servo node) left 3 of 20 operating points at ss_cold unsolved.
 gservo 0 servo x1p x1n 1u
-rservo servo 0 1g
+rservo servo servoz 12.57
+cservo servoz 0 0.127
 edacp dacp mid servo 0 0.5
 edacn dacn mid servo 0 -0.5
 

@@ -86,7 +86,7 @@ def corner_table(tables):
             elif row["Worst"] in ("", "-", "—"):
                 cells.append(row["Status"])
             else:
-                cells.append(f"{row['Worst']} {row['Unit']} ({row['Status']})".replace(" ()", ""))
+                cells.append(", ".join(part for part in (f"{row['Worst']} {row['Unit']}".strip(), row["Status"]) if part))
         lines.append(f"| {name} | {limit} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -96,7 +96,7 @@ def main(arguments=None):
     commands = parser.add_subparsers(dest="command", required=True)
     spread_command = commands.add_parser("spread", help="mean and sigma from values.csv files")
     spread_command.add_argument("values", type=Path, nargs="+")
-    corner_command = commands.add_parser("corners", help="merge spec/table.md files, given as CORNER=PATH")
+    corner_command = commands.add_parser("corners", help="merge spec/table.md files, given as CORNER=PATH, a corner as often as it has runs")
     corner_command.add_argument("tables", nargs="+")
     options = parser.parse_args(arguments)
     try:
@@ -111,7 +111,7 @@ def main(arguments=None):
                 corner, separator, path = item.partition("=")
                 if not separator:
                     raise TableError(f"{item}: give CORNER=PATH")
-                tables[corner] = read_table(Path(path).read_text(), path)
+                tables.setdefault(corner, {}).update(read_table(Path(path).read_text(), path))
             print(corner_table(tables))
     except (TableError, OSError) as error:
         sys.exit(f"error: {error}")

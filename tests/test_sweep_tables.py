@@ -60,7 +60,7 @@ def test_corner_table_keeps_each_corner_verdict():
     lines = text.splitlines()
     assert lines[0] == "| Row | Limit | tt | ff_wcs_hot |"
     margin = next(line for line in lines if line.startswith("| Differential"))
-    assert "72.3 deg (met on the schematic)" in margin and "41.0 deg (missed on the schematic)" in margin
+    assert "| 72.3 deg, met on the schematic | 41.0 deg, missed on the schematic |" in margin
     kickback = next(line for line in lines if line.startswith("| Comparator kickback"))
     assert kickback.endswith("| not run |")
 
@@ -81,3 +81,14 @@ def test_command_fails_on_a_missing_file(tmp_path):
     with pytest.raises(SystemExit) as stop:
         main(["corners", str(tmp_path / "table.md")])
     assert stop.value.code != 0
+
+
+def test_runs_of_one_corner_add_up(tmp_path, capsys):
+    first = tmp_path / "first.md"
+    second = tmp_path / "second.md"
+    first.write_text(TABLE_TT)
+    second.write_text(TABLE_HOT.replace("ff_wcs_hot", "tt").replace("| Differential phase margin of OTA1", "| Cycles to settle"))
+    main(["corners", f"tt={first}", f"tt={second}"])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "| Row | Limit | tt |"
+    assert len(lines) == 5

@@ -98,11 +98,12 @@ Further targets run one bench at one corner (`make loopgain CORNER=ff`, and like
 `psrr`, `power`, `startup`, and the block benches `dac`, `edges` and `levelup`). `make comparator`
 runs the comparator's resolution bench at ss_cold, and `make signoff` runs the whole sign-off.
 
-Two longer sweeps run outside CI, two simulations at a time, and write their tables under
-`build/`. `make offsets` runs OTA1's and the comparator's input offsets over 20 mismatch samples
-at each locked corner and prints their mean and sigma. `make crossings` runs the block benches at
-the crossings of the specification's ranges beyond the locked corners. Their configurations are
-in `sweeps/`, and their recorded results are in the notes Mismatch spread and Block benches at the crossings under `doc/`.
+Two longer sweeps run outside CI, two simulations at a time, and write their tables under `build/`.
+`make offsets` runs OTA1's and the comparator's input offsets over 20 mismatch samples at each
+locked corner and prints their mean and sigma. `make crossings` runs the block benches at the
+crossings of the specification's ranges beyond the locked corners. Their configurations are in
+`sweeps/`, and their recorded results are in the notes Mismatch spread and Block benches at the
+crossings under `doc/`.
 
 The modulator, start-up and power benches run at trim code 15 at every corner, since the
 production trim does not exist yet. The rctrim bench chooses its own code, the one whose RC·fs
