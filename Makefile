@@ -22,10 +22,12 @@ comparator:
 loopgain rctrim psrr power startup dac levelup edges:
 	signoff sim $(CONFIG) $@ --corner $(call corner_name,$(CORNER)) --out build/$@
 
+# the spread counts the samples that failed, and the target still fails for them
 offsets:
-	signoff sim sweeps/offsets.toml ota1_offset comparator_offset --corner tt,ss_cold,ff_hot -j $(SWEEP_JOBS) --out build/offsets
-	python3 scripts/sweep_tables.py spread build/offsets/spec/values.csv > build/offsets/spread.md
-	@cat build/offsets/spread.md
+	@status=0; signoff sim sweeps/offsets.toml ota1_offset comparator_offset --corner tt,ss_cold,ff_hot -j $(SWEEP_JOBS) --out build/offsets || status=1; \
+	python3 scripts/sweep_tables.py spread --runs build/offsets/spec/ota1_offset ota1_offset_mv \
+	  --runs build/offsets/spec/comparator_offset offset_mv > build/offsets/spread.md || status=1; \
+	cat build/offsets/spread.md; exit $$status
 
 # every crossing runs even when one fails, and the target still fails at the end
 crossings:

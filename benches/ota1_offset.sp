@@ -12,6 +12,8 @@ ibias vdda ibias 5u
 xbias vdda 0 ibias vrefp vrefn vcm vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 bias
 
 * input at the common mode through its source resistance
+* The dac pins close the integrator at dc as an inverting stage of gain -1, so x1p - x1n is
+* twice the offset. Servo benches left 3 of 20 operating points unsolved at ss_cold or railed one at tt.
 vinp inps 0 1.65
 vinn inns 0 1.65
 rinp inps inp 1k
@@ -24,21 +26,13 @@ vt2 t2 0 {vdd}
 vt3 t3 0 {vdd}
 vt4 t4 0 0
 
-xdut vdda 0 inp inn dacp dacn x1p x1n vcm vbp1 vbpc1 vbnc1 vbn1 t0 t1 t2 t3 t4 integ1
+xdut vdda 0 inp inn x1p x1n x1p x1n vcm vbp1 vbpc1 vbnc1 vbn1 t0 t1 t2 t3 t4 integ1
 cw_x1p x1p 0 20f
 cw_x1n x1n 0 20f
 
 * second integrator as the load, its dac pins at the common mode
 vmid mid 0 1.65
 xload vdda 0 x1p x1n mid mid mid mid x2p x2n vcm vbp2 vbpc2 vbnc2 vbn2 t0 t1 t2 t3 t4 integ2
-
-* bench dc servo into the dac pins, as in the psrr bench, which holds x1p - x1n at zero
-* A finite servo gain (1 Gohm at the servo node) left 3 of 20 operating points at ss_cold unsolved.
-gservo 0 servo x1p x1n 1u
-rservo servo servoz 12.57
-cservo servoz 0 0.127
-edacp dacp mid servo 0 0.5
-edacn dacn mid servo 0 -0.5
 
 .control
 set noaskquit

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-from sweep_tables import TableError, corner_table, main, read_table, read_values, spread  # noqa: E402
+from sweep_tables import TableError, corner_table, main, read_samples, read_table, read_values, spread  # noqa: E402
 
 VALUES = """row,where,value,unit,netlist
 comparator_offset,tt sample 1,1.0,mV,schematic
@@ -92,3 +92,35 @@ def test_runs_of_one_corner_add_up(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "| Row | Limit | tt |"
     assert len(lines) == 5
+
+
+def sample_runs(folder, logs):
+    for name, text in logs.items():
+        (folder / name).mkdir(parents=True)
+        (folder / name / "run.log").write_text(text)
+    return folder
+
+
+def test_sample_logs_count_failed_runs(tmp_path):
+    folder = sample_runs(tmp_path / "runs", {
+        "tt_sample_1": "offset_mv = 2.0\n",
+        "tt_sample_2": "offset_mv = -4.0\n",
+        "tt_sample_3": "doAnalyses: TRAN:  Timestep too small; time = 3.65e-05\noffset_mv = 9.0\n",
+        "ss_cold_sample_1": "x = 1\noffset_mv = 5.5e+00\n",
+    })
+    result = spread(read_samples(folder, "offset_mv"))
+    tt = result[("offset_mv", "tt")]
+    assert (tt["count"], tt["failed"]) == (2, 1)
+    assert tt["mean"] == pytest.approx(-1.0)
+    assert tt["sigma"] == pytest.approx(math.sqrt(18.0))
+    assert (tt["least"], tt["greatest"]) == (-4.0, 2.0)
+    assert result[("offset_mv", "ss_cold")]["mean"] == pytest.approx(5.5)
+
+
+def test_sample_logs_garbled_fail(tmp_path):
+    with pytest.raises(TableError):
+        read_samples(tmp_path / "missing", "offset_mv")
+    with pytest.raises(TableError):
+        read_samples(sample_runs(tmp_path / "bad_name", {"tt": "offset_mv = 1\n"}), "offset_mv")
+    with pytest.raises(TableError):
+        read_samples(sample_runs(tmp_path / "bad_value", {"tt_sample_1": "offset_mv = x1\n"}), "offset_mv")

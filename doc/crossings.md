@@ -21,7 +21,25 @@ limits from the architecture's block budgets and are judged in that configuratio
 
 ## Results
 
-RESULTS
+| Row | Limit | ss_cold | ff_hot_low | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|
+| Differential phase margin of OTA1 in its integrator | at least 55 | 69.66 deg, met on the schematic | 71.62 deg, met on the schematic | 69.74 deg, met on the schematic | 71.35 deg, met on the schematic |
+| Differential phase margin of OTA2 in its integrator | at least 55 | 88.09 deg, met on the schematic | 87.3 deg, met on the schematic | 87.01 deg, met on the schematic | 89.17 deg, met on the schematic |
+| Common-mode phase margin of OTA1 in its integrator | at least 45 | 97.82 deg, met on the schematic | 125.85 deg, met on the schematic | 109.55 deg, met on the schematic | 105.81 deg, met on the schematic |
+| Common-mode phase margin of OTA2 in its integrator | at least 45 | 108.1 deg, met on the schematic | 79.26 deg, met on the schematic | 89.14 deg, met on the schematic | 92.76 deg, met on the schematic |
+| Input-referred supply rejection of the first integrator, DC to 1 kHz, fixed-seed mismatch samples | at least 60 | 93.247 dB, met on the schematic | 95.838 dB, met on the schematic | 93.26 dB, met on the schematic | 97.624 dB, met on the schematic |
+| Largest RC.fs error of either integrator, code chosen at 27 C and 3.3 V, then held | at most 5 | 0.941 %, met on the schematic | 2.906 %, met on the schematic | 0.924 %, met on the schematic | 2.58 %, met on the schematic |
+| Largest RC.fs error at the mid code, before trim (printed only) | no limit | 21.292 %, measured on the schematic (stretch) | 16.42 %, measured on the schematic (stretch) | 18.778 %, measured on the schematic (stretch) | 25.057 %, measured on the schematic (stretch) |
+| Largest difference between the 0-to-1 and 1-to-0 bit delays of any DAC output, fixed-seed mismatch samples | at most 100 | 38 ps, met on the schematic | 66 ps, met on the schematic | 38 ps, met on the schematic | 10 ps, met on the schematic |
+| OTA1 unity-gain frequency in its integrator | at least 25 | 83.858 MHz, met on the schematic | 60.876 MHz, met on the schematic | 84.889 MHz, met on the schematic | 60.607 MHz, met on the schematic |
+| OTA2 unity-gain frequency in its integrator | at least 25 | 28.884 MHz, met on the schematic | 19.298 MHz, missed on the schematic | 29.368 MHz, met on the schematic | 18.756 MHz, missed on the schematic |
+| Comparator decision on 1 mV, from the rising clock edge, before the falling one | at most 500 | 0.914 ns, met on the schematic | 1.116 ns, met on the schematic | 0.916 ns, met on the schematic | 1.071 ns, met on the schematic |
+| Kickback on the integrator 2 stand-in, peak to peak | at most 20 | 5.985 mV, met on the schematic | 7.728 mV, met on the schematic | 7.093 mV, met on the schematic | 7.005 mV, met on the schematic |
+| Spread of the four integrator 1 DAC edge delays, ideal qr and qrb, no mismatch | at most 100 | 20 ps, met on the schematic | 47 ps, met on the schematic | 20 ps, met on the schematic | 10 ps, met on the schematic |
+| Spread of the four integrator 2 DAC edge delays, ideal qr and qrb, no mismatch | at most 100 | 10 ps, met on the schematic | 33 ps, met on the schematic | 11 ps, met on the schematic | 13 ps, met on the schematic |
+| Clock shifter rise minus fall delay into the clock load | no limit | -0.257 ns, measured on the schematic (stretch) | 0.35 ns, measured on the schematic (stretch) | -0.257 ns, measured on the schematic (stretch) | 0.357 ns, measured on the schematic (stretch) |
+| Mean delay from the falling clock pin to the DAC outputs | no limit | 2.5968 ns, measured on the schematic (stretch) | 1.8522 ns, measured on the schematic (stretch) | 2.597 ns, measured on the schematic (stretch) | 1.4424 ns, measured on the schematic (stretch) |
+| Delay from the falling clock pin to a rising bs | no limit | 3.298 ns, measured on the schematic (stretch) | 2.133 ns, measured on the schematic (stretch) | 3.298 ns, measured on the schematic (stretch) | 1.622 ns, measured on the schematic (stretch) |
 
 ## Findings
 
@@ -43,4 +61,10 @@ Every other row is met at every crossing.
 
 ## Runs
 
-RUNS
+The table comes from one `signoff sim sweeps/crossings.toml` call for each crossing on
+loopgain, rctrim, psrr, comparator, dac, levelup and edges, two simulations at a time, on the
+netlists of commit ecaec56 with the edges testbench added. None of them stopped. The OTA,
+integrator, trim bank and bias netlists are still changing, so those rows must be run again with
+`make crossings` on the final netlists.
+
+STARTUP
