@@ -84,7 +84,7 @@ if $opstate = 0
 end
 
 save v(clkd) v(qr) v(dac1p) v(dac1n) v(dac2p) v(dac2n) v(bs)
-* a 100 ps step limit gave the same delays within 1 ps as a 10 ps one at tt
+* step limits of 10, 50 and 200 ps gave the same differences within 1 ps at tt
 tran 10p 2.75u 0 100p
 
 let none = -999
