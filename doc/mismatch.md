@@ -16,8 +16,8 @@ cycle, so the retimer passes an alternating bit to the DAC. The DAC is loaded as
 modulator: R_dac1 in eight segments, the bridged T of R_dac2 and C_k, each into a virtual ground
 held at 1.65 V through 1 kohm, and 20 fF of wire on each output. qr also drives the leveldown,
 whose bs output carries 20 fF. Each delay runs from the falling clock pin to the output's
-crossing of 1.65 V, at a 0-to-1 bit (2.6 us) and a 1-to-0 bit (1.6 us). ngspice keeps a
-measured time to seven digits, so the delays are resolved to 1 ps.
+crossing of 1.65 V, at a 0-to-1 bit (2.6 us) and a 1-to-0 bit (1.6 us). The measured
+delays come out in whole picoseconds, so they are resolved to 1 ps.
 
 The differential error of an integrator follows the mean of its p and n differences, which is
 printed as `dac1_differential_skew_ps` and `dac2_differential_skew_ps`. The row takes the
