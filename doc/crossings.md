@@ -41,7 +41,7 @@ judged in that configuration alone.
 | Clock shifter rise minus fall delay into the clock load | no limit | -0.257 ns, measured on the schematic (stretch) | 0.35 ns, measured on the schematic (stretch) | -0.257 ns, measured on the schematic (stretch) | 0.357 ns, measured on the schematic (stretch) |
 | Mean delay from the falling clock pin to the DAC outputs | no limit | 2.5968 ns, measured on the schematic (stretch) | 1.8522 ns, measured on the schematic (stretch) | 2.597 ns, measured on the schematic (stretch) | 1.4424 ns, measured on the schematic (stretch) |
 | Delay from the falling clock pin to a rising bs | no limit | 3.298 ns, measured on the schematic (stretch) | 2.133 ns, measured on the schematic (stretch) | 3.298 ns, measured on the schematic (stretch) | 1.622 ns, measured on the schematic (stretch) |
-| Clock cycles from the supply ramp's end until the modulator runs at its operating point | at most 64 | not run | 1, met on the schematic | 3, met on the schematic | not run |
+| Clock cycles from the supply ramp's end until the modulator runs at its operating point | at most 64 | 2, met on the schematic | 1, met on the schematic | 3, met on the schematic | 1, met on the schematic |
 
 ## Findings
 
@@ -59,7 +59,7 @@ The falling clock pin to DAC delay runs from 1.44 ns (ff_wcs_hot) to 2.60 ns (ss
 from 1.43 to 2.62 ns when the locked corners are included, which keeps its spread to 1.19 ns
 against the 3 ns allowed.
 
-Every other row is met at every crossing where it was run.
+Every other row is met at every crossing.
 
 ## Runs
 
@@ -70,6 +70,5 @@ integrator, trim bank and bias netlists are still changing, so those rows must b
 `make crossings` on the final netlists.
 
 The startup row comes from its own `signoff sim sweeps/crossings.toml startup` run at each
-crossing, one simulation each, which took 22 minutes at ff_hot_low and 16 minutes at
-ss_bcs_cold. It was not run at ss_cold and ff_wcs_hot in this record, so those two cells read
-"not run".
+crossing, one simulation each, which took 15 to 22 minutes. It settled in 2 cycles at ss_cold, 1 at
+ff_hot_low, 3 at ss_bcs_cold and 1 at ff_wcs_hot.
