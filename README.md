@@ -75,6 +75,7 @@ Block benches outside the locked rows, each from one `signoff sim` run on the sc
 | `make comparator` | ss_cold | resolution time, 10 uV input | 1.24 ns |
 | `make comparator` | ss_cold | kickback on the inputs, peak to peak | 6.0 mV |
 | `make dac` | ss_cold | worst difference of the DAC edge delays | 20 ps |
+| `make edges` | ss_cold | worst difference of the 0-to-1 and 1-to-0 DAC delays, 10 mismatch samples | 38 ps |
 | `make levelup` | ss_cold | clock rise minus fall delay | -0.26 ns |
 | `make ck_step` | tt | x2 excursion within 30 ns of a DAC edge | 38 mV |
 | `make ck_step` | tt | output common-mode kick at a DAC edge | 30 mV |
@@ -180,8 +181,15 @@ Two commands do all the set-up on a fresh machine:
 | `make layout extract` | Draws integ1 into `build/layout`, runs the kit's KLayout DRC on one thread, redraws `doc/figures/integ1_layout.png`, and runs LVS and C-only extraction through `signoff extract`. Every configuration that simulates integ1 needs `make layout` first. |
 
 Further targets run one bench at one corner (`make loopgain CORNER=ff`, and likewise `rctrim`,
-`psrr`, `power`, `startup`, and the block benches `dac` and `levelup`). `make comparator` runs
-the comparator's resolution bench at ss_cold, and `make signoff` runs the whole sign-off.
+`psrr`, `power`, `startup`, and the block benches `dac`, `edges` and `levelup`). `make comparator`
+runs the comparator's resolution bench at ss_cold, and `make signoff` runs the whole sign-off.
+
+Two longer sweeps run outside CI, two simulations at a time, and write their tables under `build/`.
+`make offsets` runs OTA1's and the comparator's input offsets over 20 mismatch samples at each
+locked corner and prints their mean and sigma. `make crossings` runs the block benches at the
+crossings of the specification's ranges beyond the locked corners. Their configurations are in
+`sweeps/`, and their recorded results are in the notes Mismatch spread and Block benches at the
+crossings under `doc/`.
 
 The modulator, start-up and power benches run at trim code 15 at every corner, since the
 production trim does not exist yet. The rctrim bench chooses its own code, the one whose RC·fs
@@ -207,10 +215,11 @@ runs `make test`, runs `signoff run` on each configuration in `signoff/`, and pr
 | `benches/` | ngspice decks for the sign-off rows |
 | `nosdm/` | measurement scripts of the benches (bit density, start-up, loop gain, RC trim) |
 | `signoff/` | sign-off configuration, the copied limits and the pending list |
-| `scripts/` | generators of the README's results table and the plots in `doc/figures` |
+| `scripts/` | generators of the README's results table, the plots in `doc/figures` and the sweep tables |
 | `layout/` | the Magic script that draws integ1, and the GDS fix-up that follows it |
+| `sweeps/` | configurations of the offset and crossing sweeps, which CI does not run |
 | `tests/` | tests of the measurement scripts and of the segmented resistor model |
-| `doc/` | datasheet, design review and notes on design failures |
+| `doc/` | datasheet, design review, mismatch and crossing results, and notes on design failures |
 
 ## Not built yet
 
