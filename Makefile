@@ -52,7 +52,7 @@ swing-sweep:
 	  $(call modulator_at,$$corner,$$xin,,swing-sweep) & done; done; wait
 	python3 scripts/sweep_table.py build/swing-sweep
 
-# the sign-off settings against reltol 1e-4 with a 2 ns step limit, tt, xin = 0.5
+# the sign-off settings against a 2 ns step limit, tt, xin = 0.5
 settings-check:
 	mkdir -p build/settings-check/signoff build/settings-check/tight
 	$(call modulator_at,tt,0.5,,settings-check/signoff) & \

@@ -16,7 +16,7 @@ ibias vdda ibias 5u
 .ic v(xdut.xi1.sp)=1.65 v(xdut.xi1.sn)=1.65 v(xdut.xi2.sp)=1.65 v(xdut.xi2.sn)=1.65
 .ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.qr)=0 v(xdut.qrb)={vdd}
 
-.tran 250n 321u 0 50n
+.tran 250n 321u 0 5n
 
 .control
 save v(ffq) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdda)

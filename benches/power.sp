@@ -15,7 +15,7 @@ ibias vdda ibias 5u
 .ic v(xdut.xi1.sp)=1.65 v(xdut.xi1.sn)=1.65 v(xdut.xi2.sp)=1.65 v(xdut.xi2.sn)=1.65
 .ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.qr)=0 v(xdut.qrb)={vdd}
 
-.tran 250n 100.5u 0 50n
+.tran 250n 100.5u 0 5n
 
 .control
 save i(vdda) i(vrefp) i(vrefn) i(vddd) v(vdda) v(vrefp) v(vrefn) v(vddd)
