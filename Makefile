@@ -15,6 +15,7 @@ modulator_at = signoff sim $(CONFIG) modulator --corner $(1) --at xin=$(2) $(3) 
 
 .PHONY: layout extract sim comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings untrimmed swing-sweep settings-check test signoff pending clean
 
+PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 

@@ -30,42 +30,16 @@ code0 to code4, bs) are at the core supply vddd and level-shifted inside the mac
 
 <!-- results table: written by scripts/results_table.py -->
 
-Figures at tt, from the signoff sim runs of each bench at tt made while designing (the modulator and start-up runs predate the 20 fF wire loads on the top-level bias nets and the present OTA2), simulated on the schematic with estimated wire loads.
-
-| Row | Figure | Limit | Value |
-|---|---|---|---|
-| function_tt | density error, xin = -0.5, 0, +0.5 | at most 0.015 | 0 to 0.00103 |
-| swing | least integrator output distance from a rail | at least 0.5 V | 1.038 to 1.109 V |
-| startup | cycles to settle after the vdda ramp | at most 64 | 1 |
-| pm_dm_ota1 | OTA1 differential phase margin | at least 55 deg | 72.26 deg |
-| pm_dm_ota2 | OTA2 differential phase margin | at least 55 deg | 96.41 deg |
-| pm_cm_ota1 | OTA1 common-mode phase margin | at least 45 deg | 110 deg |
-| pm_cm_ota2 | OTA2 common-mode phase margin | at least 45 deg | 95.4 deg |
-| psrr | input-referred supply rejection, 5 mismatch samples | at least 60 dB | 101.7 to 124.3 dB |
-| rc_trim | RC·fs error at the code chosen at 27 C, 3.3 V | at most 5 % | 0.888 % |
-| rc_before_trim | RC·fs error at code 15 | printed | 1.897 % |
-| power | power from vdda, vrefp, vrefn and vddd | at most 0.9 mW | 0.6237 mW |
-
 <!-- end of results table -->
 
-At the other corners, from `signoff sim` runs made while designing (worst of the three inputs or
-five samples where a row has several). The loop-gain and rctrim figures come from the present
-netlist, the others predate the present OTA2:
-
-| Row | ss_cold (3.0 V, -40 C) | ff_hot (3.6 V, 105 C) |
-|---|---|---|
-| function | 0.0021 | 0.0013 |
-| swing | -1.13 V (one excursion at xin = 0, in `signoff/pending`); 0.80 V at ±0.5 | 0.53 V |
-| startup | 3 cycles | 1 cycle |
-| pm_dm_ota1, pm_dm_ota2 | 69.7, 92.4 deg | 71.5, 98.6 deg |
-| pm_cm_ota1, pm_cm_ota2 | 97.8, 94.8 deg | 123.0, 97.3 deg |
-| psrr | 96.3 dB | 102.6 dB |
-| rc_trim (code), before trim | 0.94 % (code 6), 21.4 % | 3.02 % (code 26), 16.4 % |
-
-![Loop gain of both OTAs at tt](doc/figures/loop_gain_tt.png)
-![Integrator states and bitstream at tt, xin = 0.5](doc/figures/modulator_tt.png)
-
-The plots are written by `scripts/plots.py` from the same runs at tt.
+The whole-modulator benches (modulator, startup, power) run the part as it leaves production
+test: the modulator and power benches first find the code whose RC·fs lies nearest design at
+27 C and 3.3 V for the corner's process (the rctrim search, rerun inside each bench), and the
+startup bench runs at code 15, the trim register's reset value. Each modulator deck starts from
+the zero state, with the integrator outputs and summing nodes at vcm, and the DC input is a step
+from that state. Every modulator run prints, beside its rows, the peak of each differential
+state (x2_peak_v, and x2_settled_peak_v with 20 ns after each DAC edge left out), the trim code,
+and its cost in seconds a cycle.
 
 Block benches outside the locked rows, each from one `signoff sim` run on the schematic:
 
@@ -75,18 +49,19 @@ Block benches outside the locked rows, each from one `signoff sim` run on the sc
 | `make comparator` | ss_cold | resolution time, 10 uV input | 1.24 ns |
 | `make comparator` | ss_cold | kickback on the inputs, peak to peak | 6.0 mV |
 | `make dac` | ss_cold | worst difference of the DAC edge delays | 20 ps |
-| `make edges` | ss_cold | worst difference of the 0-to-1 and 1-to-0 DAC delays, 10 mismatch samples | 38 ps |
 | `make levelup` | ss_cold | clock rise minus fall delay | -0.26 ns |
 | `make ck_step` | tt | x2 excursion within 30 ns of a DAC edge | 38 mV |
 | `make ck_step` | tt | output common-mode kick at a DAC edge | 30 mV |
+| `make edges` | ss_cold, 10 samples | worst DAC edge-delay difference (row dac_edge_skew) | 38 ps |
 
-The first modulator run at tt (xin = 0.5, 320 cycles, reltol 1e-4 and a 5 ns step limit) took
-23.5 minutes on one core, or 4.4 seconds a modulator cycle. Looser settings ran at 1.8 seconds a
-cycle but stopped at clock edges (see `doc/failures/timestep-at-clock-edges.md`).
+The mismatch spread of OTA1's and the comparator's offsets (`make offsets`) is in
+`doc/mismatch.md`, the block benches at the crossings of the specification's ranges
+(`make crossings`) in `doc/crossings.md`, and the path lag of each integrator input and its cost
+in `doc/path-lag.md`.
 
-The whole `.ci/run` on a clean clone with eight cores took 56 minutes (01:10 to 02:06 on this
-machine), most of it in the nine 320-cycle modulator runs. It ended SIGNOFF OPEN with every item
-that failed listed in `signoff/pending`.
+### Cost of a transistor run
+
+SIMULATION_COST
 
 ## Drawn first integrator
 
@@ -176,24 +151,25 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs the whole modulator on transistors at tt with a DC input of 0.5 of full scale, and prints the bitstream density and the integrator swing. `make sim CORNER=ss VDD=3.0 TEMP=-40 XIN=-0.5` runs it elsewhere. |
+| `make sim` | Runs the whole modulator on transistors at tt with a DC input of 0.5 of full scale, and prints the bitstream density and the integrator swing. `make sim CORNER=ss VDD=3.0 TEMP=-40 XIN=-0.5` runs it elsewhere, and `CODE=15` holds the trim code. |
 | `make test` | Runs the project's own tests (`python3 -m pytest -q tests`). |
-| `make layout extract` | Draws integ1 into `build/layout`, runs the kit's KLayout DRC on one thread, redraws `doc/figures/integ1_layout.png`, and runs LVS and C-only extraction through `signoff extract`. Every configuration that simulates integ1 needs `make layout` first. |
 
-Further targets run one bench at one corner (`make loopgain CORNER=ff`, and likewise `rctrim`,
-`psrr`, `power`, `startup`, and the block benches `dac`, `edges` and `levelup`). `make comparator`
-runs the comparator's resolution bench at ss_cold, and `make signoff` runs the whole sign-off.
+Every configuration that simulates integ1 needs `make layout` first. Further targets:
 
-Two longer sweeps run outside CI, two simulations at a time, and write their tables under `build/`.
-`make offsets` runs OTA1's and the comparator's input offsets over 20 mismatch samples at each
-locked corner and prints their mean and sigma. `make crossings` runs the block benches at the
-crossings of the specification's ranges beyond the locked corners. Their configurations are in
-`sweeps/`, and their recorded results are in the notes Mismatch spread and Block benches at the
-crossings under `doc/`.
+| Command | What it does |
+|---|---|
+| `make layout extract` | Draws integ1 into `build/layout`, runs the kit's KLayout DRC on one thread, redraws `doc/figures/integ1_layout.png`, and runs LVS and C-only extraction through `signoff extract`. |
+| `make loopgain CORNER=ff` | One bench at one corner, and likewise `rctrim`, `psrr`, `power`, `startup` and the block benches `dac`, `edges`, `levelup` and `ck_step`. `make comparator` runs the comparator's resolution bench at ss_cold. |
+| `make untrimmed` | The modulator at code 15, an untrimmed part, at ss_cold and ff_hot (xin = 0.5). |
+| `make swing-sweep` | The modulator at 0.6, 0.8 and 0.9 of full scale at tt and ff_hot, trimmed. |
+| `make settings-check` | The modulator at tt, xin = 0.5, with the sign-off settings and with a 2 ns step limit. |
+| `make offsets` | OTA1's and the comparator's input offsets over 20 mismatch samples at each locked corner, with mean and sigma. |
+| `make crossings` | The block benches at the crossings of the specification's ranges beyond the locked corners. |
+| `make signoff` | The whole sign-off of the models configuration. |
 
-The modulator, start-up and power benches run at trim code 15 at every corner, since the
-production trim does not exist yet. The rctrim bench chooses its own code, the one whose RC·fs
-lies nearest design at 27 C and 3.3 V for the corner's process.
+The sweeps run outside CI and write their tables under `build/`. The configurations of the offset
+and crossing sweeps are in `sweeps/`. Recorded results are in the notes Mismatch spread, Block
+benches at the crossings and Swing and settings runs under `doc/`.
 
 ## Sign-off
 
