@@ -43,9 +43,10 @@ to 1.21 (slow resistors and capacitors) and 0.81 (fast) of nominal, which need c
 
 ## Performance
 
-The figures at the typical corner are in the results table of the README, which names the run
-that made them. Every figure so far comes from the schematic with estimated wire loads; no part
-of the macro is drawn yet.
+The figures at each row's worst corner are in the results table of the README, which names the
+run that made them and whether each comes from the schematic or the extracted layout. The first
+integrator is drawn and simulated from its extracted netlist; the other blocks are schematics
+with estimated wire loads.
 
 The input offsets of OTA1 and the comparator, and the difference between the DAC's 0-to-1 and
 1-to-0 delays, are given over fixed-seed mismatch samples at the three locked corners in the note
