@@ -45,10 +45,9 @@ judged in that configuration alone.
 
 ## Findings
 
-OTA2's unity-gain frequency in its integrator misses the 25 MHz budget at both fast and hot
-crossings (19.3 MHz at ff_hot_low, 18.8 MHz at ff_wcs_hot), as it does at the locked ff_hot.
-Its phase margins hold, and the miss already stands in the pending list as the OTA2 bandwidth
-budget. OTA2 is not changed here.
+On the netlists of that run, OTA2's unity-gain frequency in its integrator missed the 25 MHz
+budget at both fast and hot crossings (19.3 MHz at ff_hot_low, 18.8 MHz at ff_wcs_hot), as it did
+at the locked ff_hot. The present OTA2 meets it there (see the rerun below).
 
 The DAC edge difference is met everywhere but is largest at ff_hot_low (66 ps against 100 ps).
 At a 3.0 V supply the driver NMOS, whose sources sit at vrefn, get 1.85 V of gate drive against
@@ -72,3 +71,19 @@ integrator, trim bank and bias netlists are still changing, so those rows must b
 The startup row comes from its own `signoff sim sweeps/crossings.toml startup` run at each
 crossing, one simulation each, which took 15 to 22 minutes. It settled in 2 cycles at ss_cold, 1 at
 ff_hot_low, 3 at ss_bcs_cold and 1 at ff_wcs_hot.
+
+## Rerun of the loop gain on the present netlists
+
+The table above predates the present OTA2 and the drawn integ1. The loopgain bench was rerun at
+the two fast crossings on the present netlists, with integ1 simulated from its extracted layout
+(`signoff sim sweeps/crossings.toml loopgain`, one run each):
+
+| Figure | ff_hot_low | ff_wcs_hot |
+|---|---|---|
+| OTA1 differential phase margin, unity-gain frequency (extracted) | 62.27 deg, 34.6 MHz | 61.76 deg, 34.8 MHz |
+| OTA1 common-mode phase margin, crossing (extracted) | 110.32 deg, 0.80 MHz | 124.58 deg, 1.97 MHz |
+| OTA2 differential phase margin, unity-gain frequency (schematic) | 98.62 deg, 38.1 MHz | 98.29 deg, 40.9 MHz |
+| OTA2 common-mode phase margin, crossing (schematic) | 97.40 deg, 8.83 MHz | 96.16 deg, 9.55 MHz |
+
+OTA2 now meets the 25 MHz budget at both fast crossings. The other benches of the table were not
+rerun on the present netlists.
