@@ -160,14 +160,14 @@ more corners. D1 to D7 are its findings.
      - A 320-cycle modulator run cost 4.4 s a cycle at reltol 1e-4 with a 5 ns step limit, and
        looser settings stopped on "timestep too small" at clock edges with steps near 1e-19 s.
      - high
-     - The stops come at the first step after a clock breakpoint, where ngspice cuts a 50 ns step
-       to 0.1 ns, and the kit's OSDI models retry from the failed Newton iterate. The bench runner
-       now writes the clock with five extra points before each edge, so the step comes down in
-       stages. The trim banks lost 100 of their 180 transistors. The sign-off settings are reltol
-       1e-3 with a 50 ns step limit.
-     - Seconds a cycle in the README, every modulator row at three corners with no stop, the rows
-       node_range and step_floor, and ``make settings-check`` against reltol 1e-4 with a 2 ns
-       limit.
+     - Traced to the kit's PSP 103.6, which has no voltage limiting: at the clock shifter's
+       regeneration the first Newton update runs to tens of volts, the comparator's nodes follow
+       to 1e10 V, the solution turns NaN and every retry starts from it. A PSP build with
+       limiting cured cut-down decks but not every whole-modulator run, so it is not used. The
+       benches run the kit's model at reltol 1e-4 with a 5 ns limit and a clock staged into its
+       edges. The trim banks lost 100 of their 180 transistors. The 2 s a cycle is not met.
+     - Seconds a cycle in the README and in pending, every modulator row at three corners, the
+       rows node_range and step_floor, and ``make settings-check`` against a 2 ns limit.
    * - D2
      - The decks held the integrator outputs at vcm but left the summing nodes free, so the
        integrating capacitors started charged and x1 jumped at release.

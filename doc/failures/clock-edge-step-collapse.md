@@ -1,45 +1,95 @@
-# Step collapse at the clock edges
+# Step collapse at clock edges
 
 Modulator runs at reltol 1e-3 with a 50 ns step limit stopped with "timestep too small" at a
-clock edge (ff_hot at 34.5 us, ss_cold at 56.5 us, tt at 35 to 59 us). With reltol 1e-4 and a
-5 ns limit they ran through, but at ss_cold a collapse of the same kind was accepted as a
-solution and put integrator 1's nodes 1.5 to 3 V below ground for about 50 ns, which was read as
-a swing excursion of -1.13 V.
-
-## Cutting the deck down
-
-The node that ngspice names (ibias, clk, the clock shifter's in_b or shift) was in every case one
-of the first free nodes of the deck, and the last step was delmin/8, the cut after a failed Newton
-attempt, so the whole solution failed to converge, not one node. Each of these changes, run alone
-on the whole modulator or on a cut-down deck at ff_hot, still stopped: every rppd replaced by an
-ideal resistor, every cap_cmim by a plain capacitor without its 55 mohm plate resistance, the trim
-banks by fixed capacitors, either OTA by a behavioural transconductor, the DAC by behavioural
-drivers, the bench flip-flop, the code level shifters, the level-down shifter or the retimer
-removed, the comparator's kickback dummies removed, a smaller clock buffer in the shifter, pivrel
-0.1, pivtol up to 1e-9, itl4 = 200 and maxord = 1. A copy of the kit's MOS cards with induced gate
-noise off (swign = 0) ran four decks through and then stopped the next one at 34.5 us, so those
-passes were chance. A clkh driven straight from a pulse source ran through, and the same clkh
-from a tanh source, which sets no breakpoints, stopped within two cycles.
+clock edge (ff_hot at 34.5 us, ss_cold at 50 to 110 us, tt at 35 to 60 us). The last step was
+delmin/8 (6.25e-20 s), and the node named was always one of the first nodes of the deck (ibias,
+clk, or the clock shifter's in_b or shift). With reltol 1e-4 and a 5 ns limit most runs went
+through, but at ss_cold one accepted a collapsed step that put integrator 1's nodes 1.5 to 3 V
+below ground for about 50 ns.
 
 ## Cause
 
-Every stop came at the first step after a clock breakpoint. There ngspice cuts the integration
-order to one and starts with a tenth of the gap to the next breakpoint, 0.1 ns at a 1 ns edge,
-straight after steps of up to 50 ns, a cut of several hundred. The kit's MOS (PSP 103.6) and rppd
-(r3_cmc) are OSDI models, which evaluate at the last Newton iterate, and reading ngspice's OSDI
-load and transient loop shows that after a failed Newton attempt the retry starts from that
-failed iterate rather than from the last accepted solution. So the first failed attempt at the
-edge is never recovered, and the step falls to delmin. Which device makes the first attempt fail
-was not found. The cause therefore lies in the simulator's step control against these models,
-not in a block of the macro.
+The kit's PSP 103.6 is compiled without voltage limiting, so a Newton update is applied to the
+device voltages in full. SPICE's own MOS models limit each update (fetlim on Vgs and Vgd, pnjlim
+on the junctions), and PSP has nothing in its place.
 
-## Fix
+At a clock edge the clock shifter's cross-coupled pair (shift, shift_b) and then the comparator's
+latch regenerate. Their time constants are well below a nanosecond, and the step controller sees
+nothing move until the regeneration starts, so the step that contains it is 1 to 4 ns long. At
+such a step the pair's gm is close to C/h and the Jacobian is nearly singular. The first Newton
+update then puts shift at 35 to 39 V, and within the same attempt the comparator's latch,
+buffer and NAND nodes grow to 1e5 V and then to 1e10 V. PSP overflows there and returns
+non-finite residuals, and the whole solution becomes NaN. ngspice then cuts the step by 8, but
+an OSDI model evaluates at the last Newton iterate, which is NaN, so every retry fails down to
+delmin. The node that ngspice names is simply the first one it checks.
 
-The bench runner writes the bench clock as the same 1 ns-edge waveform in pwl, with five extra
-points of equal level 40, 12, 4, 1.3 and 0.4 ns before every edge. Each point is a breakpoint,
-so the step comes down in stages of about three and enters the edge at about 40 ps. The first
-test, on the tt deck at xin = 0 that had stopped at 34.5 us, ran all 321 cycles. RESULTS_PLACEHOLDER
+This was seen by wrapping the kit's PSP OSDI in a shim that prints every evaluation whose node
+voltages leave ±10 V or whose residuals are not finite. Every stop traced this way had the same
+course, in a cut-down deck (levelup, comparator and ideal inputs, stop at 0.5 us), in the cut-down
+modulator with behavioural OTAs and DAC (0.5 us) and in the whole modulator of the first landed
+cells at ff_hot (34.5 us). A shorter step, a clock edge on a breakpoint or an ideal clkh only makes
+the first update smaller, which is why those changes moved the stop or hid it.
+
+Induced gate noise is not involved. With a copy of the cards that sets swign = 0, the cut-down
+decks stopped at the same times to five digits as with the kit's cards.
+
+## Voltage limiting, tried
+
+As a test, the kit's PSP 103.6 source was compiled with OpenVAF into a run folder, with `$limit`
+on the terminal voltages:
+fetlim on Vgs and Vgd, and pnjlim on the bulk-source and both junction voltages. Vds is taken as
+Vgs minus Vgd, because limvds assumes a positive Vds and would hold a reversed device. The
+compiled module was named PSP103LIM, and a copy of the kit's MOS cards named it. Limiting moves
+only the Newton iterates, never a converged solution. A DC sweep of an sg13_hv_nmos and an
+sg13_hv_pmos over 0 to 3.3 V at tt gave the same currents to the last digit with both models.
+
+| Deck (reltol 1e-3, 50 ns limit) | Kit PSP | Limited PSP |
+|---|---|---|
+| levelup and comparator at ff_hot, ideal inputs 0.57, 0.2 and -0.3 V apart, 60 cycles | stops at 10.5, 0.50 and 5.5 us | all three run through, and so does 0.01 V |
+| cut-down modulator, behavioural OTAs and DAC, ff_hot, 60 cycles, xin = 0.5 and -0.3 | stops at 0.50 and 1.5 us | both run through |
+
+These are schematic runs made while the cause was traced.
+
+The whole modulator with the limited model gave the following (schematic, reltol 1e-3, 50 ns
+limit, 320 cycles asked). The first four columns come from decks written by hand from the
+present cells and the modulator bench, with the code fixed. The last two are `signoff sim` runs of
+the modulator bench, which picks the code itself.
+
+| Run | tt, code 15, xin 0.5 | ss_cold, code 6, xin 0.5 | ss_cold, code 6, xin 0 | ff_hot, code 26, xin 0.5 | signoff sim tt, code 14, xin 0.5 | signoff sim ff_hot, code 26, xin 0.5 |
+|---|---|---|---|---|---|---|
+| Result | 321 us | 321 us | 321 us | 321 us | stopped at 58.5 us | stopped at 31.5 us |
+| Seconds a cycle | 1.54 | 1.49 | 1.49 | 1.46 | | |
+| density_error | 0.00097 | 0.00521 | 0.00000 | 0.00121 | | |
+| swing_margin_v | 1.316 V | 0.999 V | 1.096 V | 1.296 V | | |
+| Shortest step | 5.96 ps | 3.53 ps | 10.2 ps | 3.54 ps | | |
+
+The machine was shared with other runs, so the seconds a cycle are an upper bound. The two
+stops show that limiting PSP is not the whole fix. The ff_hot stop differs from the passing
+hand-written ff_hot deck only in netlist order, comments and saved vectors, so a single passing run proves
+little. In the tt stop the solution again became NaN, but no PSP or rppd evaluation returned a
+non-finite value from finite node voltages, and no PSP voltage left ±10 V in the failing attempt.
+The NaN was first seen at the inputs of the rppd instances. Three microseconds earlier an attempt
+that recovered had integrator 2's input rppd nodes at -30 to -44 V, which PSP limiting cannot
+bound. In the ff_hot stop the iterates first left the rails at the comparator's filtered inputs
+(gate_p and gate_n, at the rppd ends, up to 160 V), then in integrator 2's rppd chains (hundreds
+of volts), before the NaN. The same trace reported no PSP evaluation beyond ±10 V in that attempt,
+which has not been reconciled with the gate voltages. Where the NaN of the remaining stops comes
+from is not traced yet, so no bench uses the limited model and every run keeps the kit's model.
+
+## Sign-off settings
+
+The whole-modulator benches (modulator, startup and power) run the kit's model at reltol 1e-4
+with a 5 ns step limit, where the first Newton update at an edge stays small. The bench runner
+also writes the bench clock as the same 1 ns-edge waveform in pwl, with five extra points of
+equal level 40, 12, 4, 1.3 and 0.4 ns before every edge, so that the step comes down in stages
+instead of by several hundred at the clock's breakpoint. These settings cost more than the plan's
+2 s a cycle (see the README), and that miss stays in the pending list. With reltol 1e-3, a 50 ns
+limit and the staged clock, the ss_cold modulator run at xin = 0 stopped at 7.1 us and the
+ss_cold startup run at 51.1 us (extracted integ1), so the looser settings are not safe yet.
 
 Every modulator run also prints the distance beyond a rail that any inner net of the macro
 reached (junction_excursion_v) and the shortest accepted step (min_step_ps), held by the rows
-node_range and step_floor, so that a run which crossed a collapse does not pass as a result.
+node_range and step_floor of the project's own configuration, so that a run which crossed a
+collapse cannot pass as a result. In the first staged-clock run that went through (tt, xin = 0,
+reltol 1e-3, 50 ns, schematic integ1) the shortest step was 4.8 ps and the farthest excursion was
+the clock shifter's shift_b at -0.34 V.
