@@ -44,13 +44,13 @@ loopgain rctrim psrr power startup dac levelup ck_step edges:
 untrimmed:
 	mkdir -p build/untrimmed
 	for corner in ss_cold ff_hot; do \
-	  $(call modulator_at,$$corner,0.5,--at code=15,untrimmed) & done; wait
+	  $(call modulator_at,$${corner},0.5,--at code=15,untrimmed) & done; wait
 	python3 scripts/sweep_table.py build/untrimmed
 
 swing-sweep:
 	mkdir -p build/swing-sweep
 	for corner in tt ff_hot; do for xin in 0.6 0.8 0.9; do \
-	  $(call modulator_at,$$corner,$$xin,,swing-sweep) & done; done; wait
+	  $(call modulator_at,$${corner},$${xin},,swing-sweep) & done; done; wait
 	python3 scripts/sweep_table.py build/swing-sweep
 
 # the sign-off settings against a 2 ns step limit, tt, xin = 0.5

@@ -5,6 +5,8 @@ from pathlib import Path
 
 from .waves import MeasurementError
 
+# signoff bounds the whole bench with its own minutes, so this only catches a hung ngspice
+SPICE_TIMEOUT = 3 * 3600
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 # gmin and source stepping print warnings on their way to a good operating point; only these end a run
 FAILURE = re.compile(r"(?im)^(?:error\b.*|.*\btimestep too small\b.*|.*\bsimulation\(s\) aborted\b.*|.*\btransient op started\b.*|.*\bno such vector\b.*)$")
@@ -43,7 +45,7 @@ def run(deck, folder, name):
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=SPICE_TIMEOUT)
     log.write_text(done.stdout + done.stderr)
     text = done.stdout + "\n" + done.stderr
     if done.returncode != 0:
