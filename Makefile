@@ -45,20 +45,20 @@ untrimmed:
 	mkdir -p build/untrimmed
 	for corner in ss_cold ff_hot; do \
 	  $(call modulator_at,$${corner},0.5,--at code=15,untrimmed) & done; wait
-	python3 scripts/sweep_table.py build/untrimmed
+	python3 scripts/modulator_runs.py build/untrimmed
 
 swing-sweep:
 	mkdir -p build/swing-sweep
 	for corner in tt ff_hot; do for xin in 0.6 0.8 0.9; do \
 	  $(call modulator_at,$${corner},$${xin},,swing-sweep) & done; done; wait
-	python3 scripts/sweep_table.py build/swing-sweep
+	python3 scripts/modulator_runs.py build/swing-sweep
 
 # the sign-off settings against a 2 ns step limit, tt, xin = 0.5
 settings-check:
 	mkdir -p build/settings-check/signoff build/settings-check/tight
 	$(call modulator_at,tt,0.5,,settings-check/signoff) & \
 	NOSDM_RELTOL=1e-4 NOSDM_MAXSTEP=2n $(call modulator_at,tt,0.5,,settings-check/tight) & wait
-	python3 scripts/sweep_table.py build/settings-check/signoff build/settings-check/tight
+	python3 scripts/modulator_runs.py build/settings-check/signoff build/settings-check/tight
 
 
 # the spread counts the samples that failed, and the target still fails for them

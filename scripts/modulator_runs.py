@@ -42,5 +42,5 @@ def main(folders):
 
 if __name__ == "__main__":
     if len(sys.argv) < 2:
-        sys.exit("usage: python3 scripts/sweep_table.py FOLDER...")
+        sys.exit("usage: python3 scripts/modulator_runs.py FOLDER...")
     main(sys.argv[1:])

@@ -23,7 +23,7 @@ direct term k0 = 0.219.
   code0..4 -- levelup -- trim0..4 (both banks)          bias: 5 uA bench current, vcm from the references
 ```
 
-The macro's ports are listed in the datasheet section of `doc/datasheet.md`. Digital pins (clk,
+The macro's ports are listed in the nosdmtrim datasheet, section Pins. Digital pins (clk,
 code0 to code4, bs) are at the core supply vddd and level-shifted inside the macro.
 
 ## Results
@@ -54,10 +54,10 @@ Block benches outside the locked rows, each from one `signoff sim` run on the sc
 | `make ck_step` | tt | output common-mode kick at a DAC edge | 30 mV |
 | `make edges` | ss_cold, 10 samples | worst DAC edge-delay difference (row dac_edge_skew) | 38 ps |
 
-The mismatch spread of OTA1's and the comparator's offsets (`make offsets`) is in
-`doc/mismatch.md`, the block benches at the crossings of the specification's ranges
-(`make crossings`) in `doc/crossings.md`, and the path lag of each integrator input and its cost
-in `doc/path-lag.md`.
+The mismatch spread of OTA1's and the comparator's offsets (`make offsets`) is in the note
+Mismatch spread, the block benches at the crossings of the specification's ranges
+(`make crossings`) in the note Block benches at the crossings, and the path lag of each
+integrator input and its cost in the note Path lag of the integrators, all under `doc/`.
 
 ### Cost of a transistor run
 
