@@ -28,33 +28,37 @@ layout:
 	@grep -h "DRC Check Passed" build/layout/drc.log
 	$(PYTHON_EXE) scripts/layout_figure.py build/layout/integ1.gds doc/figures/integ1_layout.png
 
-extract:
+# every configuration that simulates integ1 reads its drawn layout
+build/layout/integ1.gds:
+	$(MAKE) layout
+
+extract: build/layout/integ1.gds
 	signoff extract signoff/integ1.toml integ1
 
-sim:
+sim: build/layout/integ1.gds
 	signoff sim $(CONFIG) modulator --corner $(call corner_name,$(CORNER)) $(conditions) --out build/sim
 
-comparator:
+comparator: build/layout/integ1.gds
 	signoff sim $(CONFIG) comparator --corner $(call corner_name,$(or $(filter-out tt,$(CORNER)),ss_cold)) --out build/comparator
 
-loopgain rctrim psrr power startup dac levelup ck_step edges:
+loopgain rctrim psrr power startup dac levelup ck_step edges: build/layout/integ1.gds
 	signoff sim $(CONFIG) $@ --corner $(call corner_name,$(CORNER)) --out build/$@
 
 # code 15 at the extreme corners: the part as it comes up, before firmware writes its code
-untrimmed:
+untrimmed: build/layout/integ1.gds
 	mkdir -p build/untrimmed
 	for corner in ss_cold ff_hot; do \
 	  $(call modulator_at,$${corner},0.5,--at code=15,untrimmed) & done; wait
 	python3 scripts/modulator_runs.py build/untrimmed
 
-swing-sweep:
+swing-sweep: build/layout/integ1.gds
 	mkdir -p build/swing-sweep
 	for corner in tt ff_hot; do for xin in 0.6 0.8 0.9; do \
 	  $(call modulator_at,$${corner},$${xin},,swing-sweep) & done; done; wait
 	python3 scripts/modulator_runs.py build/swing-sweep
 
 # the sign-off settings against a 2 ns step limit, tt, xin = 0.5
-settings-check:
+settings-check: build/layout/integ1.gds
 	mkdir -p build/settings-check/signoff build/settings-check/tight
 	$(call modulator_at,tt,0.5,,settings-check/signoff) & \
 	NOSDM_RELTOL=1e-4 NOSDM_MAXSTEP=2n $(call modulator_at,tt,0.5,,settings-check/tight) & wait
@@ -62,14 +66,14 @@ settings-check:
 
 
 # the spread counts the samples that failed, and the target still fails for them
-offsets:
+offsets: build/layout/integ1.gds
 	@status=0; signoff sim sweeps/offsets.toml ota1_offset comparator_offset --corner tt,ss_cold,ff_hot -j $(SWEEP_JOBS) --out build/offsets || status=1; \
 	python3 scripts/sweep_tables.py spread --runs build/offsets/spec/ota1_offset ota1_offset_mv \
 	  --runs build/offsets/spec/comparator_offset offset_mv > build/offsets/spread.md || status=1; \
 	cat build/offsets/spread.md; exit $$status
 
 # every crossing runs even when one fails, and the target still fails at the end
-crossings:
+crossings: build/layout/integ1.gds
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim sweeps/crossings.toml $$bench --corner $$corner -j $(SWEEP_JOBS) --out build/crossings/$$corner/$$bench || status=1; \
 	done; done; \
@@ -79,7 +83,7 @@ crossings:
 test:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: build/layout/integ1.gds
 	signoff run $(CONFIG) -j $(JOBS)
 
 pending:

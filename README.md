@@ -142,8 +142,8 @@ down at each corner, and integ2, still a schematic, is left 2.3 to 3.0% off at t
 The extracted supply rejection is 87.1 to 88.9 dB over all 15 samples, with a spread of 0.1 dB at
 each corner, so it is set by an asymmetry of the drawn cell, not by mismatch.
 
-The modulator, startup and power benches now simulate the extracted integ1 too. None of them was
-rerun on it.
+The modulator, startup and power benches simulate the extracted integ1 too, and their figures in
+the results table above come from it.
 
 ## Use
 
@@ -154,7 +154,7 @@ Two commands do all the set-up on a fresh machine:
 | `make sim` | Runs the whole modulator on transistors at tt with a DC input of 0.5 of full scale, and prints the bitstream density and the integrator swing. `make sim CORNER=ss VDD=3.0 TEMP=-40 XIN=-0.5` runs it elsewhere, and `CODE=15` holds the trim code. |
 | `make test` | Runs the project's own tests (`python3 -m pytest -q tests`). |
 
-Every configuration that simulates integ1 needs `make layout` first. Further targets:
+Every target that simulates integ1 draws it first when `build/layout` holds no layout. Further targets:
 
 | Command | What it does |
 |---|---|
@@ -180,8 +180,8 @@ each figure to the specification's limits, which the project copies unchanged in
 OPEN means that everything that failed is listed in `signoff/pending`, each with its reason.
 
 `.ci/run` installs the Python packages that the project uses (numpy, scipy, matplotlib, pytest),
-runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending`.
+runs `make test`, draws integ1 (`make layout`), runs `signoff run` on each configuration in
+`signoff/`, prints `signoff/pending`, and ends with its own run time in minutes.
 
 ## Layout of the repository
 
