@@ -8,12 +8,14 @@ JOBS ?= 8
 SWEEP_JOBS ?= 2
 CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot
 CROSSING_BENCHES ?= loopgain rctrim psrr comparator dac levelup edges startup
+TRIM_SOURCE ?= model
+TRIM_NOMINAL ?= nosdm/trim_nominal.csv
 
 corner_name = $(or $(filter $(1),tt ss_cold ff_hot),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(error CORNER=$(1) is none of tt ss ff ss_cold ff_hot))
 conditions = --at xin=$(XIN) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(CODE),--at code=$(CODE))
 modulator_at = signoff sim $(CONFIG) modulator --corner $(1) --at xin=$(2) $(3) --out build/$(4)/$(1)_$(2) > build/$(4)/$(1)_$(2).log 2>&1
 
-.PHONY: layout extract sim comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings untrimmed swing-sweep settings-check test signoff pending clean
+.PHONY: layout extract sim trim trim-nominal comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings untrimmed swing-sweep settings-check test signoff pending clean
 
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -33,6 +35,14 @@ extract:
 
 sim:
 	signoff sim $(CONFIG) modulator --corner $(call corner_name,$(CORNER)) $(conditions) --out build/sim
+
+# production trim at 27 C and 3.3 V with the corner's process, from a capture source given by name
+trim:
+	python3 -m nosdm.trim --source $(TRIM_SOURCE) --nominal $(TRIM_NOMINAL) --at corner=$(call corner_name,$(CORNER)) --at temp=27 --at vdd=3.3
+
+# the source holds RC at design for every code while k0 follows the code
+trim-nominal:
+	python3 -m scripts.trim_nominal --source $(TRIM_SOURCE) --out $(TRIM_NOMINAL) --at corner=tt --at temp=27 --at vdd=3.3
 
 comparator:
 	signoff sim $(CONFIG) comparator --corner $(call corner_name,$(or $(filter-out tt,$(CORNER)),ss_cold)) --out build/comparator

@@ -110,8 +110,9 @@ Second review
      - The nominal table of the production trim is indexed by code, each entry made at nominal
        RC·fs with that code's C_k/C2, and the model's k0 depends on the code in the same way.
      - The case holds. The rctrim bench prints C_k/C2 at the chosen code: 0.133 at code 6 (ss_cold)
-       and 0.089 at code 26 (ff_hot) against 0.111 at code 15. The code-indexed table and the
-       model's k0 are pending with the procedure and the model.
+       and 0.089 at code 26 (ff_hot) against 0.111 at code 15. The procedure reads a table indexed
+       by code (note Production trim). The table itself and the model's k0 are pending with the
+       model.
    * - S2
      - Unequal 0-to-1 and 1-to-0 DAC edge delays give an error that follows the square of the
        signal. 0.35 ns of difference costs the 84 dB, and neither the density rows nor a model with
@@ -131,7 +132,8 @@ Second review
        shifter.
      - The datasheet states the high time. ``make levelup`` gave rise and fall delays that
        differ by -0.26 to +0.36 ns over the corners, so the macro itself moves the high time by
-       less than 0.4 ns. The procedure and the model are pending.
+       less than 0.4 ns. The trim procedure prints the condition with every result. The model is
+       pending.
    * - S4
      - The overload flag's condition and clearing, and the trim code after reset, are not defined.
        A flag set by 8 equal bits fires at 0.8 of full scale, one set by 64 can miss 0.9, and a trim

@@ -1,0 +1,45 @@
+"""Nominal table of the production trim: every code's window figure at nominal RC, with that code's k0."""
+
+import argparse
+import math
+import shlex
+import sys
+
+from nosdm import trim
+from nosdm.waves import MeasurementError
+
+
+def nominal_rows(capture, cycles):
+    rows = []
+    for code in trim.CODES:
+        figure = trim.measure(capture, code, cycles)
+        if figure.longest_run > trim.LONGEST_RUN:
+            raise trim.TrimError(f"code {code} overloaded the loop at nominal RC ({figure.longest_run} equal bits in a row)")
+        rows.append((code, figure.window_db - 10 * math.log10(figure.tone.power), figure.tone.amplitude))
+        print(f"code {code:2d}: {rows[-1][1]:.3f} dBc/Hz, tone amplitude {rows[-1][2]:.5f}", flush=True)
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--source", required=True, help="model, or module:factory")
+    parser.add_argument("--at", action="append", default=[], metavar="KEY=VALUE", help="a condition for the source")
+    parser.add_argument("--cycles", type=int, default=trim.FINE_CYCLES)
+    parser.add_argument("--out", default=trim.NOMINAL_TABLE)
+    args = parser.parse_args()
+
+    # the source holds RC at design for every code, while k0 follows the code's C2
+    capture = trim.capture_source(args.source, {**trim.conditions(args.at), "rc": "nominal"})
+    rows = nominal_rows(capture, args.cycles)
+
+    command = shlex.join(["scripts/trim_nominal.py", "--source", args.source,
+                          *(word for pair in args.at for word in ("--at", pair)), "--cycles", str(args.cycles)])
+    trim.write_nominal(args.out, rows, f"{command}, at nominal RC with k0 following the code")
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"trim_nominal: {error}")

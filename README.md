@@ -160,6 +160,7 @@ Every configuration that simulates integ1 needs `make layout` first. Further tar
 |---|---|
 | `make layout extract` | Draws integ1 into `build/layout`, runs the kit's KLayout DRC on one thread, redraws `doc/figures/integ1_layout.png`, and runs LVS and C-only extraction through `signoff extract`. |
 | `make loopgain CORNER=ff` | One bench at one corner, and likewise `rctrim`, `psrr`, `power`, `startup` and the block benches `dac`, `edges`, `levelup` and `ck_step`. `make comparator` runs the comparator's resolution bench at ss_cold. |
+| `make trim CORNER=ff` | The production trim on the model at 27 C and 3.3 V with the corner's process, printing the chosen code beside the RC-nearest one. `make trim-nominal` writes its nominal table from the model at tt. Both take another capture source with `TRIM_SOURCE`. |
 | `make untrimmed` | The modulator at code 15, an untrimmed part, at ss_cold and ff_hot (xin = 0.5). |
 | `make swing-sweep` | The modulator at 0.6, 0.8 and 0.9 of full scale at tt and ff_hot, trimmed. |
 | `make settings-check` | The modulator at tt, xin = 0.5, with the sign-off settings and with a 2 ns step limit. |
@@ -199,6 +200,8 @@ runs `make test`, runs `signoff run` on each configuration in `signoff/`, and pr
 
 ## Not built yet
 
-The real-number model, the production trim procedure, the companion logic `sdm_ctrl` with its
-flow and the alias bench are not built yet. Each stands in
-`signoff/pending` with its reason, as do the rows that wait for them.
+The real-number model, the companion logic `sdm_ctrl` with its flow and the alias bench are not
+built yet. The production trim procedure is built and tested on an ideal-loop stand-in (note
+Production trim under `doc/`), but its nominal table waits for the model, and on the stand-in it
+misses the slow corner. Each stands in `signoff/pending` with its reason, as do the rows that
+wait for them.
