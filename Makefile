@@ -13,9 +13,12 @@ corner_name = $(or $(filter $(1),tt ss_cold ff_hot),$(if $(filter ss,$(1)),ss_co
 conditions = --at xin=$(XIN) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(CODE),--at code=$(CODE))
 modulator_at = signoff sim $(CONFIG) modulator --corner $(1) --at xin=$(2) $(3) --out build/$(4)/$(1)_$(2) > build/$(4)/$(1)_$(2).log 2>&1
 
-.PHONY: layout extract sim comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings untrimmed swing-sweep settings-check test signoff pending clean
+.PHONY: logic flow layout extract sim comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings untrimmed swing-sweep settings-check test signoff pending clean
 
 PYTHON_EXE ?= python3
+MODEL ?= $(wildcard model/*.sv)
+MODEL_PLUSARGS ?=
+LOGIC_DIR := build/logic
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
@@ -78,6 +81,21 @@ crossings:
 
 test:
 	python3 -m pytest -q tests
+
+# the reset test needs no model, so it runs and prints first
+logic:
+	@rm -rf $(LOGIC_DIR)
+	@mkdir -p $(LOGIC_DIR)
+	@iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_DIR)/reset.vvp rtl/sdm_ctrl.sv tb/sdm_ctrl_reset_tb.sv
+	@vvp -n $(LOGIC_DIR)/reset.vvp
+	@verilator --lint-only -Wall rtl/sdm_ctrl.sv > $(LOGIC_DIR)/lint.log 2>&1 || { cat $(LOGIC_DIR)/lint.log; exit 1; }
+	@test -n "$(strip $(MODEL))" || { echo "error: no sdm_model source under model/ (or give MODEL=FILES)"; exit 1; }
+	@verilator --binary --timing --timescale 1ns/1ps -j 2 -Mdir $(LOGIC_DIR)/bench --top-module sdm_ctrl_tb \
+	  rtl/sdm_ctrl.sv tb/sdm_ctrl_tb.sv $(MODEL) > $(LOGIC_DIR)/build.log 2>&1 || { tail -20 $(LOGIC_DIR)/build.log; exit 1; }
+	@$(LOGIC_DIR)/bench/Vsdm_ctrl_tb +verilator+quiet $(MODEL_PLUSARGS)
+
+flow:
+	@flow/run.sh
 
 signoff:
 	signoff run $(CONFIG) -j $(JOBS)

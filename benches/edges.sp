@@ -145,10 +145,11 @@ compose delays values d1p01 d1n01 d2p01 d2n01 d1p10 d1n10 d2p10 d2n10
 let clk_to_dac_ns = mean(delays)*1e9
 let bs_rise_ns = (bsr - t01)*1e9
 let bs_fall_ns = (bsf - t10)*1e9
+let clk_to_bs_ns = max(bs_rise_ns, bs_fall_ns)
 
 print dac1p_skew_ps dac1n_skew_ps dac2p_skew_ps dac2n_skew_ps
 print dac1_differential_skew_ps dac2_differential_skew_ps
-print clk_to_dac_ns bs_rise_ns bs_fall_ns
+print clk_to_dac_ns bs_rise_ns bs_fall_ns clk_to_bs_ns
 print skew_ps
 .endc
 .end

@@ -139,7 +139,10 @@ Second review
      - medium
      - The run length that sets overload is chosen on the model between 0.8 and 0.9 of full scale,
        the flag is sticky until a write clears it, and the trim register resets to code 15.
-     - Pending with sdm_ctrl and its bench.
+     - The flag is asserted by 25 equal bits, between the longest run below 0.8 of full scale
+       (21) and the least above 0.9 (30) of the ideal loop at loop gains of 0.83 to 1.23. Any
+       trim write clears it, and the code resets to 15. The logic testbench checks both ends
+       against the model, and waits for the model.
 
 Review of the first landing
 ---------------------------

@@ -53,6 +53,7 @@ Block benches outside the locked rows, each from one `signoff sim` run on the sc
 | `make ck_step` | tt | x2 excursion within 30 ns of a DAC edge | 38 mV |
 | `make ck_step` | tt | output common-mode kick at a DAC edge | 30 mV |
 | `make edges` | ss_cold, 10 samples | worst DAC edge-delay difference (row dac_edge_skew) | 38 ps |
+| `make edges` | ss_cold, no mismatch | clk falling to bs, the later bit direction (clk_to_bs_ns) | 3.30 ns |
 
 The mismatch spread of OTA1's and the comparator's offsets (`make offsets`) is in the note
 Mismatch spread, the block benches at the crossings of the specification's ranges
@@ -166,6 +167,8 @@ Every configuration that simulates integ1 needs `make layout` first. Further tar
 | `make offsets` | OTA1's and the comparator's input offsets over 20 mismatch samples at each locked corner, with mean and sigma. |
 | `make crossings` | The block benches at the crossings of the specification's ranges beyond the locked corners. |
 | `make signoff` | The whole sign-off of the models configuration. |
+| `make logic` | The reset test of `sdm_ctrl` in Icarus, then its self-checking testbench around the model in Verilator. `MODEL=FILES` builds it against other model sources. |
+| `make flow` | `sdm_ctrl` through the PDK's ORFS flow and KLayout DRC into `build/flow`, with its slack and violations. |
 
 The sweeps run outside CI and write their tables under `build/`. The configurations of the offset
 and crossing sweeps are in `sweeps/`. Recorded results are in the notes Mismatch spread, Block
@@ -194,11 +197,14 @@ runs `make test`, runs `signoff run` on each configuration in `signoff/`, and pr
 | `scripts/` | generators of the README's results table, the plots in `doc/figures` and the sweep tables |
 | `layout/` | the Magic script that draws integ1, and the GDS fix-up that follows it |
 | `sweeps/` | configurations of the offset and crossing sweeps, which CI does not run |
+| `rtl/`, `tb/` | the companion logic `sdm_ctrl` and its testbenches |
+| `flow/` | the ORFS settings, constraints and run script of `sdm_ctrl` |
 | `tests/` | tests of the measurement scripts and of the segmented resistor model |
 | `doc/` | datasheet, design review, mismatch and crossing results, and notes on design failures |
 
 ## Not built yet
 
-The real-number model, the production trim procedure, the companion logic `sdm_ctrl` with its
-flow and the alias bench are not built yet. Each stands in
-`signoff/pending` with its reason, as do the rows that wait for them.
+The real-number model, the production trim procedure and the alias bench are not built yet.
+Each stands in `signoff/pending` with its reason, as do the rows that wait for them. The logic
+testbench of `sdm_ctrl` (the note sdm_ctrl under `doc/`) runs around the model, so its rows and
+its planted fault wait for the model too.

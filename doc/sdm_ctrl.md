@@ -1,0 +1,126 @@
+# sdm_ctrl
+
+sdm_ctrl is the companion logic of nosdmtrim. It holds the trim code that drives the macro's code
+pins, registers the bitstream for the decimator, and flags an overloaded modulator. It is built
+from the PDK's 1.2 V standard cells (sg13g2_stdcell) on the core supply vddd (1.08 to 1.32 V) and
+runs from the 1 MHz clock of the macro. The RTL is `rtl/sdm_ctrl.sv`.
+
+## Operation
+
+The trim register drives code[4:0]. Reset sets it to 15, the nominal code, so that a part comes
+up near its nominal RC·fs before firmware writes the code found at production test. A write is
+made by holding trim_data and asserting trim_we for one rising edge. The code is read back on the
+same pins that drive the macro, and it must not change while the modulator runs.
+
+The macro changes bs shortly after the falling clock edge, because its retimer passes the bit on
+that edge and a level shifter brings it down to vddd. sdm_ctrl samples bs on the rising edge, half
+a period later, and presents it as bit_out.
+
+A counter holds the length of the run of equal bits that ends with the latest sample, and
+saturates at RUN_LENGTH. overload is asserted at the rising edge that samples the RUN_LENGTH-th
+equal bit, together with that bit on bit_out. It then stays asserted until a trim write, whatever
+the bitstream does. Any trim write clears it, so firmware that only wants to clear the flag
+writes the present code again. A write made while the run still lasts leaves the flag asserted,
+so an overload that has not ended is never hidden.
+
+All registers are reset asynchronously by rst_n, which must be released synchronously to clk.
+
+## Ports
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | input | 1 | clock of the macro, 1 MHz |
+| rst_n | input | 1 | asynchronous reset, active low |
+| trim_we | input | 1 | write strobe of the trim register |
+| trim_data | input | 5 | code written when trim_we is high |
+| code | output | 5 | trim register, to the macro's code0 to code4 |
+| bs | input | 1 | bitstream of the macro |
+| bit_out | output | 1 | bs sampled on the rising edge |
+| overload | output | 1 | sticky overload flag |
+
+## Registers
+
+| Register | Access | Reset | Contents |
+|---|---|---|---|
+| TRIM | written through trim_we and trim_data, read on code | 15 | trim code of both capacitor banks |
+| BIT | read on bit_out | 0 | latest bitstream sample |
+| OVERLOAD | read on overload, cleared by any TRIM write | 0 | set once bs has held RUN_LENGTH equal bits in a row |
+
+RUN_LENGTH is a parameter of the RTL and is 25.
+
+## Overload run length
+
+The run length must never assert overload at a DC input of 0.8 of full scale, and must assert it
+beyond 0.95 of full scale. The table gives the longest run of equal bits of the ideal discrete-time
+loop (a1 = a2 = 0.5) over 16384 cycles from the zero state (`scripts/overload_runs.py`). The loop
+gains of 0.83 and 1.23 are those of an untrimmed part at code 15 whose RC is 1.21 and 0.81 of
+nominal.
+
+| xin | Loop gain 0.83 | Loop gain 1.00 | Loop gain 1.23 |
+|---|---|---|---|
+| 0.50 | 5 | 6 | 7 |
+| 0.70 | 9 | 11 | 13 |
+| 0.80 | 14 | 17 | 21 |
+| 0.85 | 19 | 24 | 29 |
+| 0.90 | 30 | 37 | 45 |
+| 0.95 | 61 | 78 | 92 |
+| 0.96 | 77 | 97 | 116 |
+
+Over every input from 0 to 0.8 of full scale the longest run is 21 bits, and over every input
+from 0.9 to 0.95 no loop gain gives less than 30. A run length of 25 lies between the two, so the
+flag starts to assert between 0.8 and 0.9 of full scale at any loop gain in that range.
+
+## Verification
+
+`make logic` runs two benches. The reset test (`tb/sdm_ctrl_reset_tb.sv`, Icarus) holds every
+input unknown while reset is asserted and drives random inputs after it, and counts the output
+bits that are ever unknown (unknown_outputs). The self-checking testbench (`tb/sdm_ctrl_tb.sv`,
+Verilator) instantiates the real-number model `sdm_model` from `model/`, whose bitstream drives
+sdm_ctrl and which takes its code from sdm_ctrl. `MODEL=FILES` builds it against other model
+sources, and `MODEL_PLUSARGS=+params=FILE` passes parameters to the model, which otherwise runs
+ideal blocks. A reference of the flag, kept from the bits sampled at each rising edge, is
+compared with bit_out and overload after every rising edge. Besides that, the testbench checks:
+
+| Step | Check |
+|---|---|
+| reset | code is 15, bit_out and overload are low, during reset and after it |
+| trim | each of the 32 codes is written and read back, and holds without a write |
+| run boundary | RUN_LENGTH - 1 equal ones or zeros leave overload low, RUN_LENGTH equal bits assert it |
+| clearing | a TRIM write clears the flag after the run, and leaves it asserted during the run |
+| model at ±0.8 | overload stays low over 4096 cycles, each window starting from 512 cycles at zero input |
+| model at ±0.96 | overload is asserted within 4096 cycles |
+| sticky flag | overload stays asserted over 1024 cycles at zero input, then a TRIM write clears it |
+| model density | the ones density of the windows at ±0.8 is within 0.01 of (1 + xin)/2 |
+
+It also prints the longest run at 0.8, 0.85, 0.9 and 0.95 of full scale, and the count of failed
+checks (failures). Both benches fail to run, and the target exits non-zero, when a tool or the
+model is missing.
+
+## Implementation
+
+`make flow` runs the ORFS flow of the PDK on sdm_ctrl (`flow/run.sh`, settings in `flow/config.mk`,
+constraints in `flow/sdm_ctrl.sdc`) into `build/flow`, then the PDK's KLayout DRC on the final GDS
+with the density rules left out, as they apply to the whole chip. It prints the worst setup and
+hold slack of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners, after RC
+extraction, and the sum of the router's DRC errors, the nets that break the antenna rule and the
+DRC markers (violations).
+
+The clock period is 1000 ns with 0.1 ns of uncertainty, and cell and net delays are derated by
+5% early and late. The register interface is given half a period on either side. bs is timed
+from the falling clock edge with an input delay of 5 ns. The edges testbench measures the delay
+from clk falling at the macro pin to bs crossing half of vddd (clk_to_bs_ns, the later of the two
+bit directions). One run on the schematic at ss_cold without mismatch
+(`signoff sim signoff/nosdmtrim.toml edges --corner ss_cold --samples 0`) gave 3.30 ns for a
+rising bs and 2.48 ns for a falling one. The margin of 1.7 ns covers mismatch and a longer wire
+to sdm_ctrl than the 20 fF that the testbench puts on bs.
+
+| Figure | Value |
+|---|---|
+| cells after synthesis (12 flip-flops) | 45 |
+| cells after hold repair, fill excluded | 77 |
+| worst setup slack | 494.31 ns |
+| worst hold slack | 0.104 ns |
+| router DRC errors, antenna nets, DRC markers | 0, 0, 0 |
+
+The hold repair buffers sit on the inputs, whose earliest arrival is taken at the clock pin
+with no delay.
