@@ -13,7 +13,11 @@ corner_name = $(or $(filter $(1),tt ss_cold ff_hot),$(if $(filter ss,$(1)),ss_co
 conditions = --at xin=$(XIN) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(CODE),--at code=$(CODE))
 modulator_at = signoff sim $(CONFIG) modulator --corner $(1) --at xin=$(2) $(3) --out build/$(4)/$(1)_$(2) > build/$(4)/$(1)_$(2).log 2>&1
 
-.PHONY: layout extract sim comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings untrimmed swing-sweep settings-check test signoff pending clean
+MODEL_SOURCES := $(addprefix model/,sdm_linear.sv sdm_parameters.sv sdm_noise.sv sdm_comparator.sv sdm_loop_filter.sv sdm_model.sv)
+MODEL := build/model/sdm_model
+PARAMS ?=
+
+.PHONY: layout extract sim comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings untrimmed swing-sweep settings-check model sndr test signoff pending clean
 
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -76,7 +80,20 @@ crossings:
 	python3 scripts/sweep_tables.py corners $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(corner)=build/crossings/$(corner)/$(bench)/spec/table.md)) > build/crossings/table.md || status=1; \
 	cat build/crossings/table.md; exit $$status
 
-test:
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES) model/bench/main.cpp
+	mkdir -p build/model
+	verilator --cc --exe --build -j 2 -O3 -CFLAGS -O2 --top-module sdm_model --Mdir build/model/obj -o ../sdm_model \
+	  $(MODEL_SOURCES) model/bench/main.cpp > build/model/verilator.log 2>&1 || (tail -20 build/model/verilator.log; exit 1)
+
+# ideal blocks unless PARAMS names a parameter file
+sndr: $(MODEL)
+	$(if $(filter auto,$(CODE)),$(error CODE=auto needs the production trim, which is not built yet))
+	$(if $(CODE),,$(error make sndr needs a trim code, for example CODE=15))
+	python3 -m nosdm.model --corner $(call corner_name,$(CORNER)) --code $(CODE) $(if $(PARAMS),--params $(PARAMS))
+
+test: $(MODEL)
 	python3 -m pytest -q tests
 
 signoff:

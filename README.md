@@ -165,6 +165,8 @@ Every configuration that simulates integ1 needs `make layout` first. Further tar
 | `make settings-check` | The modulator at tt, xin = 0.5, with the sign-off settings and with a 2 ns step limit. |
 | `make offsets` | OTA1's and the comparator's input offsets over 20 mismatch samples at each locked corner, with mean and sigma. |
 | `make crossings` | The block benches at the crossings of the specification's ranges beyond the locked corners. |
+| `make model` | Builds the real-number model of the loop with Verilator into `build/model`. |
+| `make sndr CORNER=tt CODE=15` | Runs the model for a 2^20-cycle spectrum of a -6 dBFS tone and prints SNDR, SNR and in-band noise. It runs ideal blocks unless `PARAMS=FILE` names a parameter file. |
 | `make signoff` | The whole sign-off of the models configuration. |
 
 The sweeps run outside CI and write their tables under `build/`. The configurations of the offset
@@ -180,7 +182,7 @@ each figure to the specification's limits, which the project copies unchanged in
 OPEN means that everything that failed is listed in `signoff/pending`, each with its reason.
 
 `.ci/run` installs the Python packages that the project uses (numpy, scipy, matplotlib, pytest),
-runs `make test`, runs `signoff run` on each configuration in `signoff/`, and prints
+runs `make test` (which builds the model with Verilator first), runs `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`.
 
 ## Layout of the repository
@@ -194,11 +196,14 @@ runs `make test`, runs `signoff run` on each configuration in `signoff/`, and pr
 | `scripts/` | generators of the README's results table, the plots in `doc/figures` and the sweep tables |
 | `layout/` | the Magic script that draws integ1, and the GDS fix-up that follows it |
 | `sweeps/` | configurations of the offset and crossing sweeps, which CI does not run |
-| `tests/` | tests of the measurement scripts and of the segmented resistor model |
+| `model/` | the real-number SystemVerilog model and its Verilator testbench |
+| `tests/` | tests of the measurement scripts, the segmented resistor model and the real-number model |
 | `doc/` | datasheet, design review, mismatch and crossing results, and notes on design failures |
 
 ## Not built yet
 
-The real-number model, the production trim procedure, the companion logic `sdm_ctrl` with its
-flow and the alias bench are not built yet. Each stands in
-`signoff/pending` with its reason, as do the rows that wait for them.
+The real-number model is built and described in the note Real-number model under `doc/`, but
+its parameters are not yet taken from block runs at each corner, so `make sndr` runs ideal blocks
+or a parameter file given to it. The production trim procedure, the companion logic `sdm_ctrl`
+with its flow and the alias bench are not built yet. Each stands in `signoff/pending` with its
+reason, as do the rows that wait for them.
