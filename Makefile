@@ -15,10 +15,14 @@ corner_name = $(or $(filter $(1),tt ss_cold ff_hot),$(if $(filter ss,$(1)),ss_co
 conditions = --at xin=$(XIN) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(CODE),--at code=$(CODE))
 modulator_at = signoff sim $(CONFIG) modulator --corner $(1) --at xin=$(2) $(3) --out build/$(4)/$(1)_$(2) > build/$(4)/$(1)_$(2).log 2>&1
 
-.PHONY: logic flow layout extract sim trim trim-nominal comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings untrimmed swing-sweep settings-check test signoff pending clean
+MODEL_SOURCES := $(addprefix model/,sdm_linear.sv sdm_parameters.sv sdm_noise.sv sdm_comparator.sv sdm_loop_filter.sv sdm_model.sv)
+MODEL := build/model/sdm_model
+PARAMS ?=
+
+.PHONY: logic flow layout extract sim trim trim-nominal comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings untrimmed swing-sweep settings-check model sndr test signoff pending clean
 
 PYTHON_EXE ?= python3
-MODEL ?= $(wildcard model/*.sv)
+LOGIC_MODEL ?= $(MODEL_SOURCES)
 MODEL_PLUSARGS ?=
 LOGIC_DIR := build/logic
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -93,7 +97,20 @@ crossings: build/layout/integ1.gds
 	python3 scripts/sweep_tables.py corners $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(corner)=build/crossings/$(corner)/$(bench)/spec/table.md)) > build/crossings/table.md || status=1; \
 	cat build/crossings/table.md; exit $$status
 
-test:
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES) model/bench/main.cpp
+	mkdir -p build/model
+	verilator --cc --exe --build -j 2 -O3 -CFLAGS -O2 --top-module sdm_model --Mdir build/model/obj -o ../sdm_model \
+	  $(MODEL_SOURCES) model/bench/main.cpp > build/model/verilator.log 2>&1 || (tail -20 build/model/verilator.log; exit 1)
+
+# ideal blocks unless PARAMS names a parameter file
+sndr: $(MODEL)
+	$(if $(filter auto,$(CODE)),$(error CODE=auto needs the production trim, which is not built yet))
+	$(if $(CODE),,$(error make sndr needs a trim code, for example CODE=15))
+	python3 -m nosdm.model --corner $(call corner_name,$(CORNER)) --code $(CODE) $(if $(PARAMS),--params $(PARAMS))
+
+test: $(MODEL)
 	python3 -m pytest -q tests
 
 # the reset test needs no model, so it runs and prints first
@@ -103,9 +120,9 @@ logic:
 	@iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_DIR)/reset.vvp rtl/sdm_ctrl.sv tb/sdm_ctrl_reset_tb.sv
 	@vvp -n $(LOGIC_DIR)/reset.vvp
 	@verilator --lint-only -Wall rtl/sdm_ctrl.sv > $(LOGIC_DIR)/lint.log 2>&1 || { cat $(LOGIC_DIR)/lint.log; exit 1; }
-	@test -n "$(strip $(MODEL))" || { echo "error: no sdm_model source under model/ (or give MODEL=FILES)"; exit 1; }
+	@test -n "$(strip $(LOGIC_MODEL))" || { echo "error: no sdm_model source (give LOGIC_MODEL=FILES)"; exit 1; }
 	@verilator --binary --timing --timescale 1ns/1ps -j 2 -Mdir $(LOGIC_DIR)/bench --top-module sdm_ctrl_tb \
-	  rtl/sdm_ctrl.sv tb/sdm_ctrl_tb.sv $(MODEL) > $(LOGIC_DIR)/build.log 2>&1 || { tail -20 $(LOGIC_DIR)/build.log; exit 1; }
+	  rtl/sdm_ctrl.sv tb/sdm_ctrl_tb.sv $(LOGIC_MODEL) > $(LOGIC_DIR)/build.log 2>&1 || { tail -20 $(LOGIC_DIR)/build.log; exit 1; }
 	@$(LOGIC_DIR)/bench/Vsdm_ctrl_tb +verilator+quiet $(MODEL_PLUSARGS)
 
 flow:

@@ -144,7 +144,8 @@ Second review
      - The flag is asserted by 25 equal bits, between the longest run below 0.8 of full scale
        (21) and the least above 0.9 (30) of the ideal loop at loop gains of 0.83 to 1.23. Any
        trim write clears it, and the code resets to 15. The logic testbench checks both ends
-       against the model, and waits for the model.
+       against the model with ideal blocks (`make logic`: longest run 13 bits at 0.8 and 69 at
+       0.95 of full scale); the same check with each corner's block parameters is pending.
 
 Review of the first landing
 ---------------------------

@@ -167,8 +167,10 @@ Every target that simulates integ1 draws it first when `build/layout` holds no l
 | `make settings-check` | The modulator at tt, xin = 0.5, with the sign-off settings and with a 2 ns step limit. |
 | `make offsets` | OTA1's and the comparator's input offsets over 20 mismatch samples at each locked corner, with mean and sigma. |
 | `make crossings` | The block benches at the crossings of the specification's ranges beyond the locked corners. |
+| `make model` | Builds the real-number model of the loop with Verilator into `build/model`. |
+| `make sndr CORNER=tt CODE=15` | Runs the model for a 2^20-cycle spectrum of a -6 dBFS tone and prints SNDR, SNR and in-band noise. It runs ideal blocks unless `PARAMS=FILE` names a parameter file. |
 | `make signoff` | The whole sign-off of the models configuration. |
-| `make logic` | The reset test of `sdm_ctrl` in Icarus, then its self-checking testbench around the model in Verilator. `MODEL=FILES` builds it against other model sources. |
+| `make logic` | The reset test of `sdm_ctrl` in Icarus, then its self-checking testbench around the model in Verilator. `LOGIC_MODEL=FILES` builds it against other model sources. |
 | `make flow` | `sdm_ctrl` through the PDK's ORFS flow and KLayout DRC into `build/flow`, with its slack and violations. |
 
 The sweeps run outside CI and write their tables under `build/`. The configurations of the offset
@@ -184,8 +186,9 @@ each figure to the specification's limits, which the project copies unchanged in
 OPEN means that everything that failed is listed in `signoff/pending`, each with its reason.
 
 `.ci/run` installs the Python packages that the project uses (numpy, scipy, matplotlib, pytest),
-runs `make test`, draws integ1 (`make layout`), runs `signoff run` on each configuration in
-`signoff/`, prints `signoff/pending`, and ends with its own run time in minutes.
+runs `make test` (which builds the model with Verilator first), draws integ1 (`make layout`), runs
+`signoff run` on each configuration in `signoff/`, prints `signoff/pending`, and ends with its own
+run time in minutes.
 
 ## Layout of the repository
 
@@ -200,14 +203,15 @@ runs `make test`, draws integ1 (`make layout`), runs `signoff run` on each confi
 | `sweeps/` | configurations of the offset and crossing sweeps, which CI does not run |
 | `rtl/`, `tb/` | the companion logic `sdm_ctrl` and its testbenches |
 | `flow/` | the ORFS settings, constraints and run script of `sdm_ctrl` |
-| `tests/` | tests of the measurement scripts and of the segmented resistor model |
+| `model/` | the real-number SystemVerilog model and its Verilator testbench |
+| `tests/` | tests of the measurement scripts, the segmented resistor model and the real-number model |
 | `doc/` | datasheet, design review, mismatch and crossing results, and notes on design failures |
 
 ## Not built yet
 
-The real-number model and the alias bench are not built yet. The production trim procedure is
-built and tested on an ideal-loop stand-in (note Production trim under `doc/`), but its nominal
-table waits for the model, and on the stand-in it misses the slow corner. The logic testbench of
-`sdm_ctrl` (the note sdm_ctrl under `doc/`) runs around the model, so its rows and its planted
-fault wait for the model too. Each stands in `signoff/pending` with its reason, as do the rows
-that wait for them.
+The real-number model is built and described in the note Real-number model under `doc/`, but
+its parameters are not yet taken from block runs at each corner, so `make sndr` runs ideal blocks
+or a parameter file given to it. The production trim procedure is built and tested on an
+ideal-loop stand-in (note Production trim under `doc/`), but its nominal table waits for the
+model's parameters, and on the stand-in it misses the slow corner. The alias bench is not built
+yet. Each stands in `signoff/pending` with its reason, as do the rows that wait for them.

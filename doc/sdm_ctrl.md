@@ -76,7 +76,7 @@ flag starts to assert between 0.8 and 0.9 of full scale at any loop gain in that
 input unknown while reset is asserted and drives random inputs after it, and counts the output
 bits that are ever unknown (unknown_outputs). The self-checking testbench (`tb/sdm_ctrl_tb.sv`,
 Verilator) instantiates the real-number model `sdm_model` from `model/`, whose bitstream drives
-sdm_ctrl and which takes its code from sdm_ctrl. `MODEL=FILES` builds it against other model
+sdm_ctrl and which takes its code from sdm_ctrl. `LOGIC_MODEL=FILES` builds it against other model
 sources, and `MODEL_PLUSARGS=+params=FILE` passes parameters to the model, which otherwise runs
 ideal blocks. A reference of the flag, kept from the bits sampled at each rising edge, is
 compared with bit_out and overload after every rising edge. Besides that, the testbench checks:
