@@ -10,6 +10,7 @@ CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot
 CROSSING_BENCHES ?= loopgain rctrim psrr comparator dac levelup edges startup
 TRIM_SOURCE ?= model
 TRIM_NOMINAL ?= nosdm/trim_nominal.csv
+RC ?=
 
 corner_name = $(or $(filter $(1),tt ss_cold ff_hot),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(error CORNER=$(1) is none of tt ss ff ss_cold ff_hot))
 conditions = --at xin=$(XIN) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(CODE),--at code=$(CODE))
@@ -18,6 +19,7 @@ modulator_at = signoff sim $(CONFIG) modulator --corner $(1) --at xin=$(2) $(3) 
 MODEL_SOURCES := $(addprefix model/,sdm_linear.sv sdm_parameters.sv sdm_noise.sv sdm_comparator.sv sdm_loop_filter.sv sdm_model.sv)
 MODEL := build/model/sdm_model
 PARAMS ?=
+trim_blocks = $(if $(PARAMS),--at parameters=$(PARAMS))
 
 .PHONY: logic flow layout extract sim trim trim-nominal comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings untrimmed swing-sweep settings-check model sndr test signoff pending clean
 
@@ -48,12 +50,13 @@ sim: build/layout/integ1.gds
 	signoff sim $(CONFIG) modulator --corner $(call corner_name,$(CORNER)) $(conditions) --out build/sim
 
 # production trim at 27 C and 3.3 V with the corner's process, from a capture source given by name
-trim:
-	python3 -m nosdm.trim --source $(TRIM_SOURCE) --nominal $(TRIM_NOMINAL) --at corner=$(call corner_name,$(CORNER)) --at temp=27 --at vdd=3.3
+trim: $(if $(filter model,$(TRIM_SOURCE)),$(MODEL))
+	python3 -m nosdm.trim --source $(TRIM_SOURCE) --nominal $(TRIM_NOMINAL) --at corner=$(call corner_name,$(CORNER)) --at temp=27 --at vdd=3.3 $(trim_blocks) $(if $(RC),--at rc=$(RC))
 
 # the source holds RC at design for every code while k0 follows the code
-trim-nominal:
-	python3 -m scripts.trim_nominal --source $(TRIM_SOURCE) --out $(TRIM_NOMINAL) --at corner=tt --at temp=27 --at vdd=3.3
+trim-nominal: $(if $(filter model,$(TRIM_SOURCE)),$(MODEL))
+	mkdir -p $(dir $(TRIM_NOMINAL))
+	python3 -m scripts.trim_nominal --source $(TRIM_SOURCE) --out $(TRIM_NOMINAL) --at corner=tt --at temp=27 --at vdd=3.3 $(trim_blocks)
 
 comparator: build/layout/integ1.gds
 	signoff sim $(CONFIG) comparator --corner $(call corner_name,$(or $(filter-out tt,$(CORNER)),ss_cold)) --out build/comparator

@@ -49,6 +49,14 @@ SNDR_SETTLE = 4096
 SNDR_TONE_BIN = 113
 SNDR_AMPLITUDE = 0.5
 
+# production trim
+TRIM_TONE_HZ = 107.0
+TRIM_AMPLITUDE = 0.5
+TRIM_TEMPERATURE = 27.0
+TRIM_SUPPLY = 3.3
+RC_PATHS = ("rcfs_in1", "rcfs_dac1", "rcfs_in2", "rcfs_dac2")
+CODES = range(32)
+
 
 def write_parameters(path, values):
     names = set(values)
@@ -67,6 +75,39 @@ def write_parameters(path, values):
             raise MeasurementError(f"parameters: {name} = {value} is not allowed")
         lines.append(f"{name} {text}")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """A parameter file as the model reads it, refused on the same faults."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"no parameter file {path}: {error.strerror}") from None
+    values = {}
+    for number, line in enumerate(lines, 1):
+        words = line.partition("#")[0].split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise MeasurementError(f"{path}:{number}: expected a name and a value")
+        name, text = words
+        if name not in IDEAL:
+            raise MeasurementError(f"{path}:{number}: unknown parameter {name}")
+        if name in values:
+            raise MeasurementError(f"{path}:{number}: {name} given twice")
+        if text == "inf" and name in MAY_BE_INFINITE:
+            values[name] = math.inf
+            continue
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: {text} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise MeasurementError(f"{path}:{number}: {text} is not a number")
+    missing = [name for name in IDEAL if name not in values]
+    if missing:
+        raise MeasurementError(f"{path} gives no {', '.join(missing)}")
+    return values
 
 
 def read_bits(path, cycles):
@@ -128,6 +169,73 @@ def sndr(code=15, parameters=None, parameter_file=None, seed=1, length=SNDR_LENG
                        parameter_file=parameter_file, seed=seed)
     figures = spectrum.tone_figures(bits[settle:], tone_bin=tone_bin)
     return {**figures, "frequency_hz": frequency, **report}
+
+
+def capacitance(code):
+    """Bank capacitance against its value at code 15."""
+    return 0.70 + 0.02 * code
+
+
+def rc_nearest_code(values):
+    """The code whose worst path lies nearest its design RC; a tie goes to the lower code."""
+    def worst(code):
+        return max(abs(values[name] * capacitance(code) / IDEAL[name] - 1) for name in RC_PATHS)
+    return min(CODES, key=lambda code: (worst(code), code))
+
+
+class Part:
+    """The model as a tester sees it: a -6 dBFS tone at 107 Hz on the input, and the bitstream at a code.
+
+    Each capture starts the model from rest, so the captures do not depend on their order."""
+
+    def __init__(self, values, nominal_rc=False, seed=1, tone=TRIM_TONE_HZ, amplitude=TRIM_AMPLITUDE):
+        self.values = dict(values)
+        self.nominal_rc = nominal_rc
+        self.seed = seed
+        self.tone = tone
+        self.amplitude = amplitude
+        self.rc_nearest_code = rc_nearest_code(self.values)
+        self.seconds = 0.0
+        self.cycles = 0
+
+    def parameters(self, code):
+        """The parameter set run at a code; at nominal RC each path is rescaled to its design RC at that code."""
+        if not self.nominal_rc:
+            return self.values
+        return {**self.values, **{name: IDEAL[name] / capacitance(code) for name in RC_PATHS}}
+
+    def __call__(self, code, cycles):
+        if code not in CODES:
+            raise MeasurementError(f"code {code} lies outside 0 to 31")
+        bits, report = run(cycles, code, amplitude=self.amplitude, frequency=self.tone,
+                           parameters=self.parameters(code), seed=self.seed)
+        self.seconds += cycles / report["cycles_per_second"]
+        self.cycles += cycles
+        return bits
+
+
+def capture_source(corner=None, temp=None, vdd=None, parameters=None, rc=None, seed=1, **others):
+    """The production trim's factory. parameters is a parameter file or a dictionary taken at 27 C and 3.3 V
+    at the corner. rc=nominal holds every path at its design RC for every code while k0 follows the code, and
+    a number sets every path's RC at code 15 to that factor of design."""
+    if others:
+        raise MeasurementError(f"the model source takes no condition {', '.join(sorted(others))}")
+    if corner is None or parameters is None:
+        raise MeasurementError("the model source needs a corner and its block parameters (parameters=FILE)")
+    for name, value, wanted in (("temp", temp, TRIM_TEMPERATURE), ("vdd", vdd, TRIM_SUPPLY)):
+        if not isinstance(value, float) or abs(value - wanted) > 1e-9:
+            raise MeasurementError(f"the block parameters hold at {wanted:g} of {name}, not {value}")
+    values = read_parameters(parameters) if isinstance(parameters, (str, Path)) else dict(parameters)
+    if set(values) != set(IDEAL):
+        raise MeasurementError(f"parameters: unknown {sorted(set(values) - set(IDEAL))}, missing {sorted(set(IDEAL) - set(values))}")
+    nominal_rc = rc == "nominal"
+    if rc is not None and not nominal_rc:
+        if not isinstance(rc, float) or not 0.3 < rc < 3:
+            raise MeasurementError(f"rc must be nominal or a factor of design RC, not {rc!r}")
+        values.update({name: IDEAL[name] * rc for name in RC_PATHS})
+    part = Part(values, nominal_rc=nominal_rc, seed=int(seed))
+    part.corner = corner
+    return part
 
 
 def main(argv):

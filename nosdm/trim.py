@@ -120,10 +120,11 @@ def tone(psd, cycles):
     return Tone((peak + offset) * resolution, float(psd[lobe].sum() * resolution))
 
 
-def window_mean(psd, cycles, tone_frequency):
-    """Mean density between 20 and 100 kHz, with the bins beside each harmonic of the tone left out where resolved."""
+def window_mean(psd, cycles, tone_frequency, window=WINDOW):
+    """Mean density in the window (20 to 100 kHz unless given), with the bins beside each harmonic of the tone left out
+    where resolved."""
     resolution = FS / cycles
-    bins = np.arange(int(math.ceil(WINDOW[0] / resolution)), int(WINDOW[1] / resolution) + 1)
+    bins = np.arange(int(math.ceil(window[0] / resolution)), int(window[1] / resolution) + 1)
     spacing = tone_frequency / resolution
     if spacing >= HARMONIC_SPACING:
         distance = np.abs(bins - np.round(bins / spacing) * spacing)

@@ -111,6 +111,8 @@ before each rising edge, reads bs after each falling edge, and writes one charac
 cycle. At the end the model prints `blocks`, `cycles` (periods advanced), `x1_peak_v`,
 `x2_peak_v` (largest OTA outputs at sub-step ends) and `clamped_substeps`. `nosdm.model.run`
 writes a parameter file from a dictionary, runs the binary and returns the bits and that report.
+`nosdm.model.capture_source` runs the model as the production trim's capture source, described
+in the note Production trim, section Model source.
 
 `nosdm.spectrum.tone_figures` measures a capture with a periodic Hann window. A coherent tone then
 falls in exactly three bins, which make the signal. Noise is the mean of the other in-band bins
