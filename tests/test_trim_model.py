@@ -83,7 +83,7 @@ def test_parameter_file_is_read_as_the_model_reads_it(tmp_path):
 
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
 def test_representative_sets_are_complete(corner):
-    values = model.read_parameters(ROOT / "model" / "representative" / f"{corner}.params")
+    values = model.read_parameters(ROOT / "tests" / "cases" / "model" / f"{corner}.params")
     assert set(values) == set(model.IDEAL)
 
 

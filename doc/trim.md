@@ -129,7 +129,7 @@ judged on the worst path.
 ## Results on the model
 
 The block parameters are not yet measured in a command bench, so the model has run with the
-representative sets in `model/representative/`, which take their values from the schematic and
+representative sets in `tests/cases/model/`, which take their values from the schematic and
 extracted block runs listed below. The figures are model figures from those sets.
 
 | Parameter | tt | ss_cold | ff_hot |
@@ -142,7 +142,7 @@ extracted block runs listed below. The figures are model figures from those sets
 
 Every set has both output limits at 1.2 V, 1 mV of comparator hysteresis and no offset, 100 and
 200 nV/√Hz of white noise and 1 and 2 µV/√Hz of flicker noise at 1 Hz at the two integrators.
-The nominal table was made from the tt set with `make trim-nominal PARAMS=model/representative/tt.params
+The nominal table was made from the tt set with `make trim-nominal PARAMS=tests/cases/model/tt.params
 TRIM_NOMINAL=build/trim/nominal_tt.csv`. Each row below is one run of the procedure as `make trim`
 runs it, with that table, the corner's set and, where an RC factor is given, `RC=F` on the tt set.
 The rows with moved DAC edges use the tt set with both edge delays 3 ns shorter or longer. At
@@ -165,7 +165,7 @@ construction.
 
 The model repeats the stand-in's failure on the slow side. The figure's slope with RC, from a
 straight line through RC of 0.94 to 1.06 of design at the code (`python3 -m scripts.trim_slope
---parameters model/representative/tt.params`), changes sign between code 6 and code 15, while
+--parameters tests/cases/model/tt.params`), changes sign between code 6 and code 15, while
 the density between 100 and 200 kHz falls with RC at every code.
 
 | Code | 20 to 100 kHz | 100 to 200 kHz |
@@ -179,7 +179,7 @@ the density between 100 and 200 kHz falls with RC at every code.
 Over a wider range the 20 to 100 kHz figure has a minimum at each code measured, near RC 0.93
 of design at code 6, 1.00 at code 10 and 1.08 at codes 15 and 16, so it takes each code's nominal
 value at two values of RC. The table gives the figure in dBc/Hz against RC at the code, from
-`python3 -m scripts.trim_slope --parameters model/representative/tt.params --codes 6,10,15,16
+`python3 -m scripts.trim_slope --parameters tests/cases/model/tt.params --codes 6,10,15,16
 --rc 0.85,0.92,1.00,1.08,1.15,1.21,1.28` (2^20 cycles each).
 
 | RC at the code | code 6 | code 10 | code 15 | code 16 | code 6, 100 to 200 kHz | code 15, 100 to 200 kHz |
