@@ -38,15 +38,17 @@ layout:
 	cd build/layout && $(PYTHON_EXE) $(KLAYOUT_DRC) --path=integ1.gds --topcell=integ1 --run_dir=drc --mp=1 --no_density > drc.log 2>&1 || (tail -5 drc.log; exit 1)
 	@grep -h "DRC Check Passed" build/layout/drc.log
 	$(PYTHON_EXE) scripts/layout_figure.py build/layout/integ1.gds doc/figures/integ1_layout.png
+	$(MAKE) extract
 
-# every configuration that simulates integ1 reads its drawn layout
-build/layout/integ1.gds:
+# every configuration that simulates integ1 reads its drawn layout, and the models configuration its reduced extraction
+build/layout/integ1.gds build/extracted/integ1_reduced.spice:
 	$(MAKE) layout
 
-extract: build/layout/integ1.gds
+extract:
 	signoff extract signoff/integ1.toml integ1
+	python3 layout/reduce.py build/extracted/integ1.spice build/extracted/integ1_reduced.spice
 
-sim: build/layout/integ1.gds
+sim: build/extracted/integ1_reduced.spice
 	signoff sim $(CONFIG) modulator --corner $(call corner_name,$(CORNER)) $(conditions) --out build/sim
 
 # production trim at 27 C and 3.3 V with the corner's process, from a capture source given by name
@@ -58,27 +60,27 @@ trim-nominal: $(if $(filter model,$(TRIM_SOURCE)),$(MODEL))
 	mkdir -p $(dir $(TRIM_NOMINAL))
 	python3 -m scripts.trim_nominal --source $(TRIM_SOURCE) --out $(TRIM_NOMINAL) --at corner=tt --at temp=27 --at vdd=3.3 $(trim_blocks)
 
-comparator: build/layout/integ1.gds
+comparator: build/extracted/integ1_reduced.spice
 	signoff sim $(CONFIG) comparator --corner $(call corner_name,$(or $(filter-out tt,$(CORNER)),ss_cold)) --out build/comparator
 
-loopgain rctrim psrr power startup dac levelup ck_step edges: build/layout/integ1.gds
+loopgain rctrim psrr power startup dac levelup ck_step edges: build/extracted/integ1_reduced.spice
 	signoff sim $(CONFIG) $@ --corner $(call corner_name,$(CORNER)) --out build/$@
 
 # code 15 at the extreme corners: the part as it comes up, before firmware writes its code
-untrimmed: build/layout/integ1.gds
+untrimmed: build/extracted/integ1_reduced.spice
 	mkdir -p build/untrimmed
 	for corner in ss_cold ff_hot; do \
 	  $(call modulator_at,$${corner},0.5,--at code=15,untrimmed) & done; wait
 	python3 scripts/modulator_runs.py build/untrimmed
 
-swing-sweep: build/layout/integ1.gds
+swing-sweep: build/extracted/integ1_reduced.spice
 	mkdir -p build/swing-sweep
 	for corner in tt ff_hot; do for xin in 0.6 0.8 0.9; do \
 	  $(call modulator_at,$${corner},$${xin},,swing-sweep) & done; done; wait
 	python3 scripts/modulator_runs.py build/swing-sweep
 
 # the sign-off settings against a 2 ns step limit, tt, xin = 0.5
-settings-check: build/layout/integ1.gds
+settings-check: build/extracted/integ1_reduced.spice
 	mkdir -p build/settings-check/signoff build/settings-check/tight
 	$(call modulator_at,tt,0.5,,settings-check/signoff) & \
 	NOSDM_RELTOL=1e-4 NOSDM_MAXSTEP=2n $(call modulator_at,tt,0.5,,settings-check/tight) & wait
@@ -86,14 +88,14 @@ settings-check: build/layout/integ1.gds
 
 
 # the spread counts the samples that failed, and the target still fails for them
-offsets: build/layout/integ1.gds
+offsets: build/extracted/integ1_reduced.spice
 	@status=0; signoff sim sweeps/offsets.toml ota1_offset comparator_offset --corner tt,ss_cold,ff_hot -j $(SWEEP_JOBS) --out build/offsets || status=1; \
 	python3 scripts/sweep_tables.py spread --runs build/offsets/spec/ota1_offset ota1_offset_mv \
 	  --runs build/offsets/spec/comparator_offset offset_mv > build/offsets/spread.md || status=1; \
 	cat build/offsets/spread.md; exit $$status
 
 # every crossing runs even when one fails, and the target still fails at the end
-crossings: build/layout/integ1.gds
+crossings: build/extracted/integ1_reduced.spice
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim sweeps/crossings.toml $$bench --corner $$corner -j $(SWEEP_JOBS) --out build/crossings/$$corner/$$bench || status=1; \
 	done; done; \
@@ -131,7 +133,7 @@ logic:
 flow:
 	@flow/run.sh
 
-signoff: build/layout/integ1.gds
+signoff: build/extracted/integ1_reduced.spice
 	signoff run $(CONFIG) -j $(JOBS)
 
 pending:
