@@ -171,7 +171,10 @@ more corners. D1 to D7 are its findings.
        to 1e10 V, the solution turns NaN and every retry starts from it. A PSP build with
        limiting cured cut-down decks but not every whole-modulator run, so it is not used. The
        benches run the kit's model at reltol 1e-4 with a 5 ns limit and a clock staged into its
-       edges. The trim banks lost 100 of their 180 transistors. The 2 s a cycle is not met.
+       edges. The trim banks lost 100 of their 180 transistors. The drawn integ1 then made a cycle
+       cost 10 s at tt and 33 s at ss_cold, through Magic's floating resistor-body nets and its
+       finger split, which an exact reduction of the extracted netlist takes out (3.5 and 4.1 s).
+       The 2 s a cycle is not met.
      - Seconds a cycle in the README and in pending, every modulator row at three corners, the
        rows node_range and step_floor, and ``make settings-check`` against a 2 ns limit.
    * - D2

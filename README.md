@@ -62,7 +62,13 @@ integrator input and its cost in the note Path lag of the integrators, all under
 
 ### Cost of a transistor run
 
-SIMULATION_COST
+The whole-modulator decks run at reltol 1e-4 with a 5 ns step limit (gear), one thread each,
+because looser settings stop at clock edges (the failure note "Step collapse at clock edges").
+The first 21 cycles of the modulator deck cost 3.5 s a cycle at tt and 4.1 s at ss_cold, with
+integ1 from its reduced extraction (runs R and RS of the failure note "Cost of the extracted
+integ1 in transient runs", one each, on a machine busy with other runs). Before that reduction
+the same decks cost 10.3 and 33.1 s a cycle. Both figures miss the aim of 2.0 s a cycle at tt.
+Each modulator run prints its own cost as seconds_per_cycle.
 
 ## Drawn first integrator
 
