@@ -38,11 +38,14 @@ layout:
 	cd build/layout && $(PYTHON_EXE) $(KLAYOUT_DRC) --path=integ1.gds --topcell=integ1 --run_dir=drc --mp=1 --no_density > drc.log 2>&1 || (tail -5 drc.log; exit 1)
 	@grep -h "DRC Check Passed" build/layout/drc.log
 	$(PYTHON_EXE) scripts/layout_figure.py build/layout/integ1.gds doc/figures/integ1_layout.png
-	$(MAKE) extract
 
 # every configuration that simulates integ1 reads its drawn layout, and the models configuration its reduced extraction
-build/layout/integ1.gds build/extracted/integ1_reduced.spice:
+# the layout fault's build draws the patched cell alone, so drawing and extraction stay apart
+build/layout/integ1.gds:
 	$(MAKE) layout
+
+build/extracted/integ1_reduced.spice: build/layout/integ1.gds
+	$(MAKE) extract
 
 extract:
 	signoff extract signoff/integ1.toml integ1

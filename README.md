@@ -165,7 +165,7 @@ Every target that simulates integ1 draws it first when `build/layout` holds no l
 
 | Command | What it does |
 |---|---|
-| `make layout extract` | Draws integ1 into `build/layout`, runs the kit's KLayout DRC on one thread, redraws `doc/figures/integ1_layout.png`, and runs LVS and C-only extraction through `signoff extract`. |
+| `make layout extract` | Draws integ1 into `build/layout`, runs the kit's KLayout DRC on one thread, redraws `doc/figures/integ1_layout.png`, runs LVS and C-only extraction through `signoff extract`, and reduces the extraction for the transient benches (`layout/reduce.py`). |
 | `make loopgain CORNER=ff` | One bench at one corner, and likewise `rctrim`, `psrr`, `power`, `startup` and the block benches `dac`, `edges`, `levelup` and `ck_step`. `make comparator` runs the comparator's resolution bench at ss_cold. |
 | `make trim CORNER=ff` | The production trim on the model at 27 C and 3.3 V with the corner's process, printing the chosen code beside the RC-nearest one. `make trim-nominal` writes its nominal table from the model at tt. Both take another capture source with `TRIM_SOURCE`. |
 | `make untrimmed` | The modulator at code 15, an untrimmed part, at ss_cold and ff_hot (xin = 0.5). |
@@ -192,7 +192,7 @@ each figure to the specification's limits, which the project copies unchanged in
 OPEN means that everything that failed is listed in `signoff/pending`, each with its reason.
 
 `.ci/run` installs the Python packages that the project uses (numpy, scipy, matplotlib, pytest),
-runs `make test` (which builds the model with Verilator first), draws integ1 (`make layout`), runs
+runs `make test` (which builds the model with Verilator first), draws and extracts integ1 (`make layout extract`), runs
 `signoff run` on each configuration in `signoff/`, prints `signoff/pending`, and ends with its own
 run time in minutes.
 

@@ -1,0 +1,33 @@
+# Swing and settings runs
+
+These whole-modulator runs are make targets outside CI. Each is one `signoff sim` run of the
+modulator bench, on transistors with integ1 from its reduced extraction and every other block a
+schematic, 320 cycles from the zero state, on a machine shared with other runs. The tables are
+written by `scripts/modulator_runs.py`.
+
+## Sign-off settings against a 2 ns step limit
+
+`make settings-check` runs the modulator at tt, xin = 0.5, once with the sign-off settings
+(reltol 1e-4, 5 ns step limit) and once with reltol 1e-4 and a 2 ns step limit. The weighted
+density agrees exactly, well within one bit's weight (128/16512, or 0.0078), and the swing
+margins differ by 5.8 mV, within 20 mV.
+
+| Settings | Code | Density | density_error | swing_margin_v | x1_peak_v | x2_peak_v | x2_settled_peak_v | Shortest step | Seconds a cycle |
+|---|---|---|---|---|---|---|---|---|---|
+| reltol 1e-4, 5 ns | 13 | 0.749031 | 0.00097 | 1.2789 V | 0.690 V | 0.717 V | 0.680 V | 0.59 ps | 3.99 |
+| reltol 1e-4, 2 ns | 13 | 0.749031 | 0.00097 | 1.2847 V | 0.678 V | 0.704 V | 0.669 V | 0.57 ps | 5.25 |
+
+## Untrimmed part
+
+`make untrimmed` runs the part at code 15, the trim register's reset value, at xin = 0.5. Both
+runs keep the function and swing limits of the trimmed part.
+
+| Corner | density_error | swing_margin_v | x1_peak_v | x2_peak_v | x2_settled_peak_v | junction_excursion_v | Shortest step | Seconds a cycle |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 0.00073 | 1.0615 V | 0.534 V | 0.540 V | 0.510 V | 0.32 V | 2.5 ps | 4.64 |
+| ff_hot | 0.00115 | 1.1919 V | 0.835 V | 0.916 V | 0.900 V | 0.38 V | 1.3 ps | 3.95 |
+
+## Swing at 0.6, 0.8 and 0.9 of full scale
+
+`make swing-sweep` runs the trimmed part at tt and ff_hot at 0.6, 0.8 and 0.9 of full scale. Its
+six runs were still going when this note was written, and are not recorded yet.
