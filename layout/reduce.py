@@ -1,6 +1,5 @@
 import re
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 import numpy as np
@@ -78,9 +77,7 @@ def eliminate(ports, devices, capacitors):
         coupling = matrix[np.ix_(stay, loose)]
 
         # a group of loose nets that reaches no kept net has no effect, and makes inner singular
-        reach = np.abs(coupling).sum(axis=0) > 0
-        group = _groups(inner)
-        live = [k for k in range(len(loose)) if any(reach[m] for m in group[k])]
+        live = sorted(reached(inner != 0, np.flatnonzero(np.abs(coupling).sum(axis=0) > 0)))
         inner = inner[np.ix_(live, live)]
         coupling = coupling[:, live]
         reduced = reduced - coupling @ np.linalg.solve(inner, coupling.T)
@@ -93,23 +90,15 @@ def eliminate(ports, devices, capacitors):
     return result
 
 
-def _groups(inner):
-    """For each loose net, the loose nets joined to it through capacitors."""
-    count = len(inner)
-    parent = list(range(count))
-
-    def root(k):
-        while parent[k] != k:
-            parent[k] = parent[parent[k]]
-            k = parent[k]
-        return k
-
-    for i, j in zip(*np.nonzero(inner)):
-        parent[root(i)] = root(j)
-    members = defaultdict(list)
-    for k in range(count):
-        members[root(k)].append(k)
-    return [members[root(k)] for k in range(count)]
+def reached(adjacent, start):
+    """Every node joined to one of start through the adjacency matrix."""
+    seen, front = set(start.tolist()), list(start)
+    while front:
+        for neighbour in np.flatnonzero(adjacent[front.pop()]):
+            if neighbour not in seen:
+                seen.add(int(neighbour))
+                front.append(neighbour)
+    return seen
 
 
 def merge_fingers(devices):
@@ -118,12 +107,12 @@ def merge_fingers(devices):
     Only fingers of the same model, length and width are merged, with source and drain read either
     way round, so the merged device is the kit's own multi-finger device and exact.
     """
-    merged, groups = [], {}
+    merged, fingers = [], {}
     for name, nodes, model, parameters in devices:
         if model not in MOS:
             merged.append((name, nodes, model, parameters))
             continue
-        if len(nodes) != 4 or "ng" in parameters and parameters["ng"] != "1":
+        if len(nodes) != 4 or parameters.get("ng", "1") != "1":
             raise NetlistError(f"{name} is not a single-finger transistor with four nodes")
         drain, gate, source, bulk = nodes
         parameters = dict(parameters)
@@ -132,23 +121,15 @@ def merge_fingers(devices):
             parameters["as"], parameters["ad"] = parameters["ad"], parameters["as"]
             parameters["ps"], parameters["pd"] = parameters["pd"], parameters["ps"]
         key = (drain, gate, source, bulk, model, parameters["l"], parameters["w"])
-        if key not in groups:
-            groups[key] = [name, [drain, gate, source, bulk], model, parameters, 1]
-            merged.append(groups[key])
-        else:
-            first = groups[key]
+        if key in fingers:
+            first = fingers[key]
             for word in SUMMED:
-                first[3][word] = f"{value(first[3][word]) + value(parameters[word]):.6g}"
-            first[4] += 1
-    result = []
-    for entry in merged:
-        if isinstance(entry, list):
-            name, nodes, model, parameters, fingers = entry
-            parameters = dict(parameters, ng=str(fingers))
-            result.append((name, nodes, model, parameters))
+                first[word] = f"{value(first[word]) + value(parameters[word]):.6g}"
+            first["ng"] = str(int(first["ng"]) + 1)
         else:
-            result.append(entry)
-    return result
+            fingers[key] = dict(parameters, ng="1")
+            merged.append((name, [drain, gate, source, bulk], model, fingers[key]))
+    return merged
 
 
 def reduce(text, source):
