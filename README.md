@@ -30,7 +30,30 @@ code0 to code4, bs) are at the core supply vddd and level-shifted inside the mac
 
 <!-- results table: written by scripts/results_table.py -->
 
+Each row at its worst corner, from the clean-clone .ci/run of commit 912eb9d.
+
+| Row | Figure | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|---|
+| function | density error, xin = -0.5, 0, +0.5 | at most 0.015 | 0.001272  | ff_hot xin=-0.5 | schematic |
+| swing | least integrator output distance from a rail | at least 0.5 V | 0.9935 V | ss_cold xin=0.5 | schematic |
+| node_range | farthest inner net beyond a rail | at most 0.5 V | 0.3815 V | ff_hot xin=-0.5 | schematic |
+| step_floor | shortest accepted time step | at least 0.001 ps | 0.34 ps | tt xin=0.0 | schematic |
+| startup | cycles to settle after the vdda ramp | at most 64 | 2  | ss_cold | schematic |
+| pm_dm_ota1 | OTA1 differential phase margin | at least 55 deg | 61.28 deg | ss_cold | schematic |
+| pm_dm_ota2 | OTA2 differential phase margin | at least 55 deg | 92.42 deg | ss_cold | schematic |
+| pm_cm_ota1 | OTA1 common-mode phase margin | at least 45 deg | 111.3 deg | ff_hot | schematic |
+| pm_cm_ota2 | OTA2 common-mode phase margin | at least 45 deg | 94.69 deg | ss_cold | schematic |
+| psrr | input-referred supply rejection, 5 mismatch samples | at least 60 dB | 81.98 dB | ss_cold sample 4 | layout |
+| rc_trim | RC·fs error at the code chosen at 27 C, 3.3 V | at most 5 % | 2.942 % | ss_cold | schematic |
+| rc_before_trim | RC·fs error at code 15 | printed | 22.96 % | ss_cold | schematic |
+| dac_edge_skew | DAC edge-delay difference, mismatch samples | at most 100 ps | 38 ps | ss_cold sample 2 | schematic |
+| power | power from vdda, vrefp, vrefn and vddd, tt | at most 0.9 mW | 0.6222 mW | tt | schematic |
+
 <!-- end of results table -->
+
+In the models configuration integ1 is simulated from its reduced extraction and every other block
+as a schematic, and signoff labels those runs schematic. The psrr row of the analog configuration
+(integ1 alone, extracted) is the one labelled layout.
 
 The whole-modulator benches (modulator, startup, power) run the part as it leaves production
 test: the modulator and power benches first find the code whose RC·fs lies nearest design at
@@ -64,11 +87,12 @@ integrator input and its cost in the note Path lag of the integrators, all under
 
 The whole-modulator decks run at reltol 1e-4 with a 5 ns step limit (gear), one thread each,
 because looser settings stop at clock edges (the failure note "Step collapse at clock edges").
-The first 21 cycles of the modulator deck cost 3.5 s a cycle at tt and 4.1 s at ss_cold, with
-integ1 from its reduced extraction (runs R and RS of the failure note "Cost of the extracted
-integ1 in transient runs", one each, on a machine busy with other runs). Before that reduction
-the same decks cost 10.3 and 33.1 s a cycle. Both figures miss the aim of 2.0 s a cycle at tt.
-Each modulator run prints its own cost as seconds_per_cycle.
+In the clean-clone `.ci/run` of commit 912eb9d the nine modulator runs cost 4.55 to 4.63 s a cycle
+at tt and 5.19 to 5.35 s at ss_cold, with all eight cores busy, and the whole run took 58 minutes.
+The first 21 cycles of the same decks alone on a core cost 3.5 s a cycle at tt and 4.1 s at
+ss_cold. Before integ1's extraction was reduced they cost 10.3 and 33.1 s a cycle (the failure note
+"Cost of the extracted integ1 in transient runs"). The aims of 2.0 s a cycle at tt and 30 minutes
+for CI are both missed. Each modulator run prints its own cost as seconds_per_cycle.
 
 ## Drawn first integrator
 
