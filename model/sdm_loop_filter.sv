@@ -69,18 +69,19 @@ package sdm_loop_filter;
       clamp2 = 0.0;
     endfunction
 
-    // bank ratio C(code) / C(15) = 0.70 + 0.02 code, and C_k is not trimmed
+    // C_k is not trimmed, so k0 follows C2's bank
     function void set_code(int code);
-      real ratio = 0.70 + 0.02 * code;
+      real ratio1 = parameters.get(model_parameters::bank_name(1, code));
+      real ratio2 = parameters.get(model_parameters::bank_name(2, code));
       real saved[STATES];
       bit was_present[STATES];
       int old_position[STATES];
 
-      rc_in1 = parameters.get("rcfs_in1") * ratio;
-      rc_dac1 = parameters.get("rcfs_dac1") * ratio;
-      rc_in2 = parameters.get("rcfs_in2") * ratio;
-      rc_dac2 = parameters.get("rcfs_dac2") * ratio;
-      k0 = parameters.get("ck_over_c2") / ratio;
+      rc_in1 = parameters.get("rcfs_in1") * ratio1;
+      rc_dac1 = parameters.get("rcfs_dac1") * ratio1;
+      rc_in2 = parameters.get("rcfs_in2") * ratio2;
+      rc_dac2 = parameters.get("rcfs_dac2") * ratio2;
+      k0 = parameters.get("ck_over_c2") / ratio2;
 
       lag_in1 = parameters.get("lag_in1_ns") * 1e-3;
       lag_dac1 = parameters.get("lag_dac1_ns") * 1e-3;

@@ -35,6 +35,16 @@ package sdm_parameters;
       define("in1_flicker_nv", 0.0);
       define("in2_white_nv", 0.0);
       define("in2_flicker_nv", 0.0);
+
+      // C(code) / C(15) of each trim bank
+      for (int code = 0; code < 32; code++) begin
+        define(bank_name(1, code), 0.70 + 0.02 * code);
+        define(bank_name(2, code), 0.70 + 0.02 * code);
+      end
+    endfunction
+
+    static function string bank_name(int integrator, int code);
+      return $sformatf("bank%0d_ratio_%02d", integrator, code);
     endfunction
 
     function void define(string name, real ideal, bit infinite_allowed = 1'b0);
@@ -90,7 +100,8 @@ package sdm_parameters;
         real number = value[name];
         bit bad;
         if (number != number) $fatal(1, "sdm_model: %s is not a number", name);
-        if (name.substr(0, 3) == "rcfs" || name.substr(0, 3) == "ota1" || name.substr(0, 3) == "ota2")
+        if (name.substr(0, 3) == "rcfs" || name.substr(0, 3) == "ota1" || name.substr(0, 3) == "ota2"
+            || name.substr(0, 3) == "bank")
           bad = number <= 0.0;
         else if (name == "comparator_offset_mv")
           bad = number == INFINITY || -number == INFINITY;

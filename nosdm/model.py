@@ -41,6 +41,17 @@ IDEAL = {
     "in2_white_nv": 0.0,
     "in2_flicker_nv": 0.0,
 }
+CODES = range(32)
+RC_PATHS = ("rcfs_in1", "rcfs_dac1", "rcfs_in2", "rcfs_dac2")
+BANK_OF_PATH = {"rcfs_in1": 1, "rcfs_dac1": 1, "rcfs_in2": 2, "rcfs_dac2": 2}
+
+
+def bank_name(integrator, code):
+    return f"bank{integrator}_ratio_{code:02d}"
+
+
+# C(code) / C(15) of each trim bank, binary as drawn
+IDEAL.update({bank_name(integrator, code): 0.70 + 0.02 * code for integrator in (1, 2) for code in CODES})
 MAY_BE_INFINITE = {"ota1_gain_db", "ota2_gain_db", "ota1_ugf_mhz", "ota2_ugf_mhz", "ota1_limit_v", "ota2_limit_v"}
 REPORT = ("blocks", "cycles", "x1_peak_v", "x2_peak_v", "clamped_substeps")
 
@@ -54,8 +65,6 @@ TRIM_TONE_HZ = 107.0
 TRIM_AMPLITUDE = 0.5
 TRIM_TEMPERATURE = 27.0
 TRIM_SUPPLY = 3.3
-RC_PATHS = ("rcfs_in1", "rcfs_dac1", "rcfs_in2", "rcfs_dac2")
-CODES = range(32)
 
 
 def write_parameters(path, values):
@@ -171,15 +180,20 @@ def sndr(code=15, parameters=None, parameter_file=None, seed=1, length=SNDR_LENG
     return {**figures, "frequency_hz": frequency, **report}
 
 
-def capacitance(code):
-    """Bank capacitance against its value at code 15."""
-    return 0.70 + 0.02 * code
+def rc_at(values, path, code):
+    """RC.fs of a path at a code, from its value at code 15 and its bank's ratio."""
+    return values[path] * values[bank_name(BANK_OF_PATH[path], code)]
+
+
+def rc_errors(values, code):
+    """Each path's RC against design at a code."""
+    return {path: rc_at(values, path, code) / IDEAL[path] - 1 for path in RC_PATHS}
 
 
 def rc_nearest_code(values):
     """The code whose worst path lies nearest its design RC; a tie goes to the lower code."""
     def worst(code):
-        return max(abs(values[name] * capacitance(code) / IDEAL[name] - 1) for name in RC_PATHS)
+        return max(abs(error) for error in rc_errors(values, code).values())
     return min(CODES, key=lambda code: (worst(code), code))
 
 
@@ -202,7 +216,7 @@ class Part:
         """The parameter set run at a code; at nominal RC each path is rescaled to its design RC at that code."""
         if not self.nominal_rc:
             return self.values
-        return {**self.values, **{name: IDEAL[name] / capacitance(code) for name in RC_PATHS}}
+        return {**self.values, **{path: IDEAL[path] / self.values[bank_name(BANK_OF_PATH[path], code)] for path in RC_PATHS}}
 
     def __call__(self, code, cycles):
         if code not in CODES:

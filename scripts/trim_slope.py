@@ -49,7 +49,7 @@ def main():
         for factor in factors:
             # the part's factor at code 15 that puts this code's RC at the factor
             part = model.capture_source(corner="tt", temp=27.0, vdd=3.3, parameters=args.parameters,
-                                        rc=factor / model.capacitance(code), seed=args.seed)
+                                        rc=factor / (0.70 + 0.02 * code), seed=args.seed)
             rows.append(figures(part, code, args.cycles, windows))
             print(f"{code:4d}  {factor:10.3f}  " + "  ".join(f"{value:17.3f}" for value in rows[-1]), flush=True)
         rows = np.array(rows)

@@ -93,6 +93,34 @@ def test_code_scales_every_rc_and_k0(code):
     assert not np.array_equal(nominal, plain_at_code)
 
 
+def test_a_measured_bank_ratio_acts_at_its_own_code_alone():
+    ratio1, ratio2 = 1.13, 0.95
+    banks = with_changes(**{model.bank_name(1, 20): ratio1, model.bank_name(2, 20): ratio2})
+    rescaled = with_changes(rcfs_in1=4 * ratio1 / 1.10, rcfs_dac1=4 * ratio1 / 1.10, rcfs_in2=2 * ratio2 / 1.10,
+                            rcfs_dac2=4 * ratio2 / 1.10, ck_over_c2=0.109375 * 1.10 / ratio2)
+    measured, _ = model.run(3000, code=20, dc=DC, parameters=banks)
+    expected, _ = model.run(3000, code=20, dc=DC, parameters=rescaled)
+    assert np.array_equal(measured[:1000], expected[:1000])
+    elsewhere, _ = model.run(3000, code=19, dc=DC, parameters=banks)
+    plain, _ = model.run(3000, code=19, dc=DC)
+    assert np.array_equal(elsewhere, plain)
+
+
+def test_rc_nearest_code_follows_a_measured_bank():
+    values = dict(model.IDEAL)
+    assert model.rc_nearest_code(values) == 15
+    values[model.bank_name(1, 16)] = 1.0
+    values[model.bank_name(2, 16)] = 1.0
+    values[model.bank_name(1, 15)] = 1.02
+    values[model.bank_name(2, 15)] = 1.02
+    assert model.rc_nearest_code(values) == 16
+
+
+def test_a_bank_ratio_of_zero_is_refused(tmp_path):
+    with pytest.raises(MeasurementError, match="out of range"):
+        model.run(100, dc=DC, parameters=with_changes(**{model.bank_name(2, 7): 0.0}))
+
+
 # Integrator 1 gives mean(u - v) = 4 (x1(end) - x1(0)) / T, so a run's DAC density lies within
 # 2 x1_peak / T of (1 + u) / 2, and the bits count the DAC's levels within one bit at each end.
 EDGE_CYCLES = 1 << 20
