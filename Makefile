@@ -11,6 +11,7 @@ CROSSING_BENCHES ?= loopgain rctrim psrr comparator dac levelup edges startup
 TRIM_SOURCE ?= model
 TRIM_NOMINAL ?= nosdm/trim_nominal.csv
 RC ?=
+NOMINAL_JOBS ?= 4
 
 corner_name = $(or $(filter $(1),tt ss_cold ff_hot),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(error CORNER=$(1) is none of tt ss ff ss_cold ff_hot))
 conditions = --at xin=$(XIN) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(CODE),--at code=$(CODE))
@@ -19,7 +20,6 @@ modulator_at = signoff sim $(CONFIG) modulator --corner $(1) --at xin=$(2) $(3) 
 MODEL_SOURCES := $(addprefix model/,sdm_linear.sv sdm_parameters.sv sdm_noise.sv sdm_comparator.sv sdm_loop_filter.sv sdm_model.sv)
 MODEL := build/model/sdm_model
 PARAMS ?=
-trim_blocks = $(if $(PARAMS),--at parameters=$(PARAMS))
 
 .PHONY: logic flow layout extract sim trim trim-nominal comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings untrimmed swing-sweep settings-check model sndr test signoff pending clean
 
@@ -54,14 +54,23 @@ extract:
 sim: build/extracted/integ1_reduced.spice
 	signoff sim $(CONFIG) modulator --corner $(call corner_name,$(CORNER)) $(conditions) --out build/sim
 
-# production trim at 27 C and 3.3 V with the corner's process, from a capture source given by name
-trim: $(if $(filter model,$(TRIM_SOURCE)),$(MODEL))
-	python3 -m nosdm.trim --source $(TRIM_SOURCE) --nominal $(TRIM_NOMINAL) --at corner=$(call corner_name,$(CORNER)) --at temp=27 --at vdd=3.3 $(trim_blocks) $(if $(RC),--at rc=$(RC))
+# block runs of the corner's process at 27 C and 3.3 V, written as a model parameter file
+production_blocks = signoff sim sweeps/blocks.toml production_blocks --corner $(1) --out build/blocks/$(1) > build/blocks/$(1).log 2>&1 \
+	  || { tail -3 build/blocks/$(1).log; exit 1; }
+production_params = build/blocks/$(1)/spec/production_blocks/$(1)/blocks.params
 
-# the source holds RC at design for every code while k0 follows the code
-trim-nominal: $(if $(filter model,$(TRIM_SOURCE)),$(MODEL))
-	mkdir -p $(dir $(TRIM_NOMINAL))
-	python3 -m scripts.trim_nominal --source $(TRIM_SOURCE) --out $(TRIM_NOMINAL) --at corner=tt --at temp=27 --at vdd=3.3 $(trim_blocks)
+# production trim at 27 C and 3.3 V with the corner's process, on the model of its block runs unless PARAMS names a file
+trim: $(if $(filter model,$(TRIM_SOURCE)),$(MODEL) build/extracted/integ1_reduced.spice)
+	$(if $(and $(filter model,$(TRIM_SOURCE)),$(if $(PARAMS),,x)),mkdir -p build/blocks; $(call production_blocks,$(call corner_name,$(CORNER))))
+	python3 -m nosdm.trim --source $(TRIM_SOURCE) --nominal $(TRIM_NOMINAL) --at corner=$(call corner_name,$(CORNER)) --at temp=27 --at vdd=3.3 \
+	  $(if $(filter model,$(TRIM_SOURCE)),--at parameters=$(or $(PARAMS),$(call production_params,$(call corner_name,$(CORNER))))) $(if $(RC),--at rc=$(RC))
+
+# the nominal table: typical blocks, RC held at design for every code while k0 follows the code
+trim-nominal: $(MODEL) build/extracted/integ1_reduced.spice
+	mkdir -p build/blocks $(dir $(TRIM_NOMINAL))
+	$(if $(PARAMS),,$(call production_blocks,tt))
+	python3 -m scripts.trim_nominal --source model --out $(TRIM_NOMINAL) --jobs $(NOMINAL_JOBS) --at corner=tt --at temp=27 --at vdd=3.3 \
+	  --at parameters=$(or $(PARAMS),$(call production_params,tt))
 
 comparator: build/extracted/integ1_reduced.spice
 	signoff sim $(CONFIG) comparator --corner $(call corner_name,$(or $(filter-out tt,$(CORNER)),ss_cold)) --out build/comparator
@@ -112,11 +121,12 @@ $(MODEL): $(MODEL_SOURCES) model/bench/main.cpp
 	verilator --cc --exe --build -j 2 -O3 -CFLAGS -O2 --top-module sdm_model --Mdir build/model/obj -o ../sdm_model \
 	  $(MODEL_SOURCES) model/bench/main.cpp > build/model/verilator.log 2>&1 || (tail -20 build/model/verilator.log; exit 1)
 
-# ideal blocks unless PARAMS names a parameter file
-sndr: $(MODEL)
-	$(if $(filter auto,$(CODE)),$(error CODE=auto needs the production trim, which is not built yet))
-	$(if $(CODE),,$(error make sndr needs a trim code, for example CODE=15))
-	python3 -m nosdm.model --corner $(call corner_name,$(CORNER)) --code $(CODE) $(if $(PARAMS),--params $(PARAMS))
+# the model bench at the corner, on its own block runs, with the production trim's code (CODE=auto) or a held one;
+# PARAMS=FILE runs the model alone on a parameter file instead
+sndr: $(MODEL) $(if $(PARAMS),,build/extracted/integ1_reduced.spice)
+	$(if $(CODE),,$(error make sndr needs CODE=auto or a trim code, for example CODE=15))
+	$(if $(PARAMS),python3 -m nosdm.model --corner $(call corner_name,$(CORNER)) --code $(CODE) --params $(PARAMS),\
+	  $(if $(filter auto,$(CODE)),,SIGNOFF_CODE=$(CODE)) signoff sim $(CONFIG) model --corner $(call corner_name,$(CORNER)) --out build/sndr)
 
 test: $(MODEL)
 	python3 -m pytest -q tests

@@ -1,5 +1,6 @@
 import argparse
 import math
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -52,6 +53,7 @@ def bank_name(integrator, code):
 
 # C(code) / C(15) of each trim bank, binary as drawn
 IDEAL.update({bank_name(integrator, code): 0.70 + 0.02 * code for integrator in (1, 2) for code in CODES})
+NOISE = ("in1_white_nv", "in1_flicker_nv", "in2_white_nv", "in2_flicker_nv")
 MAY_BE_INFINITE = {"ota1_gain_db", "ota2_gain_db", "ota1_ugf_mhz", "ota2_ugf_mhz", "ota1_limit_v", "ota2_limit_v"}
 REPORT = ("blocks", "cycles", "x1_peak_v", "x2_peak_v", "clamped_substeps")
 
@@ -140,7 +142,7 @@ def read_report(text):
 
 
 def run(cycles, code=15, dc=None, amplitude=None, frequency=None, parameters=None, parameter_file=None,
-        seed=1, binary=BINARY):
+        seed=1, binary=BINARY, keep=None):
     """Bits of the model for a DC input or a sine, with ideal blocks unless parameters are given."""
     if not Path(binary).is_file():
         raise MeasurementError(f"no model binary {binary}: run make model")
@@ -163,6 +165,8 @@ def run(cycles, code=15, dc=None, amplitude=None, frequency=None, parameters=Non
             message = (result.stderr.strip() or result.stdout.strip()).splitlines()
             raise MeasurementError(f"the model failed: {message[0] if message else f'exit status {result.returncode}'}")
         bits = read_bits(f"{folder}/bits", cycles)
+        if keep is not None:
+            shutil.copyfile(f"{folder}/bits", keep)
     report = read_report(result.stdout)
     if report["cycles"] != cycles - 1:
         raise MeasurementError(f"the model advanced {report['cycles']:.0f} periods for {cycles} bits")
@@ -171,11 +175,11 @@ def run(cycles, code=15, dc=None, amplitude=None, frequency=None, parameters=Non
 
 
 def sndr(code=15, parameters=None, parameter_file=None, seed=1, length=SNDR_LENGTH, settle=SNDR_SETTLE,
-         tone_bin=SNDR_TONE_BIN, amplitude=SNDR_AMPLITUDE):
+         tone_bin=SNDR_TONE_BIN, amplitude=SNDR_AMPLITUDE, keep=None):
     """A coherent tone in band, the first cycles left out for settling."""
     frequency = tone_bin * FS / length
     bits, report = run(settle + length, code, amplitude=amplitude, frequency=frequency, parameters=parameters,
-                       parameter_file=parameter_file, seed=seed)
+                       parameter_file=parameter_file, seed=seed, keep=keep)
     figures = spectrum.tone_figures(bits[settle:], tone_bin=tone_bin)
     return {**figures, "frequency_hz": frequency, **report}
 

@@ -87,30 +87,8 @@ def sweep(folder, name, header, cells, codes, vdd, with_k=True):
     return result
 
 
-def mean_error(paths):
-    return sum(paths[path]["error_pct"] for path in PATHS) / len(PATHS)
-
-
 def worst_error(paths):
     return max(abs(paths[path]["error_pct"]) for path in PATHS)
-
-
-def nearest_code(results):
-    """The code whose mean RC error over the four paths lies nearest zero; ties go to the lower code."""
-    if not results:
-        raise MeasurementError("no codes were measured")
-    return min(sorted(results), key=lambda code: abs(mean_error(results[code])))
-
-
-def search(folder, header, cells, vdd):
-    """RC is linear in the code, so the two ends place the estimate, and it and its two neighbours are measured."""
-    ends = sweep(folder, "production_ends", header, cells, [CODES[0], CODES[-1]], vdd, with_k=False)
-    low, high = mean_error(ends[CODES[0]]), mean_error(ends[CODES[-1]])
-    if (low > 0) == (high > 0):
-        return ends
-    estimate = CODES[0] + (CODES[-1] - CODES[0]) * low / (low - high)
-    near = [code for code in range(round(estimate) - 1, round(estimate) + 2) if code in CODES and code not in ends]
-    return ends | sweep(folder, "production_near", header, cells, near, vdd, with_k=False)
 
 
 def main():
@@ -118,11 +96,15 @@ def main():
     (folder / "cells.spice").write_text(cells)
     vdd = float(spice.environment("SIGNOFF_VDD"))
 
-    production = search(folder, spice.header_at(header, temp=27, vdd=3.3), cells, 3.3)
-    code = nearest_code(production)
+    # the code that the production trim picks on the model at 27 C and 3.3 V, then held at the corner
+    from .production import production_trim, write_search
+    result = production_trim(folder, header, cells, spice.environment("SIGNOFF_CORNER"))
+    write_search(folder / "trim_search.csv", result)
+    code = result.code
     corner = sweep(folder, "corner", header, cells, sorted({code, MID_CODE}), vdd)
 
     print(f"trim_code = {code}")
+    print(f"rc_nearest_code = {result.rc_nearest_code}")
     for path in PATHS:
         print(f"error_{path}_pct = {corner[code][path]['error_pct']:.3f}")
         print(f"lag_{path}_ns = {corner[code][path]['lag_ns']:.2f}")

@@ -25,9 +25,13 @@ def bench_files():
     return folder, Path(environment("SIGNOFF_HEADER")).read_text(), Path(environment("SIGNOFF_NETLIST")).read_text()
 
 
-def header_at(header, temp=None, vdd=None):
-    """The corner's header with its temperature or supply replaced and its model sections kept."""
+def header_at(header, temp=None, vdd=None, **params):
+    """The corner's header with its temperature, supply or other parameters replaced and its model sections kept."""
     text = header
+    for name, value in params.items():
+        text, count = re.subn(rf"(?im)^\.param[ \t]+{name}[ \t]*=[ \t]*\S+[ \t]*$", f".param {name}={value}", text)
+        if count != 1:
+            raise MeasurementError(f"the header has no single .param {name} line")
     if temp is not None:
         text, count = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp}", text)
         if count != 1:
@@ -77,3 +81,32 @@ def read_complex(path, names):
         raise MeasurementError(f"{path}: expected {3 * len(names)} columns in at least two rows")
     frequency = data[:, 0]
     return frequency, {name: data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index, name in enumerate(names)}
+
+
+def operating_point(deck_lines, folder, name, control=()):
+    """Node voltages of one operating point of a deck's circuit, after the control lines given."""
+    deck = [*deck_lines, ".control", *control, "op", f"print all > {name}.txt", ".endc", ".end", ""]
+    run("\n".join(deck), folder, name)
+    voltages = {}
+    try:
+        lines = (Path(folder) / f"{name}.txt").read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"no operating point from {name}: {error.strerror}") from None
+    for line in lines:
+        node, equals, value = line.partition(" = ")
+        node = node.strip()
+        if not equals or "#" in node or "[" in node:
+            continue
+        try:
+            voltages[node] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{name}: {line.strip()} is not a node voltage") from None
+    if not voltages:
+        raise MeasurementError(f"{name} printed no node voltage")
+    return voltages
+
+
+def nodesets(voltages):
+    """Start lines that let every later operating point of the same circuit converge without gmin stepping,
+    which otherwise costs each ac run of an extracted integrator a few seconds."""
+    return [f".nodeset v({node})={value:.9g}" for node, value in voltages.items()]

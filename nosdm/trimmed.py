@@ -1,16 +1,16 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import density, rctrim, settle, spice
+from . import blocks, density, model, production, settle, spice
 from .netlist import inner_nets
 from .waves import MeasurementError, read_columns
 
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-PRODUCTION = {"temp": 27, "vdd": 3.3}
 # a forward-biased junction conducts well below 0.3 V only at pA
 JUNCTION_LIMIT = 0.3
 SPIKE = 20e-9
@@ -20,12 +20,25 @@ CYCLES_RUN = 321
 
 
 def production_code(folder, header, cells):
-    """The code that the trim picks at 27 C and 3.3 V for this corner's process: the RC-nearest code of the rctrim search."""
+    """The code that the production trim picks on the model of this corner's process, at 27 C and 3.3 V,
+    with the block parameters it ran on; a code given by hand (SIGNOFF_CODE) comes with none."""
     forced = os.environ.get("SIGNOFF_CODE")
     if forced:
-        return int(float(forced))
-    results = rctrim.search(folder, spice.header_at(header, **PRODUCTION), cells, PRODUCTION["vdd"])
-    return rctrim.nearest_code(results)
+        return int(float(forced)), None
+    result = production.production_trim(folder, header, cells, spice.environment("SIGNOFF_CORNER"))
+    production.write_search(folder / "trim_search.csv", result)
+    return result.code, result
+
+
+def model_density(folder, header, cells, vdd, temp, code, xin, result):
+    """The model's weighted density at this corner, input, code and start state, over the transistor run's cycles."""
+    if result is not None and production.at_production(temp, vdd):
+        values = result.values
+    else:
+        values, _ = blocks.measure(folder / "corner", header, cells, vdd)
+    model.write_parameters(folder / "corner.params", values)
+    bits, _ = model.run(density.SETTLE + density.LENGTH, code, dc=xin, parameters=values)
+    return density.weighted_density(bits)
 
 
 def set_param(body, name, value):
@@ -149,19 +162,29 @@ def main(argv):
     (folder / "cells.spice").write_text(cells)
     vdd = float(spice.environment("SIGNOFF_VDD"))
     name = Path(argv[1]).stem
-    code = RESET_CODE if name == "startup" else production_code(folder, header, cells)
+    code, result = (RESET_CODE, None) if name == "startup" else production_code(folder, header, cells)
     settings = {"code": code}
     watch = ()
+    agreement = None
     if name == "modulator":
         settings["xin"] = float(spice.environment("SIGNOFF_XIN"))
         watch = inner_nets(cells + Path("cells/sdm.spice").read_text(), "sdm", "xdut.")
+        # the model's own block runs go beside the transistor run, which takes far longer
+        temp = float(spice.environment("SIGNOFF_TEMP"))
+        agreement = ThreadPoolExecutor(max_workers=1).submit(model_density, folder, header, cells, vdd, temp, code, settings["xin"], result)
     figures = spice.run(build(argv[1], header, cells, settings, watch), folder, name)
     print(f"trim_code = {code}")
+    if result is not None:
+        print(f"rc_nearest_code = {result.rc_nearest_code}")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     if name == "modulator":
-        for key, value in modulator(folder, figures, vdd).items():
+        transistors = modulator(folder, figures, vdd)
+        for key, value in transistors.items():
             print(f"{key} = {value:.6g}")
+        model_value = agreement.result()
+        print(f"model_density = {model_value:.6g}")
+        print(f"model_density_delta = {abs(model_value - transistors['density']):.6g}")
         seconds = re.search(r"Transient analysis time = ([0-9.eE+-]+)", (folder / f"{name}.log").read_text())
         if not seconds:
             raise MeasurementError("ngspice printed no transient analysis time")

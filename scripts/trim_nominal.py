@@ -4,19 +4,25 @@ import argparse
 import math
 import shlex
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from nosdm import trim
 from nosdm.waves import MeasurementError
 
 
-def nominal_rows(capture, cycles):
-    rows = []
-    for code in trim.CODES:
-        figure = trim.measure(capture, code, cycles)
-        if figure.longest_run > trim.LONGEST_RUN:
-            raise trim.TrimError(f"code {code} overloaded the loop at nominal RC ({figure.longest_run} equal bits in a row)")
-        rows.append((code, figure.window_db - 10 * math.log10(figure.tone.power), figure.tone.amplitude))
-        print(f"code {code:2d}: {rows[-1][1]:.3f} dBc/Hz, tone amplitude {rows[-1][2]:.5f}", flush=True)
+def nominal_row(capture, code, cycles):
+    figure = trim.measure(capture, code, cycles)
+    if figure.longest_run > trim.LONGEST_RUN:
+        raise trim.TrimError(f"code {code} overloaded the loop at nominal RC ({figure.longest_run} equal bits in a row)")
+    return code, figure.window_db - 10 * math.log10(figure.tone.power), figure.tone.amplitude
+
+
+def nominal_rows(capture, cycles, jobs=1):
+    """Every code's row; the captures are independent runs of the source, so they may run side by side."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        rows = list(pool.map(lambda code: nominal_row(capture, code, cycles), trim.CODES))
+    for code, figure, amplitude in rows:
+        print(f"code {code:2d}: {figure:.3f} dBc/Hz, tone amplitude {amplitude:.5f}")
     return rows
 
 
@@ -26,11 +32,12 @@ def main():
     parser.add_argument("--at", action="append", default=[], metavar="KEY=VALUE", help="a condition for the source")
     parser.add_argument("--cycles", type=int, default=trim.FINE_CYCLES)
     parser.add_argument("--out", default=trim.NOMINAL_TABLE)
+    parser.add_argument("--jobs", type=int, default=1, help="captures run side by side; the table does not depend on it")
     args = parser.parse_args()
 
     # the source holds RC at design for every code, while k0 follows the code's C2
     capture = trim.capture_source(args.source, {**trim.conditions(args.at), "rc": "nominal"})
-    rows = nominal_rows(capture, args.cycles)
+    rows = nominal_rows(capture, args.cycles, args.jobs)
 
     command = shlex.join(["scripts/trim_nominal.py", "--source", args.source,
                           *(word for pair in args.at for word in ("--at", pair)), "--cycles", str(args.cycles)])

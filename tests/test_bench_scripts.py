@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from nosdm.loopgain import LOOPS, break_loops, flat_integrators, loops
-from nosdm.rctrim import PATHS, nearest_code, worst_error
+from nosdm.rctrim import PATHS, worst_error
 from nosdm.settle import settle_cycles
 from nosdm.spice import header_at
 from nosdm.waves import MeasurementError
@@ -21,6 +21,13 @@ def test_header_moves_to_production_conditions():
     assert "mos_tt" in text and ".param vrefp=2.15" in text
 
 
+def test_header_moves_the_core_supply_too():
+    text = header_at(HEADER + ".param vddd=1.32\n", temp=27, vdd=3.3, vddd=1.2)
+    assert ".param vddd=1.2\n" in text and "1.32" not in text
+    with pytest.raises(MeasurementError, match="vddd"):
+        header_at(HEADER, vddd=1.2)
+
+
 def test_header_without_temperature_is_refused():
     with pytest.raises(MeasurementError):
         header_at(HEADER.replace(".temp 105\n", ""), temp=27)
@@ -32,29 +39,12 @@ def paths(error):
     return {path: {"error_pct": error, "lag_ns": 0.0} for path in PATHS}
 
 
-def test_nearest_code_in_either_order():
-    results = {code: paths(2.4 * (code - 6.3)) for code in range(32)}
-    assert nearest_code(results) == 6
-    assert nearest_code(dict(reversed(list(results.items())))) == 6
-
-
-def test_nearest_code_tie_goes_low():
-    results = {5: paths(-1.0), 6: paths(1.0)}
-    assert nearest_code(results) == 5
-    assert nearest_code({6: paths(1.0), 5: paths(-1.0)}) == 5
-
-
 def test_worst_error_takes_the_largest_magnitude():
     result = paths(0.5)
     result["dac2"]["error_pct"] = -3.0
     assert worst_error(result) == 3.0
     result["in1"]["error_pct"] = 4.0
     assert worst_error(result) == 4.0
-
-
-def test_nearest_code_needs_results():
-    with pytest.raises(MeasurementError):
-        nearest_code({})
 
 
 def test_settle_counts_from_the_ramp():

@@ -1,0 +1,69 @@
+import os
+import sys
+
+import numpy as np
+
+from . import blocks, model, production, spectrum, spice
+from .waves import MeasurementError
+
+# dBFS of the amplitude sweep, each a coherent tone over 2^16 cycles
+SWEEP_DBFS = (-100, -80, -60, -40, -20, -12, -6, -3, -1)
+SWEEP_LENGTH = 1 << 16
+SWEEP_BIN = 7
+
+
+def amplitude_sweep(code, values):
+    rows = []
+    for level in SWEEP_DBFS:
+        figures = model.sndr(code, parameters=values, length=SWEEP_LENGTH, tone_bin=SWEEP_BIN, amplitude=10 ** (level / 20))
+        rows.append((level, figures["sndr_db"], figures["snr_db"]))
+    return rows
+
+
+def main():
+    folder, header, cells = spice.bench_files()
+    corner = spice.environment("SIGNOFF_CORNER")
+    vdd = float(spice.environment("SIGNOFF_VDD"))
+    temp = float(spice.environment("SIGNOFF_TEMP"))
+
+    held = os.environ.get("SIGNOFF_CODE")
+    result = None if held else production.production_trim(folder, header, cells, corner)
+    if result is not None and production.at_production(temp, vdd):
+        values, extra = result.values, result.extra
+    else:
+        values, extra = blocks.measure(folder / "corner", header, cells, vdd)
+    model.write_parameters(folder / "corner.params", values)
+    code = int(held) if held else result.code
+
+    figures = model.sndr(code, parameters=values, keep=folder / "sndr.bits")
+    quiet = model.sndr(code, parameters={**values, **{name: 0.0 for name in model.NOISE}})
+    sweep = amplitude_sweep(code, values)
+    np.savetxt(folder / "amplitude_sweep.csv", np.array(sweep), delimiter=",", fmt="%.4f",
+               header="dbfs,sndr_db,snr_db", comments="")
+
+    print(f"code = {code}{' (held)' if held else ''}")
+    if result is not None:
+        production.write_search(folder / "trim_search.csv", result)
+        print(f"trim_code = {result.code}")
+        print(f"rc_nearest_code = {result.rc_nearest_code}")
+        print(f"trim_code_error = {result.code_error}")
+        print(f"rc_error_at_trim_pct = {result.rc_error_pct():.3f}")
+        print(f"rc_error_at_mid_code_pct = {result.rc_error_pct(15):.3f}")
+    print(f"tone_dbfs = {figures['tone_dbfs']:.3f}")
+    print(f"sndr_db = {figures['sndr_db']:.2f}")
+    print(f"snr_db = {figures['snr_db']:.2f}")
+    print(f"noise_uvrms = {figures['noise_uvrms']:.3f}")
+    print(f"sndr_without_noise_db = {quiet['sndr_db']:.2f}")
+    print(f"x1_peak_v = {figures['x1_peak_v']:.3f}")
+    print(f"x2_peak_v = {figures['x2_peak_v']:.3f}")
+    print(f"peak_sndr_db = {max(row[1] for row in sweep):.2f}")
+    for name in ("ota1_gain_db", "ota2_gain_db", "ota1_ugf_mhz", "ota2_ugf_mhz", "ck_over_c2",
+                 "dac_rise_delay_ns", "dac_fall_delay_ns", "in1_white_nv", "in1_flicker_nv"):
+        print(f"{name} = {values[name]:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"model: {error}")
