@@ -21,7 +21,7 @@ MODEL_SOURCES := $(addprefix model/,sdm_linear.sv sdm_parameters.sv sdm_noise.sv
 MODEL := build/model/sdm_model
 PARAMS ?=
 
-.PHONY: logic flow layout extract sim trim trim-nominal comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings untrimmed swing-sweep settings-check model sndr test signoff pending clean
+.PHONY: logic flow layout extract sim trim trim-nominal datasheet comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings untrimmed swing-sweep settings-check model sndr test signoff pending clean
 
 PYTHON_EXE ?= python3
 LOGIC_MODEL ?= $(MODEL_SOURCES)
@@ -118,7 +118,7 @@ model: $(MODEL)
 
 $(MODEL): $(MODEL_SOURCES) model/bench/main.cpp
 	mkdir -p build/model
-	verilator --cc --exe --build -j 2 -O3 -CFLAGS -O2 --top-module sdm_model --Mdir build/model/obj -o ../sdm_model \
+	verilator --cc --exe --build -j 2 -O3 -CFLAGS -O3 --x-assign fast --x-initial fast --top-module sdm_model --Mdir build/model/obj -o ../sdm_model \
 	  $(MODEL_SOURCES) model/bench/main.cpp > build/model/verilator.log 2>&1 || (tail -20 build/model/verilator.log; exit 1)
 
 # the model bench at the corner, on its own block runs, with the production trim's code (CODE=auto) or a held one;
@@ -127,6 +127,11 @@ sndr: $(MODEL) $(if $(PARAMS),,build/extracted/integ1_reduced.spice)
 	$(if $(CODE),,$(error make sndr needs CODE=auto or a trim code, for example CODE=15))
 	$(if $(PARAMS),python3 -m nosdm.model --corner $(call corner_name,$(CORNER)) --code $(CODE) --params $(PARAMS),\
 	  $(if $(filter auto,$(CODE)),,SIGNOFF_CODE=$(CODE)) signoff sim $(CONFIG) model --corner $(call corner_name,$(CORNER)) --out build/sndr)
+
+# the datasheet from the last sign-off run of the models configuration, which make signoff writes
+datasheet:
+	@test -f build/signoff/nosdmtrim/spec/values.csv || { echo "make datasheet reads a sign-off run: run make signoff first"; exit 1; }
+	python3 -m scripts.datasheet
 
 test: $(MODEL)
 	python3 -m pytest -q tests

@@ -243,10 +243,14 @@ def edges(folder, header):
         raise MeasurementError("the edge run printed no DAC delays") from None
 
 
+# a corner run has no mismatch, so the coarse ramp need only span a few millivolts
+COMPARATOR_RAMP = [(".param start=-40m", ".param start=-4m"), (".param step=2m", ".param step=0.5m"), (".param steps=40", ".param steps=16")]
+
+
 def comparator(folder, header):
     """Thresholds of a rising ramp, and of a falling one seen through swapped inputs and outputs."""
-    rising = spice.run(from_template("comparator_offset.sp", header), folder, "comparator_rising")
-    swapped = from_template("comparator_offset.sp", header, [("xcmp vdda 0 clk inp inn q qb comparator", "xcmp vdda 0 clk inn inp qb q comparator")])
+    rising = spice.run(from_template("comparator_offset.sp", header, COMPARATOR_RAMP), folder, "comparator_rising")
+    swapped = from_template("comparator_offset.sp", header, [*COMPARATOR_RAMP, ("xcmp vdda 0 clk inp inn q qb comparator", "xcmp vdda 0 clk inn inp qb q comparator")])
     falling = spice.run(swapped, folder, "comparator_falling")
     if "offset_mv" not in rising or "offset_mv" not in falling:
         raise MeasurementError("a comparator ramp printed no threshold")
@@ -259,8 +263,8 @@ def measure(folder, header, cells, vdd, bank_codes=model.CODES):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
     start = time.perf_counter()
-    reference, banks, start = transfers(folder, header, cells, vdd, bank_codes)
-    gains = loop_gains(folder, header, cells, start)
+    reference, banks, operating_point = transfers(folder, header, cells, vdd, bank_codes)
+    gains = loop_gains(folder, header, cells, operating_point)
 
     ideal = {path: 1 / (1j * OMEGA * reference[path]) for path in rctrim.PATHS}
     conductance = {integrator: sum(1 / ideal[path].real for path in paths) for integrator, paths in INTEGRATOR_PATHS.items()}

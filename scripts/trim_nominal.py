@@ -1,4 +1,4 @@
-"""Nominal table of the production trim: every code's window figure at nominal RC, with that code's k0."""
+"""Nominal table of the production trim: every code's band figures at nominal RC, with that code's k0."""
 
 import argparse
 import math
@@ -14,15 +14,16 @@ def nominal_row(capture, code, cycles):
     figure = trim.measure(capture, code, cycles)
     if figure.longest_run > trim.LONGEST_RUN:
         raise trim.TrimError(f"code {code} overloaded the loop at nominal RC ({figure.longest_run} equal bits in a row)")
-    return code, figure.window_db - 10 * math.log10(figure.tone.power), figure.tone.amplitude
+    reference_db = 10 * math.log10(figure.tone.power)
+    return code, tuple(band - reference_db for band in figure.band_db), figure.tone.amplitude
 
 
 def nominal_rows(capture, cycles, jobs=1):
     """Every code's row; the captures are independent runs of the source, so they may run side by side."""
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         rows = list(pool.map(lambda code: nominal_row(capture, code, cycles), trim.CODES))
-    for code, figure, amplitude in rows:
-        print(f"code {code:2d}: {figure:.3f} dBc/Hz, tone amplitude {amplitude:.5f}")
+    for code, bands, amplitude in rows:
+        print(f"code {code:2d}: " + ", ".join(f"{value:.3f}" for value in bands) + f" dBc/Hz, tone amplitude {amplitude:.5f}")
     return rows
 
 

@@ -67,7 +67,7 @@ def test_nominal_table_round_trip(nominal):
     assert sorted(table) == list(trim.CODES)
     assert all(amplitude == pytest.approx(0.5, rel=1e-3) for _, amplitude in table.values())
     # k0 follows the code, so the nominal moves by several dB over the codes
-    assert table[31][0] - table[11][0] > 2
+    assert all(high - low > 2 for high, low in zip(table[31][0], table[11][0]))
 
 
 def test_nominal_table_refuses_a_railed_capture():
@@ -315,3 +315,14 @@ def test_standin_follows_the_ideal_loop():
 
 def test_standin_rc_nearest_codes():
     assert [standin.capture_source(corner).rc_nearest_code for corner in ("tt", "ss_cold", "ff_hot")] == [15, 6, 27]
+
+
+def test_shape_distance_sees_a_tilt_that_the_mean_hides():
+    assert trim.shape_distance((-62.0, -61.0, -60.0, -59.0), (-62.0, -61.0, -60.0, -59.0)) == 0.0
+    assert trim.shape_distance((1.0, -1.0, 1.0, -1.0), (0.0, 0.0, 0.0, 0.0)) == pytest.approx(1.0)
+    assert trim.shape_distance((0.0, 0.0, 0.0, 0.0), (0.5, 0.5, 0.5, 0.5)) == pytest.approx(0.5)
+
+
+def test_shape_distance_needs_every_band():
+    with pytest.raises(trim.TrimError, match="bands"):
+        trim.shape_distance((0.0, 0.0, 0.0), (0.0, 0.0, 0.0, 0.0))

@@ -137,7 +137,7 @@ def test_code_out_of_range_fails():
 
 def test_command_without_block_parameters_fails(tmp_path):
     table = tmp_path / "nominal.csv"
-    trim.write_nominal(table, [(code, -60.0, 0.5) for code in trim.CODES], "tests/test_trim_model.py")
+    trim.write_nominal(table, [(code, (-60.0,) * len(trim.BANDS), 0.5) for code in trim.CODES], "tests/test_trim_model.py")
     result = subprocess.run([sys.executable, "-m", "nosdm.trim", "--source", "model", "--nominal", str(table),
                              "--at", "corner=tt", "--at", "temp=27", "--at", "vdd=3.3"],
                             cwd=ROOT, capture_output=True, text=True)
@@ -152,7 +152,7 @@ def test_search_on_the_model_lands_on_the_fast_side():
     table = {}
     for code in codes:
         figure = trim.measure(source(rc="nominal"), code, CYCLES)
-        table[code] = (figure.window_db - 10 * math.log10(figure.tone.power), figure.tone.amplitude)
+        table[code] = (tuple(band - 10 * math.log10(figure.tone.power) for band in figure.band_db), figure.tone.amplitude)
     part = source(rc=0.90)
     code, *_ = trim.search(part, table, codes=codes, coarse_cycles=CYCLES, fine_cycles=CYCLES, fine_count=2)
     assert part.rc_nearest_code == 21

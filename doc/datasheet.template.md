@@ -1,0 +1,104 @@
+# nosdmtrim datasheet
+
+nosdmtrim is a second-order, fully differential, continuous-time sigma-delta modulator for a
+precision sensor input on IHP SG13G2. It takes a differential input of up to ±1.0 V around
+1.65 V, samples at 1 MHz and delivers a one-bit stream whose ones density is (1 + x)/2 for an
+input of x times full scale. The 10 Hz to 1 kHz band gives an oversampling ratio of 500. The RC
+time constants of both integrators are set by a 5-bit code that is chosen once at production test.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdda | supply | 3.0 to 3.6 V | analog supply |
+| vddd | supply | 1.08 to 1.32 V | core supply of the digital pins |
+| vssa | supply | 0 V | ground |
+| clk | input | vddd | 1 MHz clock; the comparator decides on the rising edge, bs changes after the falling edge |
+| inp, inn | input | 1.65 V ± 0.5 V | differential input, full scale ±1.0 V |
+| vrefp, vrefn | input | 2.15 V, 1.15 V | DAC references; vcm is taken from their midpoint |
+| ibias | input | about 1.0 V | 5 µA bias current into the pin |
+| code0 to code4 | input | vddd | RC trim code, code0 the least significant bit, static during operation |
+| bs | output | vddd | bitstream, to be sampled on the rising edge of clk |
+
+## Operating conditions
+
+| Parameter | Condition |
+|---|---|
+| vdda | 3.0 to 3.6 V |
+| vddd | 1.08 to 1.32 V |
+| Temperature | -40 to 105 C |
+| Clock | 1 MHz, high time 500 ns ± 3 ns, edges of 1 ns through 1 kohm in every bench |
+| Load on bs | one flip-flop of the kit's standard cells on vddd and 20 fF of wire |
+
+The clock's high time sets the delay from the comparator's decision to the DAC edge, and so the
+loop delay. The production trim reads a loop delay error as an RC error, about 10% of RC for a
+45% duty clock, so the high time must stay within 3 ns of 500 ns during trim and in use.
+
+## Trim
+
+Each integrator capacitor is C_nom × (0.70 + 0.02 × code), so code 15 is nominal and the range
+covers -30% to +32% of C. Both integrators take the same code, which is chosen once at production
+test, at 27 C and 3.3 V, from the bitstream alone, and then held over temperature and supply. The
+procedure is described in the note Production trim. It captures a -6 dBFS tone at 107 Hz at every
+code and picks the code whose noise shape between 20 and 100 kHz lies nearest the committed
+nominal table.
+
+The table below gives the code that the procedure chose on the model of each corner's process, and
+the code whose RC lies nearest design, from {RUN}.
+
+{PICKS}
+
+![Shape distance against code](figures/trim_search.png)
+
+![RC error before and after trim](figures/rc_trim.png)
+
+## Performance
+
+Each row at its worst corner, from {RUN}. Model rows come from the real-number model on block
+parameters measured at the same corner, and their noise is an estimate from .noise densities.
+Transistor rows name the netlist that was simulated. The first integrator is drawn and simulated
+from its extracted netlist, and the other blocks are schematics with estimated wire loads.
+
+{RESULTS}
+
+The model's spectrum at the corner of the lowest SNDR ({WORST_CORNER}):
+
+![Model spectrum](figures/model_spectrum.png)
+
+![SNDR against input amplitude](figures/sndr_amplitude.png)
+
+![Loop gains of both integrators](figures/loop_gain_tt.png)
+
+The input offsets of OTA1 and the comparator, and the difference between the DAC's 0-to-1 and
+1-to-0 delays, are given over fixed-seed mismatch samples in the note Mismatch spread. The block
+benches at the crossings of process, supply, temperature and passives are in the note Block benches
+at the crossings.
+
+## Companion logic
+
+sdm_ctrl runs on vddd with the kit's 1.2 V standard cells. It holds the trim code, samples bs and
+flags overload. Its full description is in the note sdm_ctrl.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | input | 1 | clock of the macro, 1 MHz |
+| rst_n | input | 1 | asynchronous reset, active low |
+| trim_we | input | 1 | write strobe of the trim register |
+| trim_data | input | 5 | code written when trim_we is high |
+| code | output | 5 | trim register, to the macro's code0 to code4 |
+| bs | input | 1 | bitstream of the macro |
+| bit_out | output | 1 | bs sampled on the rising edge |
+| overload | output | 1 | sticky overload flag |
+
+| Register | Access | Reset | Contents |
+|---|---|---|---|
+| TRIM | written through trim_we and trim_data, read on code | 15 | trim code of both capacitor banks |
+| BIT | read on bit_out | 0 | latest bitstream sample |
+| OVERLOAD | read on overload, cleared by any TRIM write | 0 | set once bs has held 25 equal bits in a row |
+
+## Layout
+
+The first integrator (OTA1 with its CMFB, R_in1, R_dac1 and the trim bank) is drawn in Magic from
+the kit's device generators.
+
+![integ1 layout](figures/integ1_layout.png)
