@@ -7,7 +7,7 @@ from . import blocks, model, production, spectrum, spice
 from .waves import MeasurementError
 
 # dBFS of the amplitude sweep, each a coherent tone over 2^16 cycles
-SWEEP_DBFS = (-100, -80, -60, -40, -20, -12, -6, -3, -1)
+SWEEP_DBFS = (-80, -60, -40, -20, -12, -6, -3, -1)
 SWEEP_LENGTH = 1 << 16
 SWEEP_BIN = 7
 

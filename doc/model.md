@@ -92,18 +92,45 @@ limits accept `inf`.
 | dac_rise_delay_ns, dac_fall_delay_ns | ns | 0-to-1 and 1-to-0 DAC edge from the sampling edge | 500 |
 | in1_white_nv, in2_white_nv | nV/√Hz | white noise at each integrator's input | 0 |
 | in1_flicker_nv, in2_flicker_nv | nV/√Hz at 1 Hz | flicker noise at each integrator's input | 0 |
+| bank1_ratio_00 to bank1_ratio_31, bank2_ratio_00 to bank2_ratio_31 | | C(code) / C(15) of each trim bank | 0.70 + 0.02 code |
 
-Each trim bank gives C(code) = C(15) (0.70 + 0.02 code), so the model runs each path at
-rcfs (0.70 + 0.02 code) and k0 at ck_over_c2 / (0.70 + 0.02 code). The output limit of
-1.05 to 2.25 V single-ended about 1.65 V is ±1.2 V differential. The delays must lie below
-1000 ns.
+The model runs each path at rcfs times its bank's ratio at the code in use, and k0 at ck_over_c2
+divided by integrator 2's ratio, because C_k is not trimmed. The output limit must exceed the
+linear range (1.05 to 2.25 V single-ended, ±1.2 V differential), since the OTA saturates beyond
+it. The delays must lie below 1000 ns.
+
+## Block parameters
+
+`nosdm/blocks.py` measures every parameter on the transistors at the corner of the header it is
+given, through the netlist of the bench that calls it. No parameter file is kept between benches.
+The first integrator is simulated from its extracted layout, the other blocks from their
+schematics.
+
+| Parameters | Run | Reading |
+|---|---|---|
+| rcfs, lag of each path, ck_over_c2, lag_k0_ns | ac at 100 kHz of both integrators at code 15, each drive on its own | the model's own integrator transfer with the OTA's gain and bandwidth is solved for RC and a first-order lag |
+| bank ratios | ac at 100 kHz at every code, input drive | magnitude of in1 (integrator 1) and in2 (integrator 2) at code 15 over that at the code |
+| ota1_gain_db, ota1_ugf_mhz, and OTA2's | Middlebrook loop gain of each integrator, as the loopgain bench | loop gain over the feedback factor s / (1/RC sum + s(1 + k0)), at 1 kHz for the gain and 1 MHz for a one-pole unity-gain frequency |
+| ota1_limit_v, ota2_limit_v | dc sweep with 10 MΩ across each integrator | lesser of the two extremes of each output |
+| dac_rise_delay_ns, dac_fall_delay_ns | the edges deck | mean of the four DAC outputs' edges from the comparator clock's rising edge |
+| comparator_offset_mv, comparator_hysteresis_mv | the comparator offset deck with a ±4 mV coarse ramp, rising and, with inputs and outputs swapped, falling | mean and difference of the two thresholds, to 0.1 mV |
+| white and flicker densities | .noise of each integrator, integrator 2 driven from ideal sources | fitted as white² + flicker²/f over 10 Hz to 1 kHz, referred to the path input |
+
+Every operating point after the first of a run starts from a .nodeset of the first, which spares
+each ac run of the extracted integrator its gmin stepping. A lag that the fit finds negative is
+given to the model as zero, and the fitted value is printed beside it, as is the comparator's
+hysteresis. One call takes about 2.5 minutes of one core. `make trim` and `make trim-nominal` run
+the block parameters at 27 C and 3.3 V through the production_blocks bench of
+`sweeps/blocks.toml`, and the blocks bench there gives them at the corner's own conditions.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make model` | builds `build/model/sdm_model` with its testbench `model/bench/main.cpp` |
-| `make sndr CORNER=tt CODE=15` | runs 4096 settling cycles and 2^20 cycles of a -6 dBFS tone at 113 bins (107.8 Hz), and prints SNDR, SNR and in-band noise; ideal blocks unless `PARAMS=FILE` is given |
+| `make sndr CORNER=ss CODE=auto` | runs the model bench at the corner: block parameters at 27 C and 3.3 V, the production trim's code, block parameters at the corner, then 4096 settling cycles and 2^20 cycles of a -6 dBFS tone at 113 bins (107.8 Hz); prints SNDR, SNR and the in-band noise, an estimate from the .noise densities |
+| `make sndr CORNER=ss CODE=12` | the same at a held code, without the trim |
+| `make sndr CODE=15 PARAMS=FILE` | the model alone on a parameter file |
 
 The testbench takes `--cycles N --code C --out FILE` and either `--dc X` or
 `--amplitude A --frequency HZ`, beside the plusargs `+params=FILE` and `+seed=N`. It sets xin
@@ -124,7 +151,7 @@ one-sided density between 20 and 100 kHz.
 
 ## Results
 
-Model figures, from `make sndr CORNER=tt CODE=15` with ideal blocks:
+Model figures, from `python3 -m nosdm.model --code 15` with ideal blocks:
 
 | Figure | Value |
 |---|---|
