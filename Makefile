@@ -21,7 +21,7 @@ MODEL := build/model/sdm_model
 PARAMS ?=
 trim_blocks = $(if $(PARAMS),--at parameters=$(PARAMS))
 
-.PHONY: logic flow layout extract sim trim trim-nominal comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings untrimmed swing-sweep settings-check model sndr test signoff pending clean
+.PHONY: logic flow layout extract sim trim trim-nominal comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings alias untrimmed swing-sweep settings-check model sndr test signoff pending clean
 
 PYTHON_EXE ?= python3
 LOGIC_MODEL ?= $(MODEL_SOURCES)
@@ -104,6 +104,10 @@ crossings: build/extracted/integ1_reduced.spice
 	done; done; \
 	python3 scripts/sweep_tables.py corners $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(corner)=build/crossings/$(corner)/$(bench)/spec/table.md)) > build/crossings/table.md || status=1; \
 	cat build/crossings/table.md; exit $$status
+
+# the part quiet and with the supply tone at 0 and 90 degrees, three runs side by side
+alias: build/extracted/integ1_reduced.spice
+	signoff sim sweeps/alias.toml alias --corner $(call corner_name,$(CORNER)) --out build/alias/$(call corner_name,$(CORNER))
 
 model: $(MODEL)
 

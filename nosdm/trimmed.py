@@ -123,7 +123,7 @@ def settled_peak(time, difference, edges, window=SPIKE):
     return float(np.max(np.abs(difference[keep])))
 
 
-def modulator(folder, figures, vdd):
+def modulator(folder, figures, vdd, xin=None):
     time, states = read_columns(folder / "states.txt", ["x1p", "x1n", "x2p", "x2n"])
     bits_time, bits = read_columns(folder / "bits.txt", ["register"])
     cycles = density.SETTLE + density.LENGTH
@@ -135,11 +135,19 @@ def modulator(folder, figures, vdd):
         low, high = figures["node_low_v"], figures["node_high_v"]
     except KeyError:
         raise MeasurementError("ngspice printed no node extremes") from None
-    xin = float(spice.environment("SIGNOFF_XIN"))
+    if xin is None:
+        xin = float(spice.environment("SIGNOFF_XIN"))
     return {"density": density.weighted_density(register), "density_error": density.density_error(register, xin),
             "x1_peak_v": float(np.max(np.abs(x1))), "x2_peak_v": float(np.max(np.abs(x2))),
             "x2_settled_peak_v": settled_peak(time, x2, falling),
             "junction_excursion_v": max(0.0, -low, high - vdd), "min_step_ps": 1e12 * step_floor(time)}
+
+
+def seconds_per_cycle(log):
+    seconds = re.search(r"Transient analysis time = ([0-9.eE+-]+)", Path(log).read_text())
+    if not seconds:
+        raise MeasurementError("ngspice printed no transient analysis time")
+    return float(seconds[1]) / CYCLES_RUN
 
 
 def main(argv):
@@ -162,10 +170,7 @@ def main(argv):
     if name == "modulator":
         for key, value in modulator(folder, figures, vdd).items():
             print(f"{key} = {value:.6g}")
-        seconds = re.search(r"Transient analysis time = ([0-9.eE+-]+)", (folder / f"{name}.log").read_text())
-        if not seconds:
-            raise MeasurementError("ngspice printed no transient analysis time")
-        print(f"seconds_per_cycle = {float(seconds[1]) / CYCLES_RUN:.3f}")
+        print(f"seconds_per_cycle = {seconds_per_cycle(folder / f'{name}.log'):.3f}")
     if name == "startup":
         print(f"settle_cycles = {settle.startup_cycles(folder / 'startup.txt')}")
 

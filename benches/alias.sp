@@ -1,0 +1,32 @@
+nosdmtrim modulator, supply tone at the clock frequency
+.include ../cells/sdm.spice
+
+.param xin=0
+.param code=15
+.param tone=0.3
+.param phase=0
+
+* the first rising clock edge is half a period in, so 180 degrees more puts the tone's phase
+* at every rising edge, with 0 a rising zero crossing and 90 the crest
+vdda vdda 0 sin({vdd} {tone} 1meg 0 0 {phase + 180})
+vddd vddd 0 {vddd}
+vrefp vrefp 0 {vrefp}
+vrefn vrefn 0 {vrefn}
+ibias vdda ibias 5u
+.include sdm_drive.inc
+
+.ic v(xdut.x1p)=1.65 v(xdut.x1n)=1.65 v(xdut.x2p)=1.65 v(xdut.x2n)=1.65
+.ic v(xdut.xi1.sp)=1.65 v(xdut.xi1.sn)=1.65 v(xdut.xi2.sp)=1.65 v(xdut.xi2.sn)=1.65
+.ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.qr)=0 v(xdut.qrb)={vdd}
+
+.tran 250n 321u 0 5n
+
+.control
+save v(ffq) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+run
+rusage trantime
+wrdata states.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+linearize v(ffq)
+wrdata bits.txt v(ffq)
+.endc
+.end

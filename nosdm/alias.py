@@ -1,0 +1,105 @@
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import density, spice
+from .netlist import inner_nets
+from .trimmed import build, modulator, production_code, seconds_per_cycle
+from .waves import MeasurementError
+
+DECK = "benches/alias.sp"
+TONE_V = 0.3
+FULL_SCALE_V = 1.0
+# run label, tone amplitude, tone phase at the rising clock edge in degrees
+RUNS = (("quiet", 0.0, 0), ("0", TONE_V, 0), ("90", TONE_V, 90))
+# a second-order loop leaves its quantization error at the triangle's two ends and apex,
+# weighted 1, -2 and 1, so a window density is uncertain by up to four bits in the weight sum
+RESOLUTION = 4 / float(density.triangular_weights(density.LENGTH).sum())
+
+
+def checked_density(value, label):
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or not 0 <= value <= 1:
+        raise MeasurementError(f"the {label} density {value!r} is not a number from 0 to 1")
+    return float(value)
+
+
+def rejection_db(tone_v, shift, resolution=RESOLUTION):
+    """Input-referred supply rejection, the tone against the differential input that the density shift stands for.
+
+    A shift within the resolution reads as the resolution, so the figure never claims more than
+    the window can show.
+    """
+    if not isinstance(tone_v, (int, float)) or not math.isfinite(tone_v) or tone_v <= 0:
+        raise MeasurementError(f"tone amplitude {tone_v!r} V is not a positive number")
+    if not isinstance(resolution, (int, float)) or not math.isfinite(resolution) or resolution <= 0:
+        raise MeasurementError(f"density resolution {resolution!r} is not a positive number")
+    if not isinstance(shift, (int, float)) or not math.isfinite(shift):
+        raise MeasurementError(f"density shift {shift!r} is not a number")
+    input_shift_v = 2 * FULL_SCALE_V * max(abs(shift), resolution)
+    return 20 * math.log10(tone_v / input_shift_v)
+
+
+def alias_figures(quiet, phase_0, phase_90, tone_v=TONE_V, resolution=RESOLUTION):
+    quiet = checked_density(quiet, "quiet")
+    shift_0 = checked_density(phase_0, "0 degree") - quiet
+    shift_90 = checked_density(phase_90, "90 degree") - quiet
+    return {"rejection_db": min(rejection_db(tone_v, shift_0, resolution), rejection_db(tone_v, shift_90, resolution)),
+            "density_shift_0": shift_0, "density_shift_90": shift_90,
+            "resolution_db_ceiling": rejection_db(tone_v, 0.0, resolution), "tone_v": tone_v}
+
+
+def worst_run(runs):
+    """The farthest junction excursion and the shortest step over every run."""
+    if not runs:
+        raise MeasurementError("no runs to judge")
+    try:
+        excursions = [float(run["junction_excursion_v"]) for run in runs.values()]
+        steps = [float(run["min_step_ps"]) for run in runs.values()]
+    except (KeyError, TypeError, ValueError):
+        raise MeasurementError("a run has no junction excursion or step floor") from None
+    if not all(math.isfinite(value) for value in excursions + steps):
+        raise MeasurementError("a run's junction excursion or step floor is not a number")
+    return {"junction_excursion_v": max(excursions), "min_step_ps": min(steps)}
+
+
+def one_run(folder, header, cells, watch, vdd, code, tone_v, phase):
+    folder.mkdir(exist_ok=True)
+    (folder / "cells.spice").write_text(cells)
+    deck = build(DECK, header, cells, {"code": code, "tone": tone_v, "phase": phase}, watch)
+    figures = spice.run(deck, folder, "alias")
+    # nets on vdda follow the tone, so the upper rail is the supply's crest
+    result = modulator(folder, figures, vdd + tone_v, xin=0.0)
+    result["seconds_per_cycle"] = seconds_per_cycle(folder / "alias.log")
+    return result
+
+
+def main(argv):
+    if len(argv) != 1:
+        raise SystemExit("usage: python3 -m nosdm.alias")
+    folder, header, cells = spice.bench_files()
+    (folder / "cells.spice").write_text(cells)
+    vdd = float(spice.environment("SIGNOFF_VDD"))
+    code = production_code(folder, header, cells)
+    watch = inner_nets(cells + Path("cells/sdm.spice").read_text(), "sdm", "xdut.")
+
+    with ThreadPoolExecutor(len(RUNS)) as pool:
+        futures = {label: pool.submit(one_run, folder / f"run_{label}", header, cells, watch, vdd, code, tone_v, phase)
+                   for label, tone_v, phase in RUNS}
+    runs = {label: future.result() for label, future in futures.items()}
+
+    print(f"trim_code = {code}")
+    for label, result in runs.items():
+        for key in ("density", "x1_peak_v", "x2_peak_v", "junction_excursion_v", "min_step_ps", "seconds_per_cycle"):
+            print(f"{key}_{label} = {result[key]:.6g}")
+    for key, value in worst_run(runs).items():
+        print(f"{key} = {value:.6g}")
+    for key, value in alias_figures(runs["quiet"]["density"], runs["0"]["density"], runs["90"]["density"]).items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasurementError as error:
+        sys.exit(f"alias: {error}")
