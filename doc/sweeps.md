@@ -1,9 +1,11 @@
 # Swing and settings runs
 
 These whole-modulator runs are make targets outside CI. Each is one `signoff sim` run of the
-modulator bench, on transistors with integ1 from its reduced extraction and every other block a
-schematic, 320 cycles from the zero state, on a machine shared with other runs. The figures are
-taken from the tables that `scripts/modulator_runs.py` writes for each target. In every run no
+modulator bench, or of the alias bench for the supply tone, on transistors with integ1 from its
+reduced extraction and every other block a schematic, 320 cycles from the zero state, on a machine
+shared with other runs. The modulator figures are taken from the tables that
+`scripts/modulator_runs.py` writes for each target, and the alias figures from the line that
+`signoff sim` prints. In every run no
 inner net went more than 0.38 V beyond a rail and no step fell below 0.25 ps, so each run stayed
 physical.
 
@@ -44,3 +46,40 @@ margin. These runs shared the machine with the sign-off run, so their seconds a 
 | ff_hot | 0.6 | 25 | 0.00149 | 1.3429 V | 0.608 V | 0.560 V | 0.529 V | 0.77 ps | 9.42 |
 | ff_hot | 0.8 | 25 | 0.00193 | 1.2858 V | 0.725 V | 0.644 V | 0.644 V | 1.3 ps | 8.91 |
 | ff_hot | 0.9 | 25 | 0.00214 | 1.0058 V | 0.801 V | 1.305 V | 1.300 V | 0.25 ps | 8.25 |
+
+## Supply tone at the clock frequency
+
+A supply tone at 999.5 kHz aliases to 500 Hz. The loop is flat in band, so the transfer to that
+alias equals the transfer of a tone at exactly fs to DC, which shows as a shift of the weighted
+density. `make alias CORNER=tt` runs the alias bench (`sweeps/alias.toml`) as three runs side by
+side, each on its own core: the trimmed part at xin = 0 with a quiet supply, and with a 0.3 V sine
+on vdda at exactly 1 MHz, locked to the clock so that its rising zero crossing (0°) or its crest
+(90°) meets every rising clock edge. The shift of each phase from the quiet run is referred to the
+input, where full scale is ±1 V differential and the density is (1 + xin)/2, so a shift of Δ
+stands for 2Δ V. rejection_db is the 0.3 V tone against that input change at the worse phase.
+
+The weighted density of a second-order loop carries the loop's quantization error at the two ends
+and the apex of the triangular window, so it is uncertain by up to 4/16512 (2.4e-4). A shift
+within that reads as the resolution, which with the 0.3 V tone caps the figure at 55.8 dB
+(resolution_db_ceiling). A figure at the ceiling is therefore a lower bound. The runs keep the
+full 256-cycle window, because a 128-cycle window would put the ceiling at 43.9 dB, too close to
+the 40 dB row to show a margin. Note that a tone just off fs passes through every phase, so its
+alias is the vector sum of the 0° and 90° shifts and can be up to 3 dB above the worse phase.
+Below the ceiling the figure should be read with that allowance.
+
+The tone takes the supply 0.3 V beyond the specified 3.0 to 3.6 V at ss_cold and ff_hot (2.7 V
+and 3.9 V at the crest). Nets on vdda follow the tone, so the junction excursion of the tone
+runs is taken against the supply's crest.
+
+The runs were made from commit f767426 with `make alias CORNER=tt`, then with CORNER=ss_cold and
+CORNER=ff_hot. The figures are from the extracted integ1 in the whole transistor modulator. At
+every corner one phase moved the density by one weight step (1/16512) and the other left it
+unchanged, both within the resolution, so the bench shows at least 55.8 dB against the 40 dB row.
+Seconds a cycle are given for the quiet, 0° and 90° runs, which ran three at once, and the wall
+time includes the trim code search. No other supply, xin or phase was run.
+
+| Corner | Code | density_shift_0 | density_shift_90 | rejection_db | resolution_db_ceiling | junction_excursion_v | Shortest step | Seconds a cycle | Wall time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 13 | 0 | 6.1e-5 | 55.8 dB | 55.8 dB | 0.37 V | 0.34 ps | 5.10, 5.62, 5.63 | 31 min |
+| ss_cold | 5 | 6.1e-5 | 0 | 55.8 dB | 55.8 dB | 0.32 V | 1.07 ps | 5.78, 6.40, 6.39 | 35 min |
+| ff_hot | 25 | 6.1e-5 | 0 | 55.8 dB | 55.8 dB | 0.38 V | 0.55 ps | 4.48, 4.88, 4.74 | 27 min |
