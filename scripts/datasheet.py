@@ -14,38 +14,12 @@ import numpy as np
 
 from nosdm import spectrum, trim
 from nosdm.waves import MeasurementError
+from scripts import results_table
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURES = Path("doc/figures")
 OUT = Path("doc/datasheet.md")
 
-# row, what it states, which way is worse
-ROWS = [
-    ("model_sndr", "SNDR at -6 dBFS, 10 Hz to 1 kHz, after trim (noise from .noise)", "min"),
-    ("model_sndr_90", "the same against the 90 dB stretch", "min"),
-    ("trim_proof", "production trim's code against the RC-nearest code", "max"),
-    ("model_agreement", "weighted DC density, model against transistors", "max"),
-    ("function", "density error for a DC input", "max"),
-    ("swing", "least integrator output distance from a rail", "min"),
-    ("node_range", "farthest inner net beyond a rail", "max"),
-    ("step_floor", "shortest accepted time step", "min"),
-    ("startup", "cycles to settle after the vdda ramp", "max"),
-    ("pm_dm_ota1", "OTA1 differential phase margin", "min"),
-    ("pm_dm_ota2", "OTA2 differential phase margin", "min"),
-    ("pm_cm_ota1", "OTA1 common-mode phase margin", "min"),
-    ("pm_cm_ota2", "OTA2 common-mode phase margin", "min"),
-    ("psrr", "input-referred supply rejection, DC to 1 kHz", "min"),
-    ("rc_trim", "RC·fs error at the trimmed code", "max"),
-    ("rc_before_trim", "RC·fs error at code 15", "max"),
-    ("dac_edge_skew", "DAC 0-to-1 against 1-to-0 delay", "max"),
-    ("power", "power at tt, 3.3 V, 27 C", "max"),
-    ("logic_bench", "failures of the logic testbench", "max"),
-    ("logic_reset", "unknown outputs after reset", "max"),
-    ("flow_setup", "sdm_ctrl setup slack", "min"),
-    ("flow_hold", "sdm_ctrl hold slack", "min"),
-    ("flow_routing", "sdm_ctrl routing violations", "max"),
-]
-SOURCE = {"model_sndr": "model", "model_sndr_90": "model", "trim_proof": "model"}
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
 
 
@@ -59,11 +33,6 @@ def read_values(run):
     if not records or set(records[0]) != {"row", "where", "value", "unit", "netlist"}:
         raise MeasurementError(f"{path} is not a table of row, where, value, unit and netlist")
     return records
-
-
-def worst(records, way):
-    pick = min if way == "min" else max
-    return pick(records, key=lambda record: float(record["value"]))
 
 
 def printed(folder):
@@ -173,15 +142,15 @@ def revision():
 
 
 def results(records):
-    lines = ["| Row | Figure | Worst | Where | Source |", "|---|---|---|---|---|"]
-    for row, text, way in ROWS:
+    lines = ["| Row | Figure | Limit | Worst | Where | Source |", "|---|---|---|---|---|---|"]
+    for row, text, limit, way in results_table.ROWS:
         found = [record for record in records if record["row"] == row]
         if not found:
-            lines.append(f"| {row} | {text} | not measured | | |")
+            lines.append(f"| {row} | {text} | {limit} | not measured | | |")
             continue
-        record = worst(found, way)
-        source = SOURCE.get(row, record["netlist"] or "logic")
-        lines.append(f"| {row} | {text} | {float(record['value']):.4g} {record['unit']} | {record['where']} | {source} |")
+        record = results_table.worst(found, way)
+        lines.append(f"| {row} | {text} | {limit} | {float(record['value']):.4g} {record['unit']} | {record['where']} "
+                     f"| {results_table.source(row, record)} |")
     return lines
 
 
@@ -191,7 +160,7 @@ def write(run, template):
     model_rows = [record for record in records if record["row"] == "model_sndr"]
     if not model_rows:
         raise MeasurementError("the run has no model_sndr row")
-    worst_corner = worst(model_rows, "min")["where"].split(",")[0]
+    worst_corner = results_table.worst(model_rows, "min")["where"].split(",")[0]
     spectrum_plot(run, worst_corner, FIGURES / "model_spectrum.png")
     amplitude_plot(run, FIGURES / "sndr_amplitude.png")
     picks = trim_plot(run, FIGURES / "trim_search.png")

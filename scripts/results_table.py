@@ -21,7 +21,25 @@ ROWS = [
     ("rc_before_trim", "RC·fs error at code 15", "printed", "max"),
     ("dac_edge_skew", "DAC edge-delay difference, mismatch samples", "at most 100 ps", "max"),
     ("power", "power from vdda, vrefp, vrefn and vddd, tt", "at most 0.9 mW", "max"),
+    ("model_sndr", "model SNDR at -6 dBFS after trim, noise from .noise", "at least 84 dB", "min"),
+    ("model_sndr_90", "the same, stretch", "at least 90 dB", "min"),
+    ("trim_proof", "steps from the trim's code to the RC-nearest code", "at most 1", "max"),
+    ("model_agreement", "weighted DC density, model against transistors", "at most 0.01", "max"),
+    ("logic_bench", "failures of the logic testbench around the model", "0", "max"),
+    ("logic_reset", "outputs unknown after reset", "0", "max"),
+    ("flow_setup", "sdm_ctrl setup slack, slow and fast corners", "at least 0 ns", "min"),
+    ("flow_hold", "sdm_ctrl hold slack, slow and fast corners", "at least 0 ns", "min"),
+    ("flow_routing", "sdm_ctrl routing violations", "0", "max"),
 ]
+# rows whose figure another kind of model makes; the netlist column names the transistors' blocks
+SOURCE = {"model_sndr": "model", "model_sndr_90": "model", "trim_proof": "model",
+          "logic_bench": "RTL", "logic_reset": "RTL", "flow_setup": "flow", "flow_hold": "flow", "flow_routing": "flow"}
+
+
+def source(row, record):
+    """Where a row's figure comes from: the model, the RTL, the flow, or the netlist that signoff simulated."""
+    return SOURCE.get(row, record["netlist"])
+
 BEGIN = "<!-- results table: written by scripts/results_table.py -->"
 END = "<!-- end of results table -->"
 
@@ -39,14 +57,14 @@ def table(values, run):
     for record in values:
         found.setdefault(record["row"], []).append(record)
     lines = [BEGIN, "", f"Each row at its worst corner, from {run}.", "",
-             "| Row | Figure | Limit | Worst | Where | Netlist |", "|---|---|---|---|---|---|"]
+             "| Row | Figure | Limit | Worst | Where | Source |", "|---|---|---|---|---|---|"]
     for row, figure, limit, way in ROWS:
         records = found.get(row, [])
         if not records:
             lines.append(f"| {row} | {figure} | {limit} | not measured | | |")
             continue
         record = worst(records, way)
-        lines.append(f"| {row} | {figure} | {limit} | {float(record['value']):.4g} {record['unit']} | {record['where']} | {record['netlist']} |")
+        lines.append(f"| {row} | {figure} | {limit} | {float(record['value']):.4g} {record['unit']} | {record['where']} | {source(row, record)} |")
     return "\n".join(lines + ["", END])
 
 

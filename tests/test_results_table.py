@@ -43,3 +43,10 @@ def test_read_refuses_garbled_tables(tmp_path):
     empty.write_text("")
     with pytest.raises(SystemExit):
         read([empty])
+
+
+def test_model_and_logic_rows_name_their_source():
+    from scripts.results_table import source
+    assert source("model_sndr", {"netlist": "extracted"}) == "model"
+    assert source("flow_setup", {"netlist": ""}) == "flow"
+    assert source("swing", {"netlist": "extracted"}) == "extracted"

@@ -56,13 +56,21 @@ as a schematic, and signoff labels those runs schematic. The psrr row of the ana
 (integ1 alone, extracted) is the one labelled layout.
 
 The whole-modulator benches (modulator, startup, power) run the part as it leaves production
-test: the modulator and power benches first find the code whose RC·fs lies nearest design at
-27 C and 3.3 V for the corner's process (the rctrim search, rerun inside each bench), and the
-startup bench runs at code 15, the trim register's reset value. Each modulator deck starts from
-the zero state, with the integrator outputs and summing nodes at vcm, and the DC input is a step
-from that state. Every modulator run prints, beside its rows, the peak of each differential
-state (x2_peak_v, and x2_settled_peak_v with 20 ns after each DAC edge left out), the trim code,
-and its cost in seconds a cycle.
+test. The modulator, power and rctrim benches first measure the model's block parameters for the
+corner's process at 27 C and 3.3 V and run the production trim on the model with the committed
+nominal table, inside each bench, and then hold that code at the corner. The startup bench runs at
+code 15, the trim register's reset value. Each modulator deck starts from the zero state, with
+the integrator outputs and summing nodes at vcm, and the DC input is a step from that state. Every
+modulator run prints, beside its rows, the peak of each differential state (x2_peak_v, and
+x2_settled_peak_v with 20 ns after each DAC edge left out), the trim code, the model's density
+for the same input, code and corner (model_density_delta is the model_agreement row), and its
+cost in seconds a cycle.
+
+The model bench (`nosdm/modelbench.py`) measures the block parameters at 27 C and 3.3 V, runs the
+production trim, measures them again at the corner, and runs the model at the chosen code for a
+2^20-cycle spectrum of a -6 dBFS tone. Its SNDR includes white and flicker noise fitted to .noise
+runs of the integrators, so every model SNDR is an estimate (notes Real-number model and
+Production trim).
 
 Block benches outside the locked rows, each from one `signoff sim` run on the schematic:
 
@@ -191,14 +199,16 @@ Every target that simulates integ1 draws it first when `build/layout` holds no l
 |---|---|
 | `make layout extract` | Draws integ1 into `build/layout`, runs the kit's KLayout DRC on one thread, redraws `doc/figures/integ1_layout.png`, runs LVS and C-only extraction through `signoff extract`, and reduces the extraction for the transient benches (`layout/reduce.py`). |
 | `make loopgain CORNER=ff` | One bench at one corner, and likewise `rctrim`, `psrr`, `power`, `startup` and the block benches `dac`, `edges`, `levelup` and `ck_step`. `make comparator` runs the comparator's resolution bench at ss_cold. |
-| `make trim CORNER=ff` | The production trim on the model at 27 C and 3.3 V with the corner's process, printing the chosen code beside the RC-nearest one. `make trim-nominal` writes its nominal table from the model at tt. Both take another capture source with `TRIM_SOURCE`. |
+| `make trim CORNER=ff` | The production trim on the model at 27 C and 3.3 V with the corner's process: block parameter runs, then the procedure, printing the chosen code beside the RC-nearest one. `make trim-nominal` writes its nominal table from the block runs at tt, and `PARAMS=FILE` gives either of them a parameter file instead. |
 | `make untrimmed` | The modulator at code 15, an untrimmed part, at ss_cold and ff_hot (xin = 0.5). |
 | `make swing-sweep` | The modulator at 0.6, 0.8 and 0.9 of full scale at tt and ff_hot, trimmed. |
 | `make settings-check` | The modulator at tt, xin = 0.5, with the sign-off settings and with a 2 ns step limit. |
 | `make offsets` | OTA1's and the comparator's input offsets over 20 mismatch samples at each locked corner, with mean and sigma. |
 | `make crossings` | The block benches at the crossings of the specification's ranges beyond the locked corners. |
 | `make model` | Builds the real-number model of the loop with Verilator into `build/model`. |
-| `make sndr CORNER=tt CODE=15` | Runs the model for a 2^20-cycle spectrum of a -6 dBFS tone and prints SNDR, SNR and in-band noise. It runs ideal blocks unless `PARAMS=FILE` names a parameter file. |
+| `make sndr CORNER=ss CODE=auto` | Runs the model bench at the corner: its block parameters, the production trim's code (or a held one with `CODE=12`), and a 2^20-cycle spectrum of a -6 dBFS tone, printing SNDR, SNR and in-band noise, a .noise estimate. `make sndr CODE=15 PARAMS=FILE` runs the model alone on a parameter file. |
+| `make datasheet` | Writes `doc/datasheet.md` and its plots from the last `make signoff` run (`scripts/datasheet.py`, template `doc/datasheet.template.md`). |
+| `make alias CORNER=tt` | The supply tone at the clock frequency at 0 and 90 degrees against a quiet run, three modulator runs side by side, outside CI (note Swing and settings runs). |
 | `make signoff` | The whole sign-off of the models configuration. |
 | `make logic` | The reset test of `sdm_ctrl` in Icarus, then its self-checking testbench around the model in Verilator. `LOGIC_MODEL=FILES` builds it against other model sources. |
 | `make flow` | `sdm_ctrl` through the PDK's ORFS flow and KLayout DRC into `build/flow`, with its slack and violations. |
@@ -216,9 +226,11 @@ each figure to the specification's limits, which the project copies unchanged in
 OPEN means that everything that failed is listed in `signoff/pending`, each with its reason.
 
 `.ci/run` installs the Python packages that the project uses (numpy, scipy, matplotlib, pytest),
-runs `make test` (which builds the model with Verilator first), draws and extracts integ1 (`make layout extract`), runs
-`signoff run` on each configuration in `signoff/`, prints `signoff/pending`, and ends with its own
-run time in minutes.
+runs `make test` (which builds the model with Verilator first), draws and extracts integ1 (`make layout extract`),
+builds the trim's nominal table again from tt block runs beside `signoff run signoff/integ1.toml`,
+runs `signoff run signoff/nosdmtrim.toml` (which compares the rebuilt table with the committed one),
+writes the datasheet from that run (`make datasheet`), prints `signoff/pending`, and ends with its
+own run time in minutes.
 
 ## Layout of the repository
 
@@ -239,9 +251,8 @@ run time in minutes.
 
 ## Not built yet
 
-The real-number model is built and described in the note Real-number model under `doc/`, but
-its parameters are not yet taken from block runs at each corner, so `make sndr` runs ideal blocks
-or a parameter file given to it. The production trim procedure is built and tested on an
-ideal-loop stand-in (note Production trim under `doc/`), but its nominal table waits for the
-model's parameters, and on the stand-in it misses the slow corner. The alias bench is not built
-yet. Each stands in `signoff/pending` with its reason, as do the rows that wait for them.
+Every part of the specification is built. What is still open stands in `signoff/pending` with its
+reason: the alias row, which runs outside CI because of its cost, the overload run length, which
+no single value fits between 0.8 and 0.9 of full scale at every corner once the model takes each
+corner's block parameters, OTA1's margin against the plan's target, the run cost, and the block
+benches at the crossings, which were not rerun with the production trim's code.
