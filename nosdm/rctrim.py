@@ -68,7 +68,12 @@ def control(codes, vdd, with_k=True):
 
 
 def sweep(folder, name, header, cells, codes, vdd, with_k=True):
-    deck = "\n".join([f"rc trim {name}", *circuit(header, cells), *control(codes, vdd, with_k)])
+    # every operating point starts from code 15's, because at ss_cold code 6 from scratch failed gmin
+    # and source stepping and fell back to a transient operating point
+    lines = [f"rc trim {name}", *circuit(header, cells)]
+    first = [f"alter vt{bit} dc = {vdd * value}" for bit, value in enumerate(bits(MID_CODE))]
+    start = spice.operating_point(lines, folder, f"{name}_op", first)
+    deck = "\n".join([*lines, *spice.nodesets(start), *control(codes, vdd, with_k)])
     figures = spice.run(deck, folder, name)
     result = {}
     for code in codes:
