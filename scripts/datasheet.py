@@ -154,7 +154,7 @@ def results(records):
     return lines
 
 
-def write(run, template):
+def write(run, template, name=None):
     records = read_values(run)
     FIGURES.mkdir(parents=True, exist_ok=True)
     model_rows = [record for record in records if record["row"] == "model_sndr"]
@@ -167,11 +167,11 @@ def write(run, template):
     rc_plot(records, FIGURES / "rc_trim.png")
     loop = bench_folder(run, "loopgain", "tt")
     subprocess.run(["python3", "-m", "scripts.plots", "--loopgain", str(loop), "--caption",
-                    f"loop gains at tt, integ1 extracted, sign-off run of {revision()}"], check=True)
+                    f"loop gains at tt, integ1 extracted, {name or 'sign-off run of ' + revision()}"], check=True)
 
     text = template.read_text()
     substitutions = {
-        "RUN": f"the sign-off run in {run} of commit {revision()}",
+        "RUN": name or f"the sign-off run in {run} of commit {revision()}",
         "RESULTS": "\n".join(results(records)),
         "PICKS": "\n".join(["| Corner | Chosen code | RC-nearest code |", "|---|---|---|"]
                            + [f"| {corner} | {code} | {nearest} |" for corner, (code, nearest) in picks.items()]),
@@ -188,9 +188,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=Path("build/signoff/nosdmtrim"))
     parser.add_argument("--template", type=Path, default=Path("doc/datasheet.template.md"))
+    parser.add_argument("--name", help="how the datasheet names the run, if not by its folder and the checked-out commit")
     arguments = parser.parse_args()
     try:
-        write(arguments.run, arguments.template)
+        write(arguments.run, arguments.template, arguments.name)
     except MeasurementError as error:
         raise SystemExit(f"datasheet: {error}") from None
     print(f"wrote {OUT}")

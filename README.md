@@ -30,24 +30,33 @@ code0 to code4, bs) are at the core supply vddd and level-shifted inside the mac
 
 <!-- results table: written by scripts/results_table.py -->
 
-Each row at its worst corner, from the clean-clone .ci/run of commit 912eb9d.
+Each row at its worst corner, from the clean-clone .ci/run of commit ad0f355 (models configuration and integ1's analog configuration), with rc_trim and rc_before_trim at ss_cold from a signoff sim run of rctrim at ss_cold on commit 3b09a13, because that CI run lost them (note rctrim operating point at ss_cold).
 
-| Row | Figure | Limit | Worst | Where | Netlist |
+| Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
 | function | density error, xin = -0.5, 0, +0.5 | at most 0.015 | 0.001272  | ff_hot xin=-0.5 | schematic |
-| swing | least integrator output distance from a rail | at least 0.5 V | 0.9935 V | ss_cold xin=0.5 | schematic |
+| swing | least integrator output distance from a rail | at least 0.5 V | 1.001 V | ss_cold xin=0.5 | schematic |
 | node_range | farthest inner net beyond a rail | at most 0.5 V | 0.3815 V | ff_hot xin=-0.5 | schematic |
-| step_floor | shortest accepted time step | at least 0.001 ps | 0.34 ps | tt xin=0.0 | schematic |
+| step_floor | shortest accepted time step | at least 0.001 ps | 0.86 ps | ff_hot xin=0.0 | schematic |
 | startup | cycles to settle after the vdda ramp | at most 64 | 2  | ss_cold | schematic |
 | pm_dm_ota1 | OTA1 differential phase margin | at least 55 deg | 61.28 deg | ss_cold | schematic |
 | pm_dm_ota2 | OTA2 differential phase margin | at least 55 deg | 92.42 deg | ss_cold | schematic |
 | pm_cm_ota1 | OTA1 common-mode phase margin | at least 45 deg | 111.3 deg | ff_hot | schematic |
 | pm_cm_ota2 | OTA2 common-mode phase margin | at least 45 deg | 94.69 deg | ss_cold | schematic |
 | psrr | input-referred supply rejection, 5 mismatch samples | at least 60 dB | 81.98 dB | ss_cold sample 4 | layout |
-| rc_trim | RC·fs error at the code chosen at 27 C, 3.3 V | at most 5 % | 2.942 % | ss_cold | schematic |
+| rc_trim | RC·fs error at the code chosen at 27 C, 3.3 V | at most 5 % | 2.57 % | ss_cold | schematic |
 | rc_before_trim | RC·fs error at code 15 | printed | 22.96 % | ss_cold | schematic |
 | dac_edge_skew | DAC edge-delay difference, mismatch samples | at most 100 ps | 38 ps | ss_cold sample 2 | schematic |
 | power | power from vdda, vrefp, vrefn and vddd, tt | at most 0.9 mW | 0.6222 mW | tt | schematic |
+| model_sndr | model SNDR at -6 dBFS after trim, noise from .noise | at least 84 dB | 90.31 dB | ff_hot | model |
+| model_sndr_90 | the same, stretch | at least 90 dB | 90.31 dB | ff_hot | model |
+| trim_proof | steps from the trim's code to the RC-nearest code | at most 1 | 1  | ss_cold | model |
+| model_agreement | weighted DC density, model against transistors | at most 0.01 | 0.0004239  | ff_hot xin=-0.5 | schematic |
+| logic_bench | failures of the logic testbench around the model | 0 | 0  | tt | RTL |
+| logic_reset | outputs unknown after reset | 0 | 0  | tt | RTL |
+| flow_setup | sdm_ctrl setup slack, slow and fast corners | at least 0 ns | 494.3 ns | tt | flow |
+| flow_hold | sdm_ctrl hold slack, slow and fast corners | at least 0 ns | 0.104 ns | tt | flow |
+| flow_routing | sdm_ctrl routing violations | 0 | 0  | tt | flow |
 
 <!-- end of results table -->
 
@@ -95,12 +104,15 @@ integrator input and its cost in the note Path lag of the integrators, all under
 
 The whole-modulator decks run at reltol 1e-4 with a 5 ns step limit (gear), one thread each,
 because looser settings stop at clock edges (the failure note "Step collapse at clock edges").
-In the clean-clone `.ci/run` of commit 912eb9d the nine modulator runs cost 4.55 to 4.63 s a cycle
-at tt and 5.19 to 5.35 s at ss_cold, with all eight cores busy, and the whole run took 58 minutes.
-The first 21 cycles of the same decks alone on a core cost 3.5 s a cycle at tt and 4.1 s at
-ss_cold. Before integ1's extraction was reduced they cost 10.3 and 33.1 s a cycle (the failure note
-"Cost of the extracted integ1 in transient runs"). The aims of 2.0 s a cycle at tt and 30 minutes
-for CI are both missed. Each modulator run prints its own cost as seconds_per_cycle.
+In the clean-clone `.ci/run` of commit ad0f355 the nine modulator runs cost 4.64 to 5.99 s a cycle
+with all eight cores busy, each after about four minutes of block runs and production trim on the
+model. Eight of them ran side by side from the start, and the ninth could only start when the first
+had finished, so the modulator alone took 57 minutes of the sign-off run. The model-moving fault
+then reran the model bench at every corner. The first 21 cycles of the same decks alone on a core
+cost 3.5 s a cycle at tt and 4.1 s at ss_cold. Before integ1's extraction was reduced they cost
+10.3 and 33.1 s a cycle (the failure note "Cost of the extracted integ1 in transient runs"). The
+aims of 2.0 s a cycle at tt and 30 minutes for CI are both missed, and that run took 85 minutes,
+over the 60 minute bound as well. Each modulator run prints its own cost as seconds_per_cycle.
 
 ## Drawn first integrator
 
