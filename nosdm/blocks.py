@@ -13,7 +13,7 @@ from .waves import MeasurementError
 FS = 1e6
 FREQUENCY = rctrim.FREQUENCY
 OMEGA = 2 * math.pi * FREQUENCY
-REFERENCE_CODE = 15
+REFERENCE_CODE = rctrim.MID_CODE
 # the bank ratio of every code comes from the in1 and in2 paths, which one source drives together
 BANK_PATHS = {1: "in1", 2: "in2"}
 INTEGRATOR_PATHS = {1: ("in1", "dac1"), 2: ("in2", "dac2")}
@@ -148,7 +148,7 @@ def from_template(name, header, changes=()):
 def ac_control(vdd, bank_codes):
     lines = [".control"]
     for code in sorted(set(bank_codes) | {REFERENCE_CODE}):
-        lines += code_lines(vdd, code)
+        lines += rctrim.code_lines(vdd, code)
         groups = rctrim.excitations() if code == REFERENCE_CODE else {(("vinn", 0.5), ("vinp", 0.5)): ["in1", "in2"]}
         drives = list(groups.items())
         if code == REFERENCE_CODE:
@@ -164,13 +164,9 @@ def ac_control(vdd, bank_codes):
     return lines + [".endc", ".end", ""]
 
 
-def code_lines(vdd, code):
-    return [f"alter vt{bit} dc = {vdd * value}" for bit, value in enumerate(rctrim.bits(code))]
-
-
 def transfers(folder, header, cells, vdd, bank_codes):
     circuit = ["block transfers", *rctrim.circuit(header, cells)]
-    start = spice.operating_point(circuit, folder, "transfers_op", code_lines(vdd, REFERENCE_CODE))
+    start = spice.operating_point(circuit, folder, "transfers_op", rctrim.code_lines(vdd, REFERENCE_CODE))
     deck = "\n".join([*circuit, *spice.nodesets(start), *ac_control(vdd, bank_codes)])
     figures = spice.run(deck, folder, "transfers")
 
@@ -210,7 +206,7 @@ def limits(folder, header, cells, vdd):
         if old not in lines:
             raise MeasurementError(f"the transfer circuit has no line '{old}'")
         lines[lines.index(old)] = new
-    lines += ["vmid mid 0 1.65", ".control", *code_lines(vdd, REFERENCE_CODE)]
+    lines += ["vmid mid 0 1.65", ".control", *rctrim.code_lines(vdd, REFERENCE_CODE)]
     for index, sweep in enumerate(LIMIT_SWEEPS):
         lines += [sweep, "let x1 = v(x1p) - v(x1n)", "let x2 = v(x2p) - v(x2n)", f"wrdata limits{index}.txt x1 x2"]
     spice.run("\n".join(["block output limits", *lines, ".endc", ".end", ""]), folder, "limits")

@@ -155,7 +155,7 @@ def spectra_deck(header, cells, code, vdd):
 
              # never .option klu here, because KLU breaks .noise and the default Sparse solver does not
              ".control"]
-    lines += [f"alter vt{bit} dc = {vdd * value}" for bit, value in enumerate(rctrim.bits(code))]
+    lines += rctrim.code_lines(vdd, code)
 
     # only the total is read, since noise2 mislabels the contributions of OSDI devices
     for path, ((outp, outn), source, plot) in PATHS.items():

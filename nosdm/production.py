@@ -12,12 +12,15 @@ CORE_SUPPLY = 1.2
 @dataclass
 class Trim:
     code: int
-    rc_nearest_code: int
     values: dict
     extra: dict
     reference: object
     coarse: list = field(default_factory=list)
     fine: list = field(default_factory=list)
+
+    @property
+    def rc_nearest_code(self):
+        return model.rc_nearest_code(self.values)
 
     @property
     def code_error(self):
@@ -44,7 +47,7 @@ def production_trim(folder, corner_header, cells, corner, nominal=trim.NOMINAL_T
     model.write_parameters(folder / "production.params", values)
     part = model.capture_source(corner=corner, temp=TEMPERATURE, vdd=SUPPLY, parameters=values)
     code, reference, coarse, fine = trim.search(part, trim.read_nominal(nominal))
-    return Trim(code, part.rc_nearest_code, values, extra, reference, coarse, fine)
+    return Trim(code, values, extra, reference, coarse, fine)
 
 
 def write_search(path, result):

@@ -22,6 +22,10 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
+def code_lines(vdd, code):
+    return [f"alter vt{bit} dc = {vdd * value}" for bit, value in enumerate(bits(code))]
+
+
 def circuit(header, cells):
     ota_bias = bias_nets(cells, "integ1")[9:13]
     bias1 = " ".join(f"{net}1" for net in ota_bias)
@@ -51,7 +55,7 @@ def control(codes, vdd, with_k=True):
     # every ac run solves its own operating point, which dominates on an extracted integrator
     lines = [".control"]
     for code in codes:
-        lines += [f"alter vt{bit} dc = {vdd * value}" for bit, value in enumerate(bits(code))]
+        lines += code_lines(vdd, code)
         for driven, paths in excitations().items():
             lines += [f"alter @{source}[acmag] = {dict(driven).get(source, 0)}" for source in SOURCES]
             lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
@@ -71,8 +75,7 @@ def sweep(folder, name, header, cells, codes, vdd, with_k=True):
     # every operating point starts from code 15's, because at ss_cold code 6 from scratch failed gmin
     # and source stepping and fell back to a transient operating point
     lines = [f"rc trim {name}", *circuit(header, cells)]
-    first = [f"alter vt{bit} dc = {vdd * value}" for bit, value in enumerate(bits(MID_CODE))]
-    start = spice.operating_point(lines, folder, f"{name}_op", first)
+    start = spice.operating_point(lines, folder, f"{name}_op", code_lines(vdd, MID_CODE))
     deck = "\n".join([*lines, *spice.nodesets(start), *control(codes, vdd, with_k)])
     figures = spice.run(deck, folder, name)
     result = {}

@@ -52,6 +52,17 @@ def bench_folder(run, bench, corner):
     return folder
 
 
+def finish(figure, axis, xlabel, ylabel, title, out, legend=True):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=8)
+    if legend:
+        axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
 def spectrum_plot(run, corner, out):
     text = (bench_folder(run, "model", corner) / "sndr.bits").read_bytes().strip()
     bits = np.frombuffer(text, dtype=np.uint8).astype(float) - ord("0")
@@ -63,13 +74,8 @@ def spectrum_plot(run, corner, out):
     axis.loglog(frequency[1:], psd[1:], linewidth=0.4)
     axis.axvspan(10, 1e3, color="grey", alpha=0.15, label="signal band")
     axis.axvspan(*trim.WINDOW, color="orange", alpha=0.15, label="trim window")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("PSD (FS²/Hz)")
-    axis.set_title(f"model at {corner}, -6 dBFS, trimmed code, noise from .noise densities", fontsize=8)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    plt.close(figure)
+    finish(figure, axis, "frequency (Hz)", "PSD (FS²/Hz)",
+           f"model at {corner}, -6 dBFS, trimmed code, noise from .noise densities", out)
 
 
 def amplitude_plot(run, out):
@@ -78,13 +84,7 @@ def amplitude_plot(run, out):
         data = np.loadtxt(bench_folder(run, "model", corner) / "amplitude_sweep.csv", delimiter=",", skiprows=1, ndmin=2)
         axis.plot(data[:, 0], data[:, 1], marker="o", markersize=3, label=corner)
     axis.axhline(84, color="grey", linewidth=0.5)
-    axis.set_xlabel("input (dBFS)")
-    axis.set_ylabel("SNDR (dB)")
-    axis.set_title("model, 2^16 cycles a point, trimmed code, noise from .noise densities", fontsize=8)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    plt.close(figure)
+    finish(figure, axis, "input (dBFS)", "SNDR (dB)", "model, 2^16 cycles a point, trimmed code, noise from .noise densities", out)
 
 
 def trim_plot(run, out):
@@ -103,13 +103,7 @@ def trim_plot(run, out):
         axis.plot([code], chosen, marker="o", markersize=8, fillstyle="none", color=line.get_color())
         axis.axvline(nearest, color=line.get_color(), linewidth=0.6, linestyle=":")
         picks[corner] = (code, nearest)
-    axis.set_xlabel("code")
-    axis.set_ylabel("shape distance (dB)")
-    axis.set_title("model, 2^16 cycles a code; circle: chosen code, dotted: RC-nearest code", fontsize=8)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    plt.close(figure)
+    finish(figure, axis, "code", "shape distance (dB)", "model, 2^16 cycles a code; circle: chosen code, dotted: RC-nearest code", out)
     return picks
 
 
@@ -128,12 +122,7 @@ def rc_plot(records, out):
     axis.bar(place + 0.2, after, 0.4, label="trimmed")
     axis.axhline(5, color="grey", linewidth=0.5)
     axis.set_xticks(place, CORNERS)
-    axis.set_ylabel("worst RC·fs error (%)")
-    axis.set_title("transistors, integ1 extracted, code chosen at 27 C and 3.3 V", fontsize=8)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    plt.close(figure)
+    finish(figure, axis, "corner", "worst RC·fs error (%)", "transistors, integ1 extracted, code chosen at 27 C and 3.3 V", out)
 
 
 def revision():
