@@ -150,11 +150,13 @@ Second review
        (21) and the least above 0.9 (30) of the ideal loop at loop gains of 0.83 to 1.23. Any
        trim write clears it, and the code resets to 15. The logic testbench checks both ends
        against the model with ideal blocks (`make logic`: longest run 13 bits at 0.8 and 69 at
-       0.95 of full scale). With each corner's block parameters (``make logic
-       MODEL_PLUSARGS=+params=FILE``, parameters of the production_blocks bench) the longest runs
-       are 14, 13 and 22 bits at 0.8 and 26, 23 and 38 at 0.9 of full scale at tt, ss_cold and
-       ff_hot, so at ss_cold the flag sets only between 0.9 and 0.95, and no run length fits every
-       corner. It stays in signoff/pending.
+       0.95 of full scale). The model bench holds the window at every corner on the trimmed model
+       with that corner's block parameters: the longest run over 2^20 cycles at ±0.8 of full scale
+       must stay below 25 (row overload_clear_at_08) and the longest at ±0.9 must reach it
+       (overload_set_at_09). A first reading with production parameters and one 4096-cycle
+       window a level gave only 23 bits at 0.9 at ss_cold; a window that short sees too few of
+       the long runs, which at 0.9 come 68 to 557 times in 2^20 cycles (the note sdm_ctrl, section
+       Overload run length).
 
 Review of the first landing
 ---------------------------

@@ -3,6 +3,7 @@ import math
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -259,8 +260,17 @@ def measure(folder, header, cells, vdd, bank_codes=model.CODES):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
     start = time.perf_counter()
-    reference, banks, operating_point = transfers(folder, header, cells, vdd, bank_codes)
-    gains = loop_gains(folder, header, cells, operating_point)
+    # the runs that need no operating point of another go beside the transfers and loop gains,
+    # each a single-threaded ngspice of its own with files of its own names
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        limits_run = pool.submit(limits, folder, header, cells, vdd)
+        edges_run = pool.submit(edges, folder, header)
+        comparator_run = pool.submit(comparator, folder, header)
+        noise_run = pool.submit(noise.densities, folder, header, cells, REFERENCE_CODE, vdd)
+        reference, banks, operating_point = transfers(folder, header, cells, vdd, bank_codes)
+        gains = loop_gains(folder, header, cells, operating_point)
+        limit_values, edge_values, comparator_values, noise_values = (
+            run.result() for run in (limits_run, edges_run, comparator_run, noise_run))
 
     ideal = {path: 1 / (1j * OMEGA * reference[path]) for path in rctrim.PATHS}
     conductance = {integrator: sum(1 / ideal[path].real for path in paths) for integrator, paths in INTEGRATOR_PATHS.items()}
@@ -283,12 +293,12 @@ def measure(folder, header, cells, vdd, bank_codes=model.CODES):
             values["lag_k0_ns"] = max(lag_k0, 0.0) * 1e9
             extra["lag_k0_fit_ns"] = lag_k0 * 1e9
 
-    values["ota1_limit_v"], values["ota2_limit_v"] = limits(folder, header, cells, vdd)
-    values["dac_rise_delay_ns"], values["dac_fall_delay_ns"] = edges(folder, header)
-    values["comparator_offset_mv"], hysteresis = comparator(folder, header)
+    values["ota1_limit_v"], values["ota2_limit_v"] = limit_values
+    values["dac_rise_delay_ns"], values["dac_fall_delay_ns"] = edge_values
+    values["comparator_offset_mv"], hysteresis = comparator_values
     values["comparator_hysteresis_mv"] = max(hysteresis, 0.0)
     extra["comparator_hysteresis_fit_mv"] = hysteresis
-    values.update(noise.densities(folder, header, cells, REFERENCE_CODE, vdd))
+    values.update(noise_values)
     values.update(banks)
     extra["seconds"] = time.perf_counter() - start
     return values, extra

@@ -1,9 +1,10 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import blocks, model, production, spectrum, spice
+from . import blocks, model, overload, production, spectrum, spice
 from .waves import MeasurementError
 
 # dBFS of the amplitude sweep, each a coherent tone over 2^16 cycles
@@ -12,12 +13,10 @@ SWEEP_LENGTH = 1 << 16
 SWEEP_BIN = 7
 
 
-def amplitude_sweep(code, values):
-    rows = []
-    for level in SWEEP_DBFS:
-        figures = model.sndr(code, parameters=values, length=SWEEP_LENGTH, tone_bin=SWEEP_BIN, amplitude=10 ** (level / 20))
-        rows.append((level, figures["sndr_db"], figures["snr_db"]))
-    return rows
+def amplitude_sweep(code, values, pool):
+    """The sweep's runs, submitted to pool; each gives its level, SNDR and SNR once done."""
+    return [(level, pool.submit(model.sndr, code, parameters=values, length=SWEEP_LENGTH, tone_bin=SWEEP_BIN,
+                                amplitude=10 ** (level / 20))) for level in SWEEP_DBFS]
 
 
 def main():
@@ -26,18 +25,25 @@ def main():
     vdd = float(spice.environment("SIGNOFF_VDD"))
     temp = float(spice.environment("SIGNOFF_TEMP"))
 
-    held = os.environ.get("SIGNOFF_CODE")
-    result = None if held else production.production_trim(folder, header, cells, corner)
-    if result is not None and production.at_production(temp, vdd):
-        values, extra = result.values, result.extra
-    else:
-        values, extra = blocks.measure(folder / "corner", header, cells, vdd)
-    model.write_parameters(folder / "corner.params", values)
-    code = int(held) if held else result.code
+    # the production trim and the corner's own block runs are independent, so they run side by side,
+    # and so do the model runs after them; each is its own single-threaded simulator process
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        held = os.environ.get("SIGNOFF_CODE")
+        trimming = None if held else pool.submit(production.production_trim, folder, header, cells, corner)
+        at_corner = None
+        if held or not production.at_production(temp, vdd):
+            at_corner = pool.submit(blocks.measure, folder / "corner", header, cells, vdd)
+        result = trimming.result() if trimming else None
+        values, extra = at_corner.result() if at_corner else (result.values, result.extra)
+        model.write_parameters(folder / "corner.params", values)
+        code = int(held) if held else result.code
 
-    figures = model.sndr(code, parameters=values, keep=folder / "sndr.bits")
-    quiet = model.sndr(code, parameters={**values, **{name: 0.0 for name in model.NOISE}})
-    sweep = amplitude_sweep(code, values)
+        figures = pool.submit(model.sndr, code, parameters=values, keep=folder / "sndr.bits")
+        quiet = pool.submit(model.sndr, code, parameters={**values, **{name: 0.0 for name in model.NOISE}})
+        sweep = amplitude_sweep(code, values, pool)
+        below, above = overload.corner_runs(model.run, code, values, pool)
+        figures, quiet = figures.result(), quiet.result()
+        sweep = [(level, run.result()["sndr_db"], run.result()["snr_db"]) for level, run in sweep]
     np.savetxt(folder / "amplitude_sweep.csv", np.array(sweep), delimiter=",", fmt="%.4f",
                header="dbfs,sndr_db,snr_db", comments="")
 
@@ -57,6 +63,11 @@ def main():
     print(f"x1_peak_v = {figures['x1_peak_v']:.3f}")
     print(f"x2_peak_v = {figures['x2_peak_v']:.3f}")
     print(f"peak_sndr_db = {max(row[1] for row in sweep):.2f}")
+    for level, longest in {**below, **above}.items():
+        print(f"longest_run_{'m' if level < 0 else ''}{abs(level) * 100:.0f}_bits = {longest}")
+    clear, sets = overload.window_figures(list(below.values()), list(above.values()))
+    print(f"longest_run_below_window_bits = {clear}")
+    print(f"longest_run_above_window_bits = {sets}")
     for name in ("ota1_gain_db", "ota2_gain_db", "ota1_ugf_mhz", "ota2_ugf_mhz", "ck_over_c2",
                  "dac_rise_delay_ns", "dac_fall_delay_ns", "in1_white_nv", "in1_flicker_nv"):
         print(f"{name} = {values[name]:.4g}")

@@ -172,7 +172,10 @@ def read_spectrum(path):
 def spectra(folder, header, cells, code, vdd):
     """Input-referred PSD (V^2/Hz) of each integrator, keyed by its path: frequency and density."""
     folder = Path(folder)
-    (folder / "cells.spice").write_text(cells)
+    netlist = folder / "cells.spice"
+    # the block runs beside this one read the same file, so it is written only where it differs
+    if not netlist.is_file() or netlist.read_text() != cells:
+        netlist.write_text(cells)
     spice.run(spectra_deck(header, cells, code, vdd), folder, "noise_spectra")
     return {path: read_spectrum(folder / f"noise_{path}.txt") for path in PATHS}
 

@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from nosdm.overload import longest_run
+
 A1 = 0.5
 A2 = 0.5
 CYCLES = 16384
@@ -24,17 +26,6 @@ def ideal_bits(xin, cycles=CYCLES, gain=1.0):
         x1 += gain * A1 * (xin - feedback)
         bits[n] = bit
     return bits
-
-
-def longest_run(bits):
-    bits = np.asarray(bits)
-    if bits.ndim != 1 or len(bits) == 0:
-        raise ValueError("no bits")
-    if np.any((bits != 0) & (bits != 1)):
-        raise ValueError("bits must be 0 or 1")
-    edges = np.flatnonzero(np.diff(bits)) + 1
-    bounds = np.concatenate(([0], edges, [len(bits)]))
-    return int(np.max(np.diff(bounds)))
 
 
 def survey(levels=LEVELS, gains=GAINS, cycles=CYCLES):

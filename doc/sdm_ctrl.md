@@ -70,6 +70,26 @@ Over every input from 0 to 0.8 of full scale the longest run is 21 bits, and ove
 from 0.9 to 0.95 no loop gain gives less than 30. A run length of 25 lies between the two, so the
 flag starts to assert between 0.8 and 0.9 of full scale at any loop gain in that range.
 
+The trimmed model with each corner's block parameters, which has the OTAs' limits, delays and
+noise, gives the table below (2^20 cycles a level after 4096 of settling, seed 1, parameters of the
+model bench of the sign-off run of commit ad0f355, codes 14, 6 and 25; run with `nosdm.overload`
+on the model). The model bench prints the same figures at every corner in CI, and the rows
+overload_clear_at_08 and overload_set_at_09 hold the longest run at ±0.8 below 25 and the one at
+±0.9 at 25 or more.
+
+| Corner | Longest run at 0.8 | at 0.88 | at 0.9 | at 0.92 | Runs of 25 or more at 0.9 | Cycle, after settling, at which the first ends |
+|---|---|---|---|---|---|---|
+| tt | 14 | 28 | 26 | 31 | 68 | 389 |
+| ss_cold | 15 | 23 | 28 | 31 | 549 | 1119 |
+| ff_hot | 15 | 21 | 28 | 30 | 557 | 855 |
+
+At 0.9 of full scale the flag sets within about a millisecond at every corner. The run length is
+not monotonic in the input (28 at 0.88 and 26 at 0.9 at tt), because the pattern of the bitstream
+near full scale changes with the input, so the flag may also set a little below 0.9. A single
+window of 4096 cycles at each level, as the logic testbench uses, sees few of these long runs: with
+production parameters it gave 23 bits at 0.9 at ss_cold, which is why the window is judged on the
+long captures of the model bench.
+
 ## Verification
 
 `make logic` runs two benches. The reset test (`tb/sdm_ctrl_reset_tb.sv`, Icarus) holds every
