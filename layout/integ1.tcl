@@ -466,7 +466,9 @@ proc place_rows {rowlist origins gap} {
 }
 
 # track assignment: one Metal3 track per net and channel, shared along x where nets do not overlap
-set pitch 0.6
+# pitch 1.2 um: 0.9 um between 0.3 um tracks; at 0.6 um the folding nodes' tracks, side by side across
+# the rows, coupled 104 fF and held OTA1's margin to 61 deg (note OTA1 margin after extraction)
+set pitch 1.2
 set margin 1.0
 
 proc channel_nets {trunks} {
