@@ -19,6 +19,9 @@ modulator_at = signoff sim $(CONFIG) modulator --corner $(1) --at xin=$(2) $(3) 
 
 MODEL_SOURCES := $(addprefix model/,sdm_linear.sv sdm_parameters.sv sdm_noise.sv sdm_comparator.sv sdm_loop_filter.sv sdm_model.sv)
 MODEL := build/model/sdm_model
+# every transistor bench of the project may run the model: the trimmed ones for the production trim's code,
+# the modulator for its density beside the transistors
+SIM_INPUTS := $(MODEL) build/extracted/integ1_reduced.spice
 PARAMS ?=
 
 .PHONY: logic flow layout extract sim trim trim-nominal datasheet comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings alias untrimmed swing-sweep settings-check model sndr test signoff pending clean
@@ -51,7 +54,7 @@ extract:
 	signoff extract signoff/integ1.toml integ1
 	python3 layout/reduce.py build/extracted/integ1.spice build/extracted/integ1_reduced.spice
 
-sim: build/extracted/integ1_reduced.spice
+sim: $(SIM_INPUTS)
 	signoff sim $(CONFIG) modulator --corner $(call corner_name,$(CORNER)) $(conditions) --out build/sim
 
 # block runs of the corner's process at 27 C and 3.3 V, written as a model parameter file
@@ -66,33 +69,33 @@ trim: $(if $(filter model,$(TRIM_SOURCE)),$(MODEL) build/extracted/integ1_reduce
 	  $(if $(filter model,$(TRIM_SOURCE)),--at parameters=$(or $(PARAMS),$(call production_params,$(call corner_name,$(CORNER))))) $(if $(RC),--at rc=$(RC))
 
 # the nominal table: typical blocks, RC held at design for every code while k0 follows the code
-trim-nominal: $(MODEL) build/extracted/integ1_reduced.spice
+trim-nominal: $(SIM_INPUTS)
 	mkdir -p build/blocks $(dir $(TRIM_NOMINAL))
 	$(if $(PARAMS),,$(call production_blocks,tt))
 	python3 -m scripts.trim_nominal --source model --out $(TRIM_NOMINAL) --jobs $(NOMINAL_JOBS) --at corner=tt --at temp=27 --at vdd=3.3 \
 	  --at parameters=$(or $(PARAMS),$(call production_params,tt))
 
-comparator: build/extracted/integ1_reduced.spice
+comparator: $(SIM_INPUTS)
 	signoff sim $(CONFIG) comparator --corner $(call corner_name,$(or $(filter-out tt,$(CORNER)),ss_cold)) --out build/comparator
 
-loopgain rctrim psrr power startup dac levelup ck_step edges: build/extracted/integ1_reduced.spice
+loopgain rctrim psrr power startup dac levelup ck_step edges: $(SIM_INPUTS)
 	signoff sim $(CONFIG) $@ --corner $(call corner_name,$(CORNER)) --out build/$@
 
 # code 15 at the extreme corners: the part as it comes up, before firmware writes its code
-untrimmed: build/extracted/integ1_reduced.spice
+untrimmed: $(SIM_INPUTS)
 	mkdir -p build/untrimmed
 	for corner in ss_cold ff_hot; do \
 	  $(call modulator_at,$${corner},0.5,--at code=15,untrimmed) & done; wait
 	python3 scripts/modulator_runs.py build/untrimmed
 
-swing-sweep: build/extracted/integ1_reduced.spice
+swing-sweep: $(SIM_INPUTS)
 	mkdir -p build/swing-sweep
 	for corner in tt ff_hot; do for xin in 0.6 0.8 0.9; do \
 	  $(call modulator_at,$${corner},$${xin},,swing-sweep) & done; done; wait
 	python3 scripts/modulator_runs.py build/swing-sweep
 
 # the sign-off settings against a 2 ns step limit, tt, xin = 0.5
-settings-check: build/extracted/integ1_reduced.spice
+settings-check: $(SIM_INPUTS)
 	mkdir -p build/settings-check/signoff build/settings-check/tight
 	$(call modulator_at,tt,0.5,,settings-check/signoff) & \
 	NOSDM_RELTOL=1e-4 NOSDM_MAXSTEP=2n $(call modulator_at,tt,0.5,,settings-check/tight) & wait
@@ -100,14 +103,14 @@ settings-check: build/extracted/integ1_reduced.spice
 
 
 # the spread counts the samples that failed, and the target still fails for them
-offsets: build/extracted/integ1_reduced.spice
+offsets: $(SIM_INPUTS)
 	@status=0; signoff sim sweeps/offsets.toml ota1_offset comparator_offset --corner tt,ss_cold,ff_hot -j $(SWEEP_JOBS) --out build/offsets || status=1; \
 	python3 scripts/sweep_tables.py spread --runs build/offsets/spec/ota1_offset ota1_offset_mv \
 	  --runs build/offsets/spec/comparator_offset offset_mv > build/offsets/spread.md || status=1; \
 	cat build/offsets/spread.md; exit $$status
 
 # every crossing runs even when one fails, and the target still fails at the end
-crossings: build/extracted/integ1_reduced.spice
+crossings: $(SIM_INPUTS)
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim sweeps/crossings.toml $$bench --corner $$corner -j $(SWEEP_JOBS) --out build/crossings/$$corner/$$bench || status=1; \
 	done; done; \
@@ -115,7 +118,7 @@ crossings: build/extracted/integ1_reduced.spice
 	cat build/crossings/table.md; exit $$status
 
 # the part quiet and with the supply tone at 0 and 90 degrees, three runs side by side
-alias: build/extracted/integ1_reduced.spice
+alias: $(SIM_INPUTS)
 	signoff sim sweeps/alias.toml alias --corner $(call corner_name,$(CORNER)) --out build/alias/$(call corner_name,$(CORNER))
 
 model: $(MODEL)
@@ -155,7 +158,7 @@ logic:
 flow:
 	@flow/run.sh
 
-signoff: build/extracted/integ1_reduced.spice
+signoff: $(SIM_INPUTS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 pending:
