@@ -24,7 +24,7 @@ MODEL := build/model/sdm_model
 SIM_INPUTS := $(MODEL) build/extracted/integ1_reduced.spice
 PARAMS ?=
 
-.PHONY: logic flow layout extract sim trim trim-nominal datasheet comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings alias untrimmed swing-sweep settings-check model sndr test signoff pending clean
+.PHONY: logic flow layout extract sim production-blocks trim trim-nominal datasheet comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings alias untrimmed swing-sweep settings-check model sndr test signoff pending clean
 
 PYTHON_EXE ?= python3
 LOGIC_MODEL ?= $(MODEL_SOURCES)
@@ -61,6 +61,11 @@ sim: $(SIM_INPUTS)
 production_blocks = signoff sim sweeps/blocks.toml production_blocks --corner $(1) --out build/blocks/$(1) > build/blocks/$(1).log 2>&1 \
 	  || { tail -3 build/blocks/$(1).log; exit 1; }
 production_params = build/blocks/$(1)/spec/production_blocks/$(1)/blocks.params
+
+# the block parameter bench alone, which needs no model
+production-blocks: build/extracted/integ1_reduced.spice
+	mkdir -p build/blocks
+	$(call production_blocks,$(call corner_name,$(CORNER)))
 
 # production trim at 27 C and 3.3 V with the corner's process, on the model of its block runs unless PARAMS names a file
 trim: $(if $(filter model,$(TRIM_SOURCE)),$(MODEL) build/extracted/integ1_reduced.spice)

@@ -231,8 +231,15 @@ print dac_rise_delay_ns dac_fall_delay_ns
 .endc"""
 
 
+# The edges bench holds a 100 ps step limit for the skews of its mismatch samples. The block run needs
+# only the mean delays, which the step control resolves at every edge, so its limit is 1 ns: the delays
+# agreed with the 100 ps run within 0.8 ps at tt and 1.3 ps at ss_cold, in a sixth of the time.
+EDGE_STEP = ("tran 10p 2.75u 0 100p", "tran 10p 2.75u 0 1n")
+
+
 def edges(folder, header):
-    deck = from_template("edges.sp", header, [("save v(clkd)", "save v(clk) v(clkd)"), ("print skew_ps\n.endc", "print skew_ps\n" + EDGE_LINES)])
+    deck = from_template("edges.sp", header, [("save v(clkd)", "save v(clk) v(clkd)"), ("print skew_ps\n.endc", "print skew_ps\n" + EDGE_LINES),
+                                              EDGE_STEP])
     figures = spice.run(deck, folder, "edges")
     try:
         return figures["dac_rise_delay_ns"], figures["dac_fall_delay_ns"]

@@ -4,6 +4,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import threading
 import time
 from pathlib import Path
 
@@ -206,6 +207,8 @@ class Part:
 
     Each capture starts the model from rest, so the captures do not depend on their order."""
 
+    independent = True
+
     def __init__(self, values, nominal_rc=False, seed=1, tone=TRIM_TONE_HZ, amplitude=TRIM_AMPLITUDE):
         self.values = dict(values)
         self.nominal_rc = nominal_rc
@@ -215,6 +218,7 @@ class Part:
         self.rc_nearest_code = rc_nearest_code(self.values)
         self.seconds = 0.0
         self.cycles = 0
+        self.counting = threading.Lock()
 
     def parameters(self, code):
         """The parameter set run at a code; at nominal RC each path is rescaled to its design RC at that code."""
@@ -227,8 +231,9 @@ class Part:
             raise MeasurementError(f"code {code} lies outside 0 to 31")
         bits, report = run(cycles, code, amplitude=self.amplitude, frequency=self.tone,
                            parameters=self.parameters(code), seed=self.seed)
-        self.seconds += cycles / report["cycles_per_second"]
-        self.cycles += cycles
+        with self.counting:
+            self.seconds += cycles / report["cycles_per_second"]
+            self.cycles += cycles
         return bits
 
 

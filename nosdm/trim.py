@@ -8,6 +8,7 @@ import csv
 import importlib
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -28,6 +29,8 @@ MID_CODE = 15
 COARSE_CYCLES = 1 << 16
 FINE_CYCLES = 1 << 20
 FINE_COUNT = 5
+# captures taken side by side from a source whose captures do not depend on their order (independent)
+CAPTURE_WORKERS = 4
 SETTLE_CYCLES = 4096
 NOMINAL_TABLE = Path(__file__).with_name("trim_nominal.csv")
 NOMINAL_COLUMNS = ["code", *(f"band_{low / 1e3:g}_{high / 1e3:g}k_dbc_hz" for low, high in BANDS), "tone_amplitude"]
@@ -214,6 +217,16 @@ def nearest(figures):
     return min(usable, key=lambda figure: (abs(figure.distance_db), figure.code)).code
 
 
+def in_order(capture, function, items):
+    """function of each item, in the items' order. A part on a tester is captured one code after another,
+    each capture starting from the state the last one left; a source that starts every capture from rest
+    says so (independent) and is captured side by side."""
+    if not getattr(capture, "independent", False):
+        return [function(item) for item in items]
+    with ThreadPoolExecutor(max_workers=CAPTURE_WORKERS) as pool:
+        return list(pool.map(function, items))
+
+
 def search(capture, nominal, codes=CODES, coarse_cycles=COARSE_CYCLES, fine_cycles=FINE_CYCLES, fine_count=FINE_COUNT):
     """The chosen code, with the coarse and the fine figures of every code measured."""
     mid = measure(capture, MID_CODE, coarse_cycles)
@@ -233,11 +246,11 @@ def search(capture, nominal, codes=CODES, coarse_cycles=COARSE_CYCLES, fine_cycl
         figure.overload = overload(figure, reference)
         return figure
 
-    coarse = [judged(mid if code == MID_CODE else measure(capture, code, coarse_cycles, reference.frequency)) for code in codes]
+    coarse = in_order(capture, lambda code: judged(mid if code == MID_CODE else measure(capture, code, coarse_cycles, reference.frequency)), codes)
     usable = sorted((figure for figure in coarse if not figure.overload), key=lambda figure: (abs(figure.distance_db), figure.code))
     if not usable:
         raise TrimError("every code overloaded the loop")
-    fine = [judged(measure(capture, figure.code, fine_cycles, reference.frequency)) for figure in usable[:fine_count]]
+    fine = in_order(capture, lambda figure: judged(measure(capture, figure.code, fine_cycles, reference.frequency)), usable[:fine_count])
     return nearest(fine), reference, coarse, fine
 
 

@@ -326,3 +326,35 @@ def test_shape_distance_sees_a_tilt_that_the_mean_hides():
 def test_shape_distance_needs_every_band():
     with pytest.raises(trim.TrimError, match="bands"):
         trim.shape_distance((0.0, 0.0, 0.0), (0.0, 0.0, 0.0, 0.0))
+
+
+# captures side by side
+
+class FromRest:
+    """A stand-in part started from rest at every capture, captured side by side when independent."""
+
+    def __init__(self, independent):
+        self.independent = independent
+
+    def __call__(self, code, cycles):
+        return standin.Part(1.0)(code, cycles)
+
+
+def test_side_by_side_captures_give_the_same_search(nominal):
+    one_by_one = short_search(FromRest(False), nominal, fine_count=3)
+    side_by_side = short_search(FromRest(True), nominal, fine_count=3)
+    assert side_by_side[0] == one_by_one[0]
+    for alone, together in zip(one_by_one[2] + one_by_one[3], side_by_side[2] + side_by_side[3]):
+        assert (together.code, together.distance_db, together.overload) == (alone.code, alone.distance_db, alone.overload)
+
+
+@pytest.mark.parametrize("independent", [False, True])
+def test_captures_keep_their_order_and_first_failure(independent):
+    def capture(code):
+        if code in (3, 9):
+            raise trim.TrimError(f"capture {code} failed")
+        return 2 * code
+
+    assert trim.in_order(FromRest(independent), capture, range(3)) == [0, 2, 4]
+    with pytest.raises(trim.TrimError, match="capture 3"):
+        trim.in_order(FromRest(independent), capture, range(12))
