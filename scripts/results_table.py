@@ -25,6 +25,8 @@ ROWS = [
     ("model_sndr_90", "the same, stretch", "at least 90 dB", "min"),
     ("trim_proof", "steps from the trim's code to the RC-nearest code", "at most 1", "max"),
     ("model_agreement", "weighted DC density, model against transistors", "at most 0.01", "max"),
+    ("overload_clear_at_08", "longest run of equal bits at ±0.8 of full scale, trimmed model", "at most 24", "max"),
+    ("overload_set_at_09", "longest run of equal bits at ±0.9 of full scale, trimmed model", "at least 25", "min"),
     ("logic_bench", "failures of the logic testbench around the model", "0", "max"),
     ("logic_reset", "outputs unknown after reset", "0", "max"),
     ("flow_setup", "sdm_ctrl setup slack, slow and fast corners", "at least 0 ns", "min"),
@@ -33,6 +35,7 @@ ROWS = [
 ]
 # rows whose figure another kind of model makes; the netlist column names the transistors' blocks
 SOURCE = {"model_sndr": "model", "model_sndr_90": "model", "trim_proof": "model",
+          "overload_clear_at_08": "model", "overload_set_at_09": "model",
           "logic_bench": "RTL", "logic_reset": "RTL", "flow_setup": "flow", "flow_hold": "flow", "flow_routing": "flow"}
 
 

@@ -30,28 +30,30 @@ code0 to code4, bs) are at the core supply vddd and level-shifted inside the mac
 
 <!-- results table: written by scripts/results_table.py -->
 
-Each row at its worst corner, from the clean-clone .ci/run of commit ad0f355 (models configuration and integ1's analog configuration), with rc_trim and rc_before_trim at ss_cold from a signoff sim run of rctrim at ss_cold on commit 3b09a13, because that CI run lost them (note rctrim operating point at ss_cold).
+Each row at its worst corner, from the clean-clone .ci/run of commit 23c4a4a (models configuration and integ1's analog configuration).
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
-| function | density error, xin = -0.5, 0, +0.5 | at most 0.015 | 0.001272  | ff_hot xin=-0.5 | schematic |
-| swing | least integrator output distance from a rail | at least 0.5 V | 1.001 V | ss_cold xin=0.5 | schematic |
+| function | density error, xin = -0.5, 0, +0.5 | at most 0.015 | 0.001151  | ff_hot xin=-0.5 | schematic |
+| swing | least integrator output distance from a rail | at least 0.5 V | 1.008 V | ss_cold xin=0.5 | schematic |
 | node_range | farthest inner net beyond a rail | at most 0.5 V | 0.3815 V | ff_hot xin=-0.5 | schematic |
-| step_floor | shortest accepted time step | at least 0.001 ps | 0.86 ps | ff_hot xin=0.0 | schematic |
+| step_floor | shortest accepted time step | at least 0.001 ps | 0.03 ps | ff_hot xin=0.0 | schematic |
 | startup | cycles to settle after the vdda ramp | at most 64 | 2  | ss_cold | schematic |
-| pm_dm_ota1 | OTA1 differential phase margin | at least 55 deg | 61.28 deg | ss_cold | schematic |
+| pm_dm_ota1 | OTA1 differential phase margin | at least 55 deg | 66.27 deg | ss_cold | schematic |
 | pm_dm_ota2 | OTA2 differential phase margin | at least 55 deg | 92.42 deg | ss_cold | schematic |
-| pm_cm_ota1 | OTA1 common-mode phase margin | at least 45 deg | 111.3 deg | ff_hot | schematic |
-| pm_cm_ota2 | OTA2 common-mode phase margin | at least 45 deg | 94.69 deg | ss_cold | schematic |
-| psrr | input-referred supply rejection, 5 mismatch samples | at least 60 dB | 81.98 dB | ss_cold sample 4 | layout |
-| rc_trim | RC·fs error at the code chosen at 27 C, 3.3 V | at most 5 % | 2.57 % | ss_cold | schematic |
-| rc_before_trim | RC·fs error at code 15 | printed | 22.96 % | ss_cold | schematic |
+| pm_cm_ota1 | OTA1 common-mode phase margin | at least 45 deg | 106.2 deg | ss_cold | schematic |
+| pm_cm_ota2 | OTA2 common-mode phase margin | at least 45 deg | 94.75 deg | ss_cold | schematic |
+| psrr | input-referred supply rejection, 5 mismatch samples | at least 60 dB | 86.17 dB | ss_cold sample 4 | layout |
+| rc_trim | RC·fs error at the code chosen at 27 C, 3.3 V | at most 5 % | 2.088 % | ff_hot | schematic |
+| rc_before_trim | RC·fs error at code 15 | printed | 22.7 % | ss_cold | schematic |
 | dac_edge_skew | DAC edge-delay difference, mismatch samples | at most 100 ps | 38 ps | ss_cold sample 2 | schematic |
 | power | power from vdda, vrefp, vrefn and vddd, tt | at most 0.9 mW | 0.6222 mW | tt | schematic |
-| model_sndr | model SNDR at -6 dBFS after trim, noise from .noise | at least 84 dB | 90.31 dB | ff_hot | model |
-| model_sndr_90 | the same, stretch | at least 90 dB | 90.31 dB | ff_hot | model |
-| trim_proof | steps from the trim's code to the RC-nearest code | at most 1 | 1  | ss_cold | model |
-| model_agreement | weighted DC density, model against transistors | at most 0.01 | 0.0004239  | ff_hot xin=-0.5 | schematic |
+| model_sndr | model SNDR at -6 dBFS after trim, noise from .noise | at least 84 dB | 90.35 dB | ff_hot | model |
+| model_sndr_90 | the same, stretch | at least 90 dB | 90.35 dB | ff_hot | model |
+| trim_proof | steps from the trim's code to the RC-nearest code | at most 1 | 0  | tt | model |
+| model_agreement | weighted DC density, model against transistors | at most 0.01 | 0.0001817  | tt xin=0.5 | schematic |
+| overload_clear_at_08 | longest run of equal bits at ±0.8 of full scale, trimmed model | at most 24 | 15  | tt | model |
+| overload_set_at_09 | longest run of equal bits at ±0.9 of full scale, trimmed model | at least 25 | 25  | tt | model |
 | logic_bench | failures of the logic testbench around the model | 0 | 0  | tt | RTL |
 | logic_reset | outputs unknown after reset | 0 | 0  | tt | RTL |
 | flow_setup | sdm_ctrl setup slack, slow and fast corners | at least 0 ns | 494.3 ns | tt | flow |
@@ -102,17 +104,20 @@ integrator input and its cost in the note Path lag of the integrators, all under
 
 ### Cost of a transistor run
 
-The whole-modulator decks run at reltol 1e-4 with a 5 ns step limit (gear), one thread each,
+The whole-modulator decks run at reltol 1e-4 with a 5 ns step limit (gear, KLU), one thread each,
 because looser settings stop at clock edges (the failure note "Step collapse at clock edges").
-In the clean-clone `.ci/run` of commit ad0f355 the nine modulator runs cost 4.64 to 5.99 s a cycle
-with all eight cores busy, each after about four minutes of block runs and production trim on the
-model. Eight of them ran side by side from the start, and the ninth could only start when the first
-had finished, so the modulator alone took 57 minutes of the sign-off run. The model-moving fault
-then reran the model bench at every corner. The first 21 cycles of the same decks alone on a core
-cost 3.5 s a cycle at tt and 4.1 s at ss_cold. Before integ1's extraction was reduced they cost
-10.3 and 33.1 s a cycle (the failure note "Cost of the extracted integ1 in transient runs"). The
-aims of 2.0 s a cycle at tt and 30 minutes for CI are both missed, and that run took 85 minutes,
-over the 60 minute bound as well. Each modulator run prints its own cost as seconds_per_cycle.
+A tt modulator run alone on a lightly loaded machine (`make sim` at tt, xin = 0.5, on the code of
+commit 3e3c9a5) cost 3.86 s a cycle, against the aim of 2.0 s. The clean-clone `.ci/run` of commit
+23c4a4a took 71 minutes, against its 30 minute aim and 60 minute bound: 6 minutes before the
+sign-off runs (the model's build, the drawing and extraction of integ1, the tt block runs and the
+nominal table), 61 minutes for the models configuration's spec check, whose twelve long runs
+shared the eight cores (nine modulator runs at 9.4 to 10.0 s a cycle of wall time each, three
+start-up runs), and 5 minutes for its faults; integ1's configuration ran beside it. The 3,595
+transistor cycles that the locked rows ask for cost about 29 minutes of all eight cores at the
+speed of a run alone, and more with every core busy, before any block run or trim, so the aim is
+out of reach and the bound is missed by about 11 minutes. The attempts and their figures are in
+the failure note "Cost of the CI run"; each modulator run prints its own cost as
+seconds_per_cycle.
 
 ## Drawn first integrator
 
@@ -120,7 +125,7 @@ integ1 is drawn by `layout/integ1.tcl`, a Magic script that calls the kit's devi
 (sg13_hv_pmos and sg13_hv_nmos each inside its own guard ring, rppd, cap_cmim) and wires them by
 hand-placed rules. The devices stand in rows. Sources, drains and guard-ring taps leave on Metal2
 upwards, and gates and the lower ends of resistors and capacitors leave on Metal4 downwards, into
-the channel between two rows, where each net has a Metal3 track. Nets that reach more than one
+the channel between two rows, where each net has a Metal3 track at a 1.2 um pitch. Nets that reach more than one
 channel, and every port, also get a Metal4 trunk along the left edge, and the ports are labelled
 on their trunks.
 
@@ -134,9 +139,11 @@ each end. The CMFB sense strings stand in blocks of p n n p on both sides of tha
 with dummies. The two trim banks share one array of 12 columns by 11 units. Its columns run
 p n n p three times, so the k-th column of each bank sits beside the k-th column of the other and
 both are filled in the same order. The summing nodes are the units' top plates, joined in
-TopMetal1. The cell is 249.6 um by 472.9 um (0.118 mm²), against the 0.06 to 0.08 mm² that the
+TopMetal1. The cell is 249.6 um by 568.3 um (0.142 mm²), against the 0.06 to 0.08 mm² that the
 architecture estimated, mostly because of the routing channels, the guard ring round each device
-and the 14 um pitch of the MIM units.
+and the 14 um pitch of the MIM units. The channel tracks were first drawn at a 0.6 um pitch, in a
+cell of 249.6 um by 472.9 um, where the folding nodes' tracks ran side by side and held OTA1's
+margin to 61 degrees (failure note "OTA1 margin after extraction").
 
 ![integ1 as drawn, from make layout](doc/figures/integ1_layout.png)
 
@@ -148,21 +155,25 @@ and the 14 um pitch of the MIM units.
 | Bit 3's PMOS switch is drawn with fingers of 3.465 um (20.79 um against 20.8 um) | the generator's 5 nm grid; within LVS's 1% |
 
 `make layout extract` gives zero errors in the kit's KLayout deck (run on one thread, density
-rules left out) and an LVS match. `signoff run signoff/integ1.toml -j 2` ended SIGNOFF PASS:
-DRC, LVS, extraction (6.34 pF of wiring capacitance in all), the psrr row on the extracted cell at
+rules left out) and an LVS match. `signoff run signoff/integ1.toml` in the clean-clone `.ci/run` of
+commit 23c4a4a ended SIGNOFF PASS:
+DRC, LVS, extraction (5.35 pF of wiring capacitance in all), the psrr row on the extracted cell at
 three corners with five samples each, and the planted layout fault, which LVS caught. Extraction
 is C only.
 
 | Net pair | sp, sn | outp, outn | foldp, foldn (OTA1) |
 |---|---|---|---|
-| extracted capacitance on each net, total | 439, 432 fF | 441, 432 fF | 275, 262 fF |
+| extracted capacitance on each net, total | 381, 370 fF | 376, 368 fF | 166, 164 fF |
+| the same at the 0.6 um track pitch | 439, 432 fF | 441, 432 fF | 275, 262 fF |
 
-The largest shares are couplings between the two halves, largely where their trunks run side by
-side (sp to sn 123 fF, foldp to foldn 104 fF).
+At the 0.6 um pitch the largest shares were couplings between the two halves, whose channel
+tracks ran side by side (sp to sn 123 fF, foldp to foldn 104 fF). At 1.2 um sp to sn is 83 fF and
+foldp to foldn no longer among the largest couplings.
 
-Figures of the extracted integ1 against the schematic of the same netlists (integ1 without wire
-loads, `--schematic`), each from one `signoff sim` run of the models configuration made for this
-comparison (runs named BENCH_ext_CORNER and BENCH_sch_CORNER):
+Figures of the first drawn integ1 (0.6 um track pitch) against the schematic of the same
+netlists (integ1 without wire loads, `--schematic`), each from one `signoff sim` run of the models
+configuration made for this comparison (runs named BENCH_ext_CORNER and BENCH_sch_CORNER); the
+present cell's figures follow below:
 
 | Bench | Figure | tt, extracted / schematic | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -178,20 +189,31 @@ comparison (runs named BENCH_ext_CORNER and BENCH_sch_CORNER):
 | rctrim | lag of the in1 and dac1 paths | 19.96, 20.74 / 16.79, 16.79 ns | 18.76, 19.58 / 15.74, 15.74 ns | 22.34, 23.10 / 19.15, 19.15 ns |
 | psrr | least supply rejection of 5 samples | 88.02 / 81.51 dB | 87.11 / 93.24 dB | 88.84 / 97.60 dB |
 
-The extracted psrr figures are those of the sign-off run above (build/signoff/integ1). In the
+The extracted psrr figures of that table are those of integ1's sign-off run on the first cell. In the
 schematic run at tt, samples 3 and 4 settled at an operating point with x1 at 0.05 V and the
 servo's DAC offset near 100 V, so their 81.5 dB is no measurement of the integrator. Every
 extracted sample settled with its DAC offset within 1.5 mV and x1's common mode within 15 mV of
 1.65 V.
 
-Extraction roughly halves OTA1's differential unity-gain frequency and takes 8 to 9 degrees from
-its differential margin, which stays above the 55 degree limit but below the plan's 65 degree
-target (see the failure note "OTA1 margin after extraction"). Integrator 1's time constants come
-out 0.9 to 1.4% longer than on the schematic (code 15, before trim), from the wiring capacitance
-across the integrating capacitors and the slower OTA. The shared code therefore moves one step
-down at each corner, and integ2, still a schematic, is left 2.3 to 3.0% off at tt and ss_cold.
-The extracted supply rejection is 87.1 to 88.9 dB over all 15 samples, with a spread of 0.1 dB at
-each corner, so it is set by an asymmetry of the drawn cell, not by mismatch.
+In that first cell extraction roughly halved OTA1's differential unity-gain frequency and took 8
+to 9 degrees from its differential margin, which stayed above the 55 degree limit but below the
+plan's 65 degree target (failure note "OTA1 margin after extraction"). Integrator 1's time
+constants came out 0.9 to 1.4% longer than on the schematic (code 15, before trim), from the wiring
+capacitance across the integrating capacitors and the slower OTA, and the extracted supply
+rejection was 87.1 to 88.9 dB over all 15 samples, with a spread of 0.1 dB at each corner, so it
+was set by an asymmetry of the drawn cell, not by mismatch.
+
+The present cell, with its channel tracks at 1.2 um, gave these figures in the clean-clone
+`.ci/run` of commit 23c4a4a (integ1 extracted; loopgain and rctrim from the models configuration,
+the supply rejection from integ1's own configuration, five samples a corner):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| OTA1 differential phase margin, unity-gain frequency | 66.85 deg, 49.3 MHz | 66.27 deg, 57.1 MHz | 67.51 deg, 41.7 MHz |
+| OTA1 common-mode phase margin, crossing | 115.63 deg, 3.60 MHz | 106.19 deg, 4.84 MHz | 125.83 deg, 1.03 MHz |
+| code chosen by the production trim, worst RC·fs error there (rc_trim) | 14, 1.601 % | 6, 1.731 % | 25, 2.088 % |
+| worst RC·fs error at code 15 (rc_before_trim) | 2.899 % | 22.701 % | 15.606 % |
+| supply rejection, least and most of five samples | 97.32, 97.78 dB | 86.17, 97.01 dB | 98.37, 98.59 dB |
 
 The modulator, startup and power benches simulate the extracted integ1 too, and their figures in
 the results table above come from it.
@@ -238,11 +260,11 @@ each figure to the specification's limits, which the project copies unchanged in
 OPEN means that everything that failed is listed in `signoff/pending`, each with its reason.
 
 `.ci/run` installs the Python packages that the project uses (numpy, scipy, matplotlib, pytest),
-runs `make test` (which builds the model with Verilator first), draws and extracts integ1 (`make layout extract`),
-builds the trim's nominal table again from tt block runs beside `signoff run signoff/integ1.toml`,
-runs `signoff run signoff/nosdmtrim.toml` (which compares the rebuilt table with the committed one),
-writes the datasheet from that run (`make datasheet`), prints `signoff/pending`, and ends with its
-own run time in minutes.
+builds the model with Verilator beside drawing and extracting integ1 (`make layout extract`), runs
+the block parameter bench at tt, then `make test` beside the trim's nominal table built again from
+those block runs, then `signoff run signoff/nosdmtrim.toml` (which compares the rebuilt table with
+the committed one) beside `signoff run signoff/integ1.toml`. It writes the datasheet from the
+models run (`make datasheet`), prints `signoff/pending`, and ends with its own run time in minutes.
 
 ## Layout of the repository
 
@@ -264,7 +286,6 @@ own run time in minutes.
 ## Not built yet
 
 Every part of the specification is built. What is still open stands in `signoff/pending` with its
-reason: the alias row, which runs outside CI because of its cost, the overload run length, which
-no single value fits between 0.8 and 0.9 of full scale at every corner once the model takes each
-corner's block parameters, OTA1's margin against the plan's target, the run cost, and the block
-benches at the crossings, which were not rerun with the production trim's code.
+reason: the alias row, which runs outside CI because of its cost, and the run cost, whose 60 minute
+bound CI misses by about 11 minutes (failure note "Cost of the CI run").
+

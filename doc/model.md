@@ -112,14 +112,16 @@ schematics.
 | bank ratios | ac at 100 kHz at every code, input drive | magnitude of in1 (integrator 1) and in2 (integrator 2) at code 15 over that at the code |
 | ota1_gain_db, ota1_ugf_mhz, and OTA2's | Middlebrook loop gain of each integrator, as the loopgain bench | loop gain over the feedback factor s / (1/RC sum + s(1 + k0)), at 1 kHz for the gain and 1 MHz for a one-pole unity-gain frequency |
 | ota1_limit_v, ota2_limit_v | dc sweep with 10 MΩ across each integrator | lesser of the two extremes of each output |
-| dac_rise_delay_ns, dac_fall_delay_ns | the edges deck | mean of the four DAC outputs' edges from the comparator clock's rising edge |
+| dac_rise_delay_ns, dac_fall_delay_ns | the edges deck at a 1 ns step limit (the bench's 100 ps is for its skews; the mean delays agreed within 0.8 ps at tt and 1.3 ps at ss_cold) | mean of the four DAC outputs' edges from the comparator clock's rising edge |
 | comparator_offset_mv, comparator_hysteresis_mv | the comparator offset deck with a ±4 mV coarse ramp, rising and, with inputs and outputs swapped, falling | mean and difference of the two thresholds, to 0.1 mV |
 | white and flicker densities | .noise of each integrator, integrator 2 driven from ideal sources | fitted as white² + flicker²/f over 10 Hz to 1 kHz, referred to the path input |
 
 Every operating point after the first of a run starts from a .nodeset of the first, which spares
 each ac run of the extracted integrator its gmin stepping. A lag that the fit finds negative is
 given to the model as zero, and the fitted value is printed beside it, as is the comparator's
-hysteresis. One call takes about 2.5 minutes of one core. `make trim` and `make trim-nominal` run
+hysteresis. The limit sweep, the edges deck, the comparator ramps and the .noise run go side by
+side with the ac runs, each a single-threaded ngspice with files of its own, so one call takes
+about 45 seconds on an idle machine (about 2 minutes of CPU). `make trim` and `make trim-nominal` run
 the block parameters at 27 C and 3.3 V through the production_blocks bench of
 `sweeps/blocks.toml`, and the blocks bench there gives them at the corner's own conditions.
 

@@ -83,7 +83,14 @@ overload_clear_at_08 and overload_set_at_09 hold the longest run at ±0.8 below 
 | ss_cold | 15 | 23 | 28 | 31 | 549 | 1119 |
 | ff_hot | 15 | 21 | 28 | 30 | 557 | 855 |
 
-At 0.9 of full scale the flag sets within about a millisecond at every corner. The run length is
+In the clean-clone CI run of commit 23c4a4a (the drawn integ1 at its 1.2 um track pitch, and
+the nominal table made from it) the model bench gave longest runs of 14 to 15 bits at ±0.8 of full
+scale and, at ±0.9, 25 at tt, 27 and 28 at ss_cold and 25 at ff_hot. The flag therefore sets at 0.9
+at every corner, but at tt and ff_hot with no bit to spare: a run length of 24 would leave one bit
+at 0.9 and still two below the 22 bits that a step from zero to 0.8 gave in the logic testbench.
+
+With the parameters of the ad0f355 run the flag set at 0.9 within about a millisecond at every
+corner. The run length is
 not monotonic in the input (28 at 0.88 and 26 at 0.9 at tt), because the pattern of the bitstream
 near full scale changes with the input, so the flag may also set a little below 0.9. A single
 window of 4096 cycles at each level, as the logic testbench uses, sees few of these long runs: with

@@ -155,23 +155,29 @@ judged on the worst path.
 
 ## Results on the model
 
-The block parameters were measured by the production_blocks bench of `sweeps/blocks.toml` at each
-corner's process, 27 C and 3.3 V, with integ1 extracted and the other blocks as schematics, and
-the nominal table is the committed one. Each row is one run of `make trim` (model figures). The
-RC error is that of the worst path at the chosen code, from the same block parameters.
+The block parameters were measured inside the model bench at each corner's process, 27 C and
+3.3 V, with integ1 extracted (at its 1.2 um track pitch) and the other blocks as schematics, and
+the nominal table is the committed one. The first three rows come from the model bench of the
+clean-clone CI run of commit 23c4a4a, the C_k rows from the model-moving fault of the same run, and
+the RC 1.21 row from a run of `make trim` on the first drawn cell (0.6 um track pitch). The RC
+error is that of the worst path at the chosen code, from the same block parameters (model figures).
 
 | Part | Chosen code | RC-nearest code | Worst RC error at the chosen code |
 |---|---|---|---|
-| tt process | 14 | 14 | +1.9% |
-| ss process | 6 | 5 | +3.2% (integ1), +0.2% (integ2) |
-| ff process | 25 | 25 | -1.5% |
-| tt process, RC 1.21 at code 15 | 6 | 6 | |
+| tt process | 14 | 14 | +1.06% |
+| ss process | 6 | 6 | +2.37% |
+| ff process | 25 | 25 | -1.53% |
+| tt process, RC 1.21 at code 15 (first drawn cell) | 6 | 6 | |
 | tt process, C_k at half its size | 31 | 14 | |
+| ss process, C_k at half its size | 26 | 5 | |
+| ff process, C_k at half its size | 31 | 25 | |
 
-The two integrators differ by about 3% of RC at a code (integ1 extracted, integ2 schematic), so no
-code brings both within 1.5% on the ss process. The RC-nearest code follows the worst path, and the
-procedure follows the loop's noise shape, which both integrators set.
+The RC-nearest code follows the worse of the two integrators' paths (integ1 extracted, integ2
+schematic), and the procedure follows the loop's noise shape, which both integrators set.
 
-A trim takes 7.49 M model cycles (32 codes at 69,632 and five at 1,052,672), about two minutes of
-one core. The transistor benches that run at the trimmed code (rctrim, modulator, power) and the
-model bench run the block parameters and the procedure themselves.
+A trim takes 7.49 M model cycles (32 codes at 69,632 and five at 1,052,672), about 80 seconds of
+CPU. The model starts every capture from rest, so its captures do not depend on their order, and
+the search takes them four at a time; a capture source that carries its state from one code to the
+next, as silicon on a tester does, is captured one code after another. The transistor benches
+that run at the trimmed code (rctrim, modulator, power) and the model bench run the block
+parameters and the procedure themselves.

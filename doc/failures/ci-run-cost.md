@@ -1,0 +1,43 @@
+# Cost of the CI run
+
+CI aims at 30 minutes and must stay under 60 on 8 cores. The clean-clone `.ci/run` of commit
+ad0f355 took 85 minutes, that of caf6060 74 minutes and that of 23c4a4a, with every change below
+that is kept, 71 minutes (6 before the sign-off runs, 61 for the models configuration's spec check,
+5 for its faults).
+
+## Cause
+
+The sign-off run is bound by the CPU of its transient runs. The locked rows ask for 3,595 cycles of
+the whole modulator on transistors: nine runs of 321 cycles (three inputs at three corners), three
+start-up runs of 202 cycles and one power run of 100. At the 3.86 s a cycle of a tt run alone on
+an idle machine (`make sim` at tt, KLU) that is 231 CPU minutes, 29 minutes of all eight cores. With
+every core busy a run costs about 5 s of CPU a cycle (caf6060: about 27 CPU minutes for each
+modulator run), so the transient runs alone fill about 37 minutes of the eight cores. Every trimmed
+bench then runs its own block parameters and production trim (16 of them, about 4 CPU minutes each
+under load), and the modulator runs away from 27 C and 3.3 V also the corner's own block runs for
+the model; the model bench, rctrim, the edges bench with 30 mismatch samples, the loop gains, the
+logic bench and the flow add the rest. In the caf6060 run the models configuration's spec check took
+57 minutes, its faults 7.4 minutes, and what came before it 8.5 minutes.
+
+## Attempts
+
+| Attempt | Measured | Kept |
+|---|---|---|
+| reltol 1e-3 and a 50 ns step limit | stops at clock edges (note Step collapse at clock edges) | no |
+| PSP compiled with voltage limiting | two of six whole-modulator runs still stopped (same note) | no |
+| integ1's extraction reduced (`layout/reduce.py`) | 10.3 to 3.5 s a cycle at tt (note Cost of the extracted integ1 in transient runs) | yes |
+| KLU in place of Sparse 1.3 | first 21 cycles at tt: 82.6 against 96.7 s, the same steps, states within 0.3 uV | yes |
+| 10 ns step limit in place of 5 ns, with KLU | 17% fewer accepted steps but 9% fewer Newton iterations; on a loaded machine 93 s against 87 s for 21 cycles | no: the saving is small and the looser limit is not shown safe at clock edges |
+| no saves of the inner nets | 127 against 133 s for 21 cycles on a loaded machine | no: node_range needs them |
+| twelve runs at a time in place of eight, so that the ninth modulator run does not wait | spec check 57 minutes (caf6060, with KLU) against 60 (ad0f355) | yes |
+| block runs and the model bench's model runs side by side | one block call 43 s against 125 s in the ad0f355 run; the model bench at ss_cold 3.7 minutes with its model runs side by side and 3.2 with its block runs side by side too, against 6.8 in the ad0f355 run (that run's machine was loaded, these were not); the CPU is the same | yes |
+| the block run's DAC delays at a 1 ns step limit | 45.5 to 6.6 s for the edges deck under load; delays within 0.8 ps at tt and 1.3 ps at ss_cold | yes |
+| the edges bench itself at 1 ns | the skews of the ten ss_cold samples moved by up to 5 ps, at 200 ps by up to 2 ps | no |
+| the tt block runs during the model's build, the tests beside the nominal table | what comes before the sign-off run: 8.5 to 6.2 minutes | yes |
+
+## State
+
+The 30 minute aim lies below what the transient runs alone cost on these cores. The 60 minute
+bound is missed by about 11 minutes, and stays in signoff/pending (run_cost). In the 23c4a4a run
+each modulator run cost 9.4 to 10.0 s a cycle of wall time, with twelve long runs and their block
+runs sharing eight cores; the CPU a cycle under load, not the count of runs, is what is left to cut.
