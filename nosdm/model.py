@@ -4,7 +4,6 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import threading
 import time
 from pathlib import Path
 
@@ -216,9 +215,6 @@ class Part:
         self.tone = tone
         self.amplitude = amplitude
         self.rc_nearest_code = rc_nearest_code(self.values)
-        self.seconds = 0.0
-        self.cycles = 0
-        self.counting = threading.Lock()
 
     def parameters(self, code):
         """The parameter set run at a code; at nominal RC each path is rescaled to its design RC at that code."""
@@ -229,11 +225,8 @@ class Part:
     def __call__(self, code, cycles):
         if code not in CODES:
             raise MeasurementError(f"code {code} lies outside 0 to 31")
-        bits, report = run(cycles, code, amplitude=self.amplitude, frequency=self.tone,
-                           parameters=self.parameters(code), seed=self.seed)
-        with self.counting:
-            self.seconds += cycles / report["cycles_per_second"]
-            self.cycles += cycles
+        bits, _ = run(cycles, code, amplitude=self.amplitude, frequency=self.tone,
+                      parameters=self.parameters(code), seed=self.seed)
         return bits
 
 

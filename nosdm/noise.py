@@ -170,12 +170,9 @@ def read_spectrum(path):
 
 
 def spectra(folder, header, cells, code, vdd):
-    """Input-referred PSD (V^2/Hz) of each integrator, keyed by its path: frequency and density."""
+    """Input-referred PSD (V^2/Hz) of each integrator, keyed by its path: frequency and density.
+    The deck includes cells.spice, which the caller has written into folder."""
     folder = Path(folder)
-    netlist = folder / "cells.spice"
-    # the block runs beside this one read the same file, so it is written only where it differs
-    if not netlist.is_file() or netlist.read_text() != cells:
-        netlist.write_text(cells)
     spice.run(spectra_deck(header, cells, code, vdd), folder, "noise_spectra")
     return {path: read_spectrum(folder / f"noise_{path}.txt") for path in PATHS}
 
@@ -205,6 +202,7 @@ def main():
     vdd = float(spice.environment("SIGNOFF_VDD"))
     start = time.perf_counter()
 
+    (folder / "cells.spice").write_text(cells)
     ratios = check_devices(folder, header)
     measured = spectra(folder, header, cells, rctrim.MID_CODE, vdd)
     values = parameters(measured)

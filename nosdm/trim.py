@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .overload import longest_run
 from .waves import MeasurementError
 
 FS = 1e6
@@ -138,12 +139,6 @@ def window_mean(psd, cycles, tone_frequency, window=WINDOW):
     return float(np.mean(psd[bins]))
 
 
-def longest_run(samples):
-    edges = np.flatnonzero(np.diff(samples) != 0)
-    bounds = np.concatenate(([-1], edges, [len(samples) - 1]))
-    return int(np.max(np.diff(bounds)))
-
-
 def measure(capture, code, cycles, tone_frequency=None):
     """The figures of one capture; harmonics are placed by the given tone frequency, or by the capture's own tone."""
     samples = bitstream(capture(code, SETTLE_CYCLES + cycles), cycles, code)
@@ -155,7 +150,7 @@ def measure(capture, code, cycles, tone_frequency=None):
         tone_frequency = found.frequency
     window_db = 10 * math.log10(window_mean(psd, cycles, tone_frequency))
     band_db = tuple(10 * math.log10(window_mean(psd, cycles, tone_frequency, band)) for band in BANDS)
-    return Figure(code, cycles, window_db, found, longest_run(samples), band_db)
+    return Figure(code, cycles, window_db, found, longest_run((samples > 0).astype(int)), band_db)
 
 
 def shape_distance(band_figures, nominal_bands):

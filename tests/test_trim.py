@@ -221,9 +221,10 @@ def test_command_refuses_a_missing_source(nominal):
 
 # overload
 
-def test_longest_run():
-    assert trim.longest_run(np.array([1, -1, -1, -1, 1, 1])) == 3
-    assert trim.longest_run(np.ones(50)) == 50
+def test_longest_run_of_a_capture():
+    bits = [0] * trim.SETTLE_CYCLES + [1, 0, 0, 0, 1, 1] * 11000
+    figure = trim.measure(lambda code, cycles: bits[:cycles], 15, 1 << 16, 107.0)
+    assert figure.longest_run == 3
 
 
 def test_overload_marks_a_shifted_tone_either_way():
