@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed twice before circuit work. The first review found R1 to R10 by working concrete
 cases through the plan with ideal-loop arithmetic and the kit's model files, and ran no circuit. The
-second review found S1 to S4 by reading the plan and the specification, and ran nothing either. Each
-line gives the failing case, its severity, the fix taken into the design, and the test or run that
-covers it. Where that test or run does not exist yet, the line says so and the item stands in
-``signoff/pending``.
+second review found S1 to S4 by reading the plan and the specification, and ran nothing either. Later
+reviews read the landed work and ran parts of it. Each line gives the failing case, its severity, the
+fix taken into the design, and the test or run that covers it today. Where that test or run does not
+exist yet, or misses its limit, the line says so and the item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -28,15 +28,18 @@ First review
        0.5 to 1.5 Ts. The loop coefficients are remapped for that pulse, with the direct term
        k0 = 0.219 as C_k into integrator 2.
      - ``make comparator`` prints the resolution time at 1 mV and 10 uV at ss_cold. The modulator
-       rows run through the retimer at every corner. The model's clock-to-Q is pending with the model.
+       rows run through the retimer at every corner. The model takes both DAC edge delays, measured
+       from the comparator clock's rising edge through the retimer in the block runs of every
+       model and trimmed bench.
    * - R2
      - A trim nominal taken from the undelayed ideal loop picks 2 to 4 codes high, because loop delay
        raises the 20 to 100 kHz figure as a fall of RC would.
      - high
      - Clock-fixed DAC delay, a nominal table made by the model with the typical block parameters,
        a coarse-to-fine search, and an accuracy goal of 1.5% of RC.
-     - Pending: the production trim and the model are not built. rc_trim runs today on the
-       RC-nearest code from the transistor block runs.
+     - trim_proof at every corner on the model with that corner's block parameters. rc_trim is
+       judged at the code that the production trim picks on the model at 27 C and 3.3 V, inside
+       the rctrim bench. The model run that moves the loop delay by ±3 ns has not been made.
    * - R3
      - A 2.7 Mohm rppd R_dac2 lags by about 0.22 Ts, and the kit's rppd model hides the lag because
        its capacitance sits at the terminals.
@@ -65,7 +68,8 @@ First review
      - medium
      - x2 is scaled by 0.5. The measured OTA output limit goes into the model.
      - swing row. ``make swing-sweep`` at 0.6, 0.8 and 0.9 of full scale (note Swing and settings
-       runs). The model's limit taken from transistors is pending.
+       runs). The model takes each OTA's output limit from the block runs' output sweep at the
+       same corner.
    * - R7
      - A 1.2 V code bit on a vdda trim switch leaves both switches half on, and the retiming flop was
        never simulated.
@@ -84,13 +88,15 @@ First review
      - The trim budget left 0.4% of margin once the tc2 drift of rppd at 105 C is counted.
      - medium
      - Drift with tc2 is in the budget, and the procedure's accuracy is set at 1.5% of RC.
-     - rc_trim at every corner. Judging it on the procedure's code is pending with the procedure.
+     - rc_trim at every corner, judged on the procedure's code. The crossings (note Block benches
+       at the crossings) give 4.63% at ff_wcs_hot, the worst of any corner run.
    * - R10
      - The alias row read as a 500 Hz alias needs more than 2,000 transistor cycles a corner.
      - medium
      - The supply tone sits at exactly fs, phase-locked at 0 and 90 degrees, over 320 cycles.
-     - Pending: the alias bench. The seconds per modulator cycle of the first typical run are in the
-       README.
+     - ``make alias``, outside CI because of its cost, with psrr_alias in ``signoff/pending``
+       (note Swing and settings runs, section Supply tone at the clock frequency). Every
+       modulator run prints its seconds a cycle, and the README gives them with CI's cost.
 
 Second review
 -------------
