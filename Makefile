@@ -11,7 +11,8 @@ CROSSING_BENCHES ?= loopgain rctrim psrr comparator dac levelup edges startup
 TRIM_SOURCE ?= model
 TRIM_NOMINAL ?= nosdm/trim_nominal.csv
 RC ?=
-NOMINAL_JOBS ?= 4
+# captures of the nominal table side by side, one for each CPU the process may use unless given
+NOMINAL_JOBS ?=
 
 corner_name = $(or $(filter $(1),tt ss_cold ff_hot),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(error CORNER=$(1) is none of tt ss ff ss_cold ff_hot))
 conditions = --at xin=$(XIN) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(CODE),--at code=$(CODE))
@@ -77,7 +78,7 @@ trim: $(if $(filter model,$(TRIM_SOURCE)),$(MODEL) build/extracted/integ1_reduce
 trim-nominal: $(SIM_INPUTS)
 	mkdir -p build/blocks $(dir $(TRIM_NOMINAL))
 	$(if $(PARAMS),,$(call production_blocks,tt))
-	python3 -m scripts.trim_nominal --source model --out $(TRIM_NOMINAL) --jobs $(NOMINAL_JOBS) --at corner=tt --at temp=27 --at vdd=3.3 \
+	python3 -m scripts.trim_nominal --source model --out $(TRIM_NOMINAL) $(if $(NOMINAL_JOBS),--jobs $(NOMINAL_JOBS)) --at corner=tt --at temp=27 --at vdd=3.3 \
 	  --at parameters=$(or $(PARAMS),$(call production_params,tt))
 
 comparator: $(SIM_INPUTS)

@@ -1,5 +1,6 @@
 import cmath
 import math
+import os
 import re
 import sys
 import time
@@ -25,6 +26,8 @@ FEEDBACK = "10meg"
 LIMIT_SWEEPS = ("dc vinp 0 0.15 0.005", "dc vinp 0 -0.15 -0.005")
 SHARED_NETS = ("x1p", "x1n", "x2p", "x2n", "vcm", "ibias")
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
+# the runs of measure(); integrators covers the transfers and the loop gains, whose fits need each other
+RUNS = ("integrators", "limits", "edges", "comparator", "noise")
 
 
 # model transfers, time in seconds
@@ -261,24 +264,50 @@ def comparator(folder, header):
     return comparator_from_thresholds(rising["offset_mv"], -falling["offset_mv"])
 
 
-def measure(folder, header, cells, vdd, bank_codes=model.CODES):
-    """Every model parameter from block runs at the header's corner, and what the fit left over."""
+def measure(folder, header, cells, vdd, bank_codes=model.CODES, runs=RUNS):
+    """The model parameters of the given runs (every one unless told) from block runs at the header's corner,
+    and what the fit left over."""
+    unknown = set(runs) - set(RUNS)
+    if unknown or not runs:
+        raise MeasurementError(f"the block runs are {', '.join(RUNS)}, not {', '.join(sorted(unknown)) or 'none'}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
     start = time.perf_counter()
     # the runs that need no operating point of another go beside the transfers and loop gains,
     # each a single-threaded ngspice of its own with files of its own names
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        limits_run = pool.submit(limits, folder, header, cells, vdd)
-        edges_run = pool.submit(edges, folder, header)
-        comparator_run = pool.submit(comparator, folder, header)
-        noise_run = pool.submit(noise.densities, folder, header, cells, REFERENCE_CODE, vdd)
-        reference, banks, operating_point = transfers(folder, header, cells, vdd, bank_codes)
-        gains = loop_gains(folder, header, cells, operating_point)
-        limit_values, edge_values, comparator_values, noise_values = (
-            run.result() for run in (limits_run, edges_run, comparator_run, noise_run))
+    side = {"limits": (limits, folder, header, cells, vdd), "edges": (edges, folder, header),
+            "comparator": (comparator, folder, header),
+            "noise": (noise.densities, folder, header, cells, REFERENCE_CODE, vdd)}
+    side = {name: call for name, call in side.items() if name in runs}
+    with ThreadPoolExecutor(max_workers=max(1, min(len(side), len(os.sched_getaffinity(0)) - 1))) as pool:
+        running = {name: pool.submit(*call) for name, call in side.items()}
+        if "integrators" in runs:
+            reference, banks, operating_point = transfers(folder, header, cells, vdd, bank_codes)
+            gains = loop_gains(folder, header, cells, operating_point)
+        results = {name: run.result() for name, run in running.items()}
 
+    values, extra = {}, {}
+    if "integrators" in runs:
+        values, extra = integrator_parameters(reference, gains)
+    if "limits" in runs:
+        values["ota1_limit_v"], values["ota2_limit_v"] = results["limits"]
+    if "edges" in runs:
+        values["dac_rise_delay_ns"], values["dac_fall_delay_ns"] = results["edges"]
+    if "comparator" in runs:
+        values["comparator_offset_mv"], hysteresis = results["comparator"]
+        values["comparator_hysteresis_mv"] = max(hysteresis, 0.0)
+        extra["comparator_hysteresis_fit_mv"] = hysteresis
+    if "noise" in runs:
+        values.update(results["noise"])
+    if "integrators" in runs:
+        values.update(banks)
+    extra["seconds"] = time.perf_counter() - start
+    return values, extra
+
+
+def integrator_parameters(reference, gains):
+    """RC, lags, k0 and the OTAs of both integrators from the transfers at code 15 and the loop gains."""
     ideal = {path: 1 / (1j * OMEGA * reference[path]) for path in rctrim.PATHS}
     conductance = {integrator: sum(1 / ideal[path].real for path in paths) for integrator, paths in INTEGRATOR_PATHS.items()}
     branch = abs(reference["k"])
@@ -299,15 +328,6 @@ def measure(folder, header, cells, vdd, bank_codes=model.CODES):
             values["ck_over_c2"] = k0
             values["lag_k0_ns"] = max(lag_k0, 0.0) * 1e9
             extra["lag_k0_fit_ns"] = lag_k0 * 1e9
-
-    values["ota1_limit_v"], values["ota2_limit_v"] = limit_values
-    values["dac_rise_delay_ns"], values["dac_fall_delay_ns"] = edge_values
-    values["comparator_offset_mv"], hysteresis = comparator_values
-    values["comparator_hysteresis_mv"] = max(hysteresis, 0.0)
-    extra["comparator_hysteresis_fit_mv"] = hysteresis
-    values.update(noise_values)
-    values.update(banks)
-    extra["seconds"] = time.perf_counter() - start
     return values, extra
 
 
@@ -315,7 +335,7 @@ def main(argv):
     folder, header, cells = spice.bench_files()
     vdd = float(spice.environment("SIGNOFF_VDD"))
     if argv == ["--production"]:
-        from .production import SUPPLY, header as production_header
+        from .trimrun import SUPPLY, header as production_header
         header, vdd = production_header(header), SUPPLY
     elif argv:
         raise MeasurementError("the only option is --production (27 C, 3.3 V and the nominal core supply)")

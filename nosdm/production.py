@@ -1,8 +1,8 @@
 import math
+import threading
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from . import blocks, model, spice, trim
+from . import model, trim
 
 TEMPERATURE = 27.0
 SUPPLY = 3.3
@@ -11,47 +11,51 @@ CORE_SUPPLY = 1.2
 
 @dataclass
 class Trim:
+    """The code that the procedure chose, and the block parameters of the part's model where a model was the part.
+
+    measured holds the parameters that the trim's own block runs gave. values is the whole set: a caller
+    that runs the model on it (a bench's model density or SNDR) gets the runs that the trim left out made
+    on first use, through rest, which returns those parameters and their extra."""
+
     code: int
-    values: dict
+    measured: dict
     extra: dict
     reference: object
     coarse: list = field(default_factory=list)
     fine: list = field(default_factory=list)
+    rest: object = None
+
+    def __post_init__(self):
+        self._complete = dict(self.measured) if self.rest is None else None
+        self._lock = threading.Lock()
+
+    @property
+    def values(self):
+        with self._lock:
+            if self._complete is None:
+                values, extra = self.rest()
+                self._complete = {**self.measured, **values}
+                self.extra = {**self.extra, **{f"rest_{name}": value for name, value in extra.items()}}
+            return self._complete
 
     @property
     def rc_nearest_code(self):
-        return model.rc_nearest_code(self.values)
+        return model.rc_nearest_code(self.measured)
 
     @property
     def code_error(self):
         return abs(self.code - self.rc_nearest_code)
 
     def rc_error_pct(self, code=None):
-        errors = model.rc_errors(self.values, self.code if code is None else code)
+        errors = model.rc_errors(self.measured, self.code if code is None else code)
         return 100 * max(errors.values(), key=abs)
-
-
-def header(corner_header):
-    """The corner's process at the production test's 27 C, 3.3 V and nominal core supply."""
-    return spice.header_at(corner_header, temp=TEMPERATURE, vdd=SUPPLY, vddd=CORE_SUPPLY)
 
 
 def at_production(temp, vdd):
     return math.isclose(float(temp), TEMPERATURE) and math.isclose(float(vdd), SUPPLY)
 
 
-def production_trim(folder, corner_header, cells, corner, nominal=trim.NOMINAL_TABLE):
-    """The production trim on the model of this corner's process, at 27 C and 3.3 V: block runs, then the search."""
-    folder = Path(folder)
-    values, extra = blocks.measure(folder / "production", header(corner_header), cells, SUPPLY)
-    model.write_parameters(folder / "production.params", values)
-    part = model.capture_source(corner=corner, temp=TEMPERATURE, vdd=SUPPLY, parameters=values)
-    code, reference, coarse, fine = trim.search(part, trim.read_nominal(nominal))
-    return Trim(code, values, extra, reference, coarse, fine)
-
-
-def write_search(path, result):
-    lines = ["code,cycles,figure_dbc_hz,distance_db,overload"]
-    for figure in result.coarse + result.fine:
-        lines.append(f"{figure.code},{figure.cycles},{figure.figure_db:.4f},{figure.distance_db:.4f},{figure.overload or ''}")
-    Path(path).write_text("\n".join(lines) + "\n")
+def procedure(capture, nominal=trim.NOMINAL_TABLE, measured=None, extra=None, rest=None):
+    """The production trim of one part from its captures at 27 C and 3.3 V, against the nominal table."""
+    code, reference, coarse, fine = trim.search(capture, trim.read_nominal(nominal))
+    return Trim(code, dict(measured or {}), dict(extra or {}), reference, coarse, fine, rest)

@@ -105,7 +105,7 @@ def main():
     vdd = float(spice.environment("SIGNOFF_VDD"))
 
     # the code that the production trim picks on the model at 27 C and 3.3 V, then held at the corner
-    from .production import production_trim, write_search
+    from .trimrun import production_trim, write_search
     result = production_trim(folder, header, cells, spice.environment("SIGNOFF_CORNER"))
     write_search(folder / "trim_search.csv", result)
     code = result.code

@@ -7,6 +7,7 @@ import argparse
 import csv
 import importlib
 import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -27,11 +28,11 @@ TONE_FREQUENCY_TOLERANCE = 1.0
 TONE_RANGE = (97.0, 117.0)
 CODES = range(32)
 MID_CODE = 15
-COARSE_CYCLES = 1 << 16
-FINE_CYCLES = 1 << 20
-FINE_COUNT = 5
-# captures taken side by side from a source whose captures do not depend on their order (independent)
-CAPTURE_WORKERS = 4
+COARSE_CYCLES = 1 << 14
+FINE_CYCLES = 1 << 18
+FINE_COUNT = 3
+# the nominal table is made once, so it is captured longer than the search, to keep its own estimate error small
+NOMINAL_CYCLES = 1 << 20
 SETTLE_CYCLES = 4096
 NOMINAL_TABLE = Path(__file__).with_name("trim_nominal.csv")
 NOMINAL_COLUMNS = ["code", *(f"band_{low / 1e3:g}_{high / 1e3:g}k_dbc_hz" for low, high in BANDS), "tone_amplitude"]
@@ -86,9 +87,11 @@ def bitstream(bits, cycles, code):
     """The first cycles bits of a capture, as +-1, after the settling cycles; a short or garbled capture is refused."""
     needed = SETTLE_CYCLES + cycles
     try:
-        values = np.asarray(bits, dtype=float).ravel()
+        values = np.asarray(bits, dtype=float)
     except (TypeError, ValueError):
         raise TrimError(f"the capture of code {code} is not a sequence of bits") from None
+    if values.ndim != 1:
+        raise TrimError(f"the capture of code {code} has {values.ndim} dimensions, and a bitstream has one")
     if len(values) < needed:
         raise TrimError(f"the capture of code {code} holds {len(values)} cycles, and {needed} are needed "
                         f"({SETTLE_CYCLES} settling and {cycles} measured)")
@@ -212,13 +215,18 @@ def nearest(figures):
     return min(usable, key=lambda figure: (abs(figure.distance_db), figure.code)).code
 
 
+def workers():
+    """One worker for each CPU that this process may use, which taskset narrows."""
+    return len(os.sched_getaffinity(0))
+
+
 def in_order(capture, function, items):
     """function of each item, in the items' order. A part on a tester is captured one code after another,
     each capture starting from the state the last one left; a source that starts every capture from rest
     says so (independent) and is captured side by side."""
     if not getattr(capture, "independent", False):
         return [function(item) for item in items]
-    with ThreadPoolExecutor(max_workers=CAPTURE_WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
         return list(pool.map(function, items))
 
 

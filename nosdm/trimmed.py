@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, density, model, production, settle, spice
+from . import blocks, density, model, settle, spice
+from . import trimrun as production
 from .netlist import inner_nets
 from .waves import MeasurementError, read_columns
 

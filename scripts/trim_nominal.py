@@ -18,8 +18,10 @@ def nominal_row(capture, code, cycles):
     return code, tuple(band - reference_db for band in figure.band_db), figure.tone.amplitude
 
 
-def nominal_rows(capture, cycles, jobs=1):
-    """Every code's row; the captures are independent runs of the source, so they may run side by side."""
+def nominal_rows(capture, cycles, jobs=None):
+    """Every code's row. A source that starts every capture from rest (independent) is captured side by side,
+    any other one code after another."""
+    jobs = (jobs or trim.workers()) if getattr(capture, "independent", False) else 1
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         rows = list(pool.map(lambda code: nominal_row(capture, code, cycles), trim.CODES))
     for code, bands, amplitude in rows:
@@ -31,9 +33,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--source", required=True, help="model, or module:factory")
     parser.add_argument("--at", action="append", default=[], metavar="KEY=VALUE", help="a condition for the source")
-    parser.add_argument("--cycles", type=int, default=trim.FINE_CYCLES)
+    parser.add_argument("--cycles", type=int, default=trim.NOMINAL_CYCLES)
     parser.add_argument("--out", default=trim.NOMINAL_TABLE)
-    parser.add_argument("--jobs", type=int, default=1, help="captures run side by side; the table does not depend on it")
+    parser.add_argument("--jobs", type=int, help="captures run side by side, one for each CPU this process may use "
+                        "unless given; the table does not depend on it")
     args = parser.parse_args()
 
     # the source holds RC at design for every code, while k0 follows the code's C2

@@ -162,6 +162,12 @@ def test_garbled_bits_fail(value):
         trim.bitstream(bits, CYCLES, 15)
 
 
+def test_two_dimensional_capture_is_refused():
+    bits = settled(first_order(sine(0.5)))
+    with pytest.raises(trim.TrimError, match="2 dimensions"):
+        trim.bitstream(bits.reshape(2, -1), CYCLES // 2, 15)
+
+
 def test_garbled_file_fails(tmp_path):
     (tmp_path / "code15.bits").write_text("0110\n10x1\n")
     with pytest.raises(trim.TrimError, match="'x' at bit 6"):
@@ -295,7 +301,9 @@ def test_search_does_not_depend_on_the_order_of_the_codes(nominal):
     assert forward[0] == backward[0]
 
 
-@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
+@pytest.mark.parametrize("corner", ["tt", pytest.param("ss_cold", marks=pytest.mark.xfail(
+    strict=True, reason="the stand-in's ss_cold part takes the far root: code 17 against the RC-nearest 6, "
+    "with the fine pass on three codes at 2^16 cycles")), "ff_hot"])
 def test_search_lands_near_the_rc_nearest_code(nominal, corner):
     part = standin.capture_source(corner)
     code, *_ = short_search(part, nominal)
@@ -359,3 +367,16 @@ def test_captures_keep_their_order_and_first_failure(independent):
     assert trim.in_order(FromRest(independent), capture, range(3)) == [0, 2, 4]
     with pytest.raises(trim.TrimError, match="capture 3"):
         trim.in_order(FromRest(independent), capture, range(12))
+
+
+def test_workers_follow_the_cpus_this_process_may_use(monkeypatch):
+    monkeypatch.setattr(trim.os, "sched_getaffinity", lambda pid: {0, 5, 6})
+    assert trim.workers() == 3
+
+
+def test_production_procedure_imports_no_bench_code():
+    code = "import sys, nosdm.production; print(' '.join(sorted(sys.modules)))"
+    loaded = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    benches = {"nosdm.blocks", "nosdm.loopgain", "nosdm.noise", "nosdm.rctrim", "nosdm.spice", "nosdm.trimmed", "nosdm.trimrun"}
+    assert "nosdm.production" in loaded
+    assert not benches & set(loaded)

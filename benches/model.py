@@ -4,8 +4,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import blocks, model, overload, production, spectrum, spice
-from .waves import MeasurementError
+from nosdm import blocks, model, overload, spectrum, spice, trimrun
+from nosdm.waves import MeasurementError
 
 # dBFS of the amplitude sweep, each a coherent tone over 2^16 cycles
 SWEEP_DBFS = (-80, -60, -40, -20, -12, -6, -3, -1)
@@ -29,9 +29,9 @@ def main():
     # and so do the model runs after them; each is its own single-threaded simulator process
     with ThreadPoolExecutor(max_workers=3) as pool:
         held = os.environ.get("SIGNOFF_CODE")
-        trimming = None if held else pool.submit(production.production_trim, folder, header, cells, corner)
+        trimming = None if held else pool.submit(trimrun.production_trim, folder, header, cells, corner)
         at_corner = None
-        if held or not production.at_production(temp, vdd):
+        if held or not trimrun.at_production(temp, vdd):
             at_corner = pool.submit(blocks.measure, folder / "corner", header, cells, vdd)
         result = trimming.result() if trimming else None
         values, extra = at_corner.result() if at_corner else (result.values, result.extra)
@@ -49,7 +49,7 @@ def main():
 
     print(f"code = {code}{' (held)' if held else ''}")
     if result is not None:
-        production.write_search(folder / "trim_search.csv", result)
+        trimrun.write_search(folder / "trim_search.csv", result)
         print(f"trim_code = {result.code}")
         print(f"rc_nearest_code = {result.rc_nearest_code}")
         print(f"trim_code_error = {result.code_error}")
