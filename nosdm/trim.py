@@ -28,7 +28,7 @@ TONE_FREQUENCY_TOLERANCE = 1.0
 TONE_RANGE = (97.0, 117.0)
 CODES = range(32)
 MID_CODE = 15
-COARSE_CYCLES = 1 << 14
+COARSE_CYCLES = 1 << 16
 FINE_CYCLES = 1 << 18
 FINE_COUNT = 3
 # the nominal table is made once, so it is captured longer than the search, to keep its own estimate error small
