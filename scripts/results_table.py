@@ -76,7 +76,9 @@ def read(paths):
     for path in paths:
         with Path(path).open() as handle:
             records = list(csv.DictReader(handle))
-        if records and not {"row", "where", "value", "unit", "netlist"} <= set(records[0]):
+        if not records:
+            raise SystemExit(f"{path}: holds no values")
+        if not {"row", "where", "value", "unit", "netlist"} <= set(records[0]):
             raise SystemExit(f"{path}: not a values table of a signoff run")
         for record in records:
             try:

@@ -45,6 +45,16 @@ def test_read_refuses_garbled_tables(tmp_path):
         read([empty])
 
 
+def test_read_refuses_a_table_with_only_its_header(tmp_path):
+    good = tmp_path / "values.csv"
+    good.write_text("row,where,value,unit,netlist\nswing,tt,1.1,V,schematic\n")
+    header = tmp_path / "header.csv"
+    header.write_text("row,where,value,unit,netlist\n")
+    for paths in ([header], [good, header], [header, good]):
+        with pytest.raises(SystemExit, match="no values"):
+            read(paths)
+
+
 def test_model_and_logic_rows_name_their_source():
     from scripts.results_table import source
     assert source("model_sndr", {"netlist": "extracted"}) == "model"
