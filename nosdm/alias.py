@@ -1,14 +1,8 @@
 import math
-import sys
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-from . import density, spice
-from .netlist import inner_nets
-from .trimmed import build, modulator, production_code, seconds_per_cycle
+from . import density
 from .waves import MeasurementError
 
-DECK = "benches/alias.sp"
 TONE_V = 0.3
 FULL_SCALE_V = 1.0
 # run label, tone amplitude, tone phase at the rising clock edge in degrees
@@ -61,45 +55,3 @@ def worst_run(runs):
     if not all(math.isfinite(value) for value in excursions + steps):
         raise MeasurementError("a run's junction excursion or step floor is not a number")
     return {"junction_excursion_v": max(excursions), "min_step_ps": min(steps)}
-
-
-def one_run(folder, header, cells, watch, vdd, code, tone_v, phase):
-    folder.mkdir(exist_ok=True)
-    (folder / "cells.spice").write_text(cells)
-    deck = build(DECK, header, cells, {"code": code, "tone": tone_v, "phase": phase}, watch)
-    figures = spice.run(deck, folder, "alias")
-    # nets on vdda follow the tone, so the upper rail is the supply's crest
-    result = modulator(folder, figures, vdd + tone_v, xin=0.0)
-    result["seconds_per_cycle"] = seconds_per_cycle(folder / "alias.log")
-    return result
-
-
-def main(argv):
-    if len(argv) != 1:
-        raise SystemExit("usage: python3 -m nosdm.alias")
-    folder, header, cells = spice.bench_files()
-    (folder / "cells.spice").write_text(cells)
-    vdd = float(spice.environment("SIGNOFF_VDD"))
-    code, _ = production_code(folder, header, cells)
-    watch = inner_nets(cells + Path("cells/sdm.spice").read_text(), "sdm", "xdut.")
-
-    with ThreadPoolExecutor(len(RUNS)) as pool:
-        futures = {label: pool.submit(one_run, folder / f"run_{label}", header, cells, watch, vdd, code, tone_v, phase)
-                   for label, tone_v, phase in RUNS}
-    runs = {label: future.result() for label, future in futures.items()}
-
-    print(f"trim_code = {code}")
-    for label, result in runs.items():
-        for key in ("density", "x1_peak_v", "x2_peak_v", "junction_excursion_v", "min_step_ps", "seconds_per_cycle"):
-            print(f"{key}_{label} = {result[key]:.6g}")
-    for key, value in worst_run(runs).items():
-        print(f"{key} = {value:.6g}")
-    for key, value in alias_figures(runs["quiet"]["density"], runs["0"]["density"], runs["90"]["density"]).items():
-        print(f"{key} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except MeasurementError as error:
-        sys.exit(f"alias: {error}")

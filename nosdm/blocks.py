@@ -1,7 +1,5 @@
 import cmath
 import math
-import re
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import loopgain, model, noise, rctrim, spice
+from .netlist import bench_deck
 from .waves import MeasurementError
 
 FS = 1e6
@@ -21,10 +20,11 @@ INTEGRATOR_PATHS = {1: ("in1", "dac1"), 2: ("in2", "dac2")}
 GAIN_FREQUENCY = 1e3
 BANDWIDTH_FREQUENCY = 1e6
 FEEDBACK = "10meg"
+# the inductors that close the integrators of the transfer deck for dc
+DC_PATHS = (("lop1p", "x1n", "xi1.sp"), ("lop1n", "x1p", "xi1.sn"), ("lop2p", "x2n", "xi2.sp"), ("lop2n", "x2p", "xi2.sn"))
 # from the operating point at zero out to either end, where a start deep in the limit fails to converge
 LIMIT_SWEEPS = ("dc vinp 0 0.15 0.005", "dc vinp 0 -0.15 -0.005")
 SHARED_NETS = ("x1p", "x1n", "x2p", "x2n", "vcm", "ibias")
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
 
 # model transfers, time in seconds
@@ -135,10 +135,8 @@ def comparator_from_thresholds(rising_mv, falling_mv):
 
 def from_template(name, header, changes=()):
     """A bench deck with the corner's header and the bench's cells in place of its own includes."""
-    title, body = (BENCHES / name).read_text().split("\n", 1)
-    body, count = re.subn(r"(?m)^\.include \.\./cells/\S+\n", "", body)
-    if count == 0:
-        raise MeasurementError(f"{name} includes no cell")
+    title, lines = bench_deck(name)
+    body = "\n".join([*lines, ".end", ""])
     for old, new in changes:
         if body.count(old) != 1:
             raise MeasurementError(f"{name} does not hold '{old}' exactly once")
@@ -200,9 +198,8 @@ def limits(folder, header, cells, vdd):
     """Both outputs driven far past their ends, with each integrator closed by a resistor for DC."""
     lines = rctrim.circuit(header, cells)
     drive = {"vinp in1p 0 dc 1.65 ac 0": "vinp in1p mid dc 0", "vinn in1n 0 dc 1.65 ac 0 180": "einn in1n mid in1p mid -1"}
-    for path in loopgain.DC_PATHS:
-        name, plus, minus, _ = path.split()
-        drive[path] = f"r{name} {plus} {minus} {FEEDBACK}"
+    for name, plus, minus in DC_PATHS:
+        drive[f"{name} {plus} {minus} 1g"] = f"r{name} {plus} {minus} {FEEDBACK}"
     for old, new in drive.items():
         if old not in lines:
             raise MeasurementError(f"the transfer circuit has no line '{old}'")
@@ -231,9 +228,7 @@ print dac_rise_delay_ns dac_fall_delay_ns
 .endc"""
 
 
-# The edges bench holds a 100 ps step limit for the skews of its mismatch samples. The block run needs
-# only the mean delays, which the step control resolves at every edge, so its limit is 1 ns: the delays
-# agreed with the 100 ps run within 0.8 ps at tt and 1.3 ps at ss_cold, in a sixth of the time.
+# the mean delays need a 1 ns step limit only, against the 100 ps that the edges bench holds for its skews
 EDGE_STEP = ("tran 10p 2.75u 0 100p", "tran 10p 2.75u 0 1n")
 
 
@@ -309,24 +304,3 @@ def measure(folder, header, cells, vdd, bank_codes=model.CODES):
     values.update(banks)
     extra["seconds"] = time.perf_counter() - start
     return values, extra
-
-
-def main(argv):
-    folder, header, cells = spice.bench_files()
-    vdd = float(spice.environment("SIGNOFF_VDD"))
-    if argv == ["--production"]:
-        from .production import SUPPLY, header as production_header
-        header, vdd = production_header(header), SUPPLY
-    elif argv:
-        raise MeasurementError("the only option is --production (27 C, 3.3 V and the nominal core supply)")
-    values, extra = measure(folder / "blocks", header, cells, vdd)
-    model.write_parameters(folder / "blocks.params", values)
-    for name, value in {**values, **extra}.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasurementError as error:
-        sys.exit(f"blocks: {error}")

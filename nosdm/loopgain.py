@@ -1,19 +1,16 @@
 import re
-import sys
-
-import numpy as np
 
 from . import spice
-from .loop import middlebrook, phase_margin
+from .loop import middlebrook
+from .netlist import bench_deck, fill
 from .waves import MeasurementError
 
+DECK = "loopgain.sp"
+PROBES = "* probe sources of every loop, written by the runner"
+RECORDS = "* wrdata of the probed loop, written by the runner"
 BROKEN = ("inp", "inn", "cms")
-# A drawn integrator is extracted flat (x1/n becomes x1_n), so its OTA's input nets carry the
-# integrator's names and the sense net the OTA instance's prefix.
+# an extracted integrator is flat (x1/n becomes x1_n), so its OTA's input nets carry the integrator's names
 FLAT_NETS = {"inp": "sp", "inn": "sn", "cms": "xota_cms"}
-# The integrators are open at DC. These inductors close them for the operating point alone. From
-# 1 kHz, where the sweep starts, they are above 6 Tohm against 20 Mohm for the integrating capacitor.
-DC_PATHS = ["lop1p x1n xi1.sp 1g", "lop1n x1p xi1.sn 1g", "lop2p x2n xi2.sp 1g", "lop2n x2p xi2.sn 1g"]
 
 
 def loops(flat=()):
@@ -88,30 +85,20 @@ def bias_nets(netlist, cell):
 
 
 def deck(header, cells, loop, injection, table=LOOPS):
-    ota_bias = bias_nets(cells, "integ1")[9:13]
-    bias1 = " ".join(f"{net}1" for net in ota_bias)
-    bias2 = " ".join(f"{net}2" for net in ota_bias)
-    lines = [f"loop gain {loop} {injection}", header, ".include cells_broken.spice", "",
-             "vdda vdda 0 {vdd}", "vrefp vrefp 0 {vrefp}", "vrefn vrefn 0 {vrefn}", "ibias vdda ibias 5u",
-             "vmid mid 0 1.65", "rinp mid in1p 1k", "rinn mid in1n 1k",
-             "vt0 t0 0 {vdd}", "vt1 t1 0 {vdd}", "vt2 t2 0 {vdd}", "vt3 t3 0 {vdd}", "vt4 t4 0 0",
-             f"xbias vdda 0 ibias vrefp vrefn vcm {bias1} {bias2} bias",
-             f"xi1 vdda 0 in1p in1n mid mid x1p x1n vcm {bias1} t0 t1 t2 t3 t4 integ1",
-             f"xi2 vdda 0 x1p x1n mid mid mid mid x2p x2n vcm {bias2} t0 t1 t2 t3 t4 integ2",
-             "xcmp vdda 0 0 x2p x2n q qb comparator",
-             "cw_x1p x1p 0 20f", "cw_x1n x1n 0 20f", "cw_x2p x2p 0 20f", "cw_x2n x2n 0 20f", *DC_PATHS]
-    saved = []
-    for name, probes in table.items():
-        share = 1 / len(probes)
-        for side, gate, network, sign in probes:
+    title, lines = bench_deck(DECK)
+    probes, saved = [], []
+    for name, probe in table.items():
+        share = 1 / len(probe)
+        for side, gate, network, sign in probe:
             volts = share * sign if name == loop and injection == "v" else 0
             amps = share * sign if name == loop and injection == "i" else 0
-            lines.append(f"vt{name}{side} {gate} {network} dc 0 ac {volts}")
-            lines.append(f"it{name}{side} 0 {gate} dc 0 ac {amps}")
+            probes.append(f"vt{name}{side} {gate} {network} dc 0 ac {volts}")
+            probes.append(f"it{name}{side} 0 {gate} dc 0 ac {amps}")
             if name == loop:
                 saved += [f"v({gate})", f"v({network})", f"i(vt{name}{side})"]
-    lines += ["", ".control", "op", "ac dec 20 1k 1g", f"wrdata {loop}_{injection}.txt " + " ".join(saved), ".endc", ".end", ""]
-    return "\n".join(lines)
+    lines = fill(lines, PROBES, probes)
+    lines = fill(lines, RECORDS, [f"wrdata {loop}_{injection}.txt " + " ".join(saved)])
+    return "\n".join([f"{title}, {loop} {injection}", header, ".include cells_broken.spice", *lines, ".end", ""])
 
 
 def measure(folder, header, cells, loop, table=LOOPS):
@@ -130,23 +117,3 @@ def measure(folder, header, cells, loop, table=LOOPS):
         else:
             ratios["i"] = current / (1 - current)
     return frequency, middlebrook(ratios["v"], ratios["i"])
-
-
-def main():
-    folder, header, cells = spice.bench_files()
-    (folder / "cells_broken.spice").write_text(break_loops(cells))
-    table = loops(flat_integrators(cells))
-    for loop in table:
-        frequency, gain = measure(folder, header, cells, loop, table)
-        np.savetxt(folder / f"{loop}_gain.txt", np.column_stack([frequency, gain.real, gain.imag]))
-        crossing, margin = phase_margin(frequency, gain)
-        print(f"ugf_{loop}_mhz = {crossing / 1e6:.3f}")
-        print(f"peak_loop_gain_{loop}_db = {20 * np.log10(np.max(np.abs(gain))):.2f}")
-        print(f"pm_{loop}_deg = {margin:.2f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"loopgain: {error}")

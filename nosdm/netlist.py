@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 from .waves import MeasurementError
 
@@ -47,3 +48,35 @@ def inner_nets(text, cell, prefix):
     walk(cell.lower(), prefix)
     return nets
 
+
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+
+
+def bench_deck(name):
+    """Title and lines of a deck in benches/, without its includes of cell netlists and its .end."""
+    title, *lines = (BENCHES / name).read_text().split("\n")
+    kept = [line for line in lines if not re.match(r"\.include \.\./cells/\S+$", line)]
+    if len(kept) == len(lines):
+        raise MeasurementError(f"{name} includes no cell")
+    while kept and kept[-1] == "":
+        kept.pop()
+    if not kept or kept[-1] != ".end":
+        raise MeasurementError(f"{name} does not end in .end")
+    return title, kept[:-1]
+
+
+def circuit_lines(name):
+    """The lines of a bench deck ahead of its control block, with the blank lines and comments left out."""
+    _, lines = bench_deck(name)
+    if lines.count(".control") != 1:
+        raise MeasurementError(f"{name} has no single control block")
+    return [line for line in lines[:lines.index(".control")] if line and not line.startswith("*")]
+
+
+def fill(lines, marker, new):
+    """Lines with the one marker line replaced by new."""
+    if lines.count(marker) != 1:
+        raise MeasurementError(f"the deck does not hold the line '{marker}' exactly once")
+    at = lines.index(marker)
+    return lines[:at] + list(new) + lines[at + 1:]

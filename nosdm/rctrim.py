@@ -1,10 +1,11 @@
+import cmath
 import math
-import sys
 
 from . import spice
-from .loopgain import DC_PATHS, bias_nets
+from .netlist import circuit_lines
 from .waves import MeasurementError
 
+DECK = "rctrim.sp"
 FREQUENCY = 100e3
 CODES = range(32)
 MID_CODE = 15
@@ -16,6 +17,8 @@ PATHS = {
     "dac2": ({"vd2p": 0.5, "vd2n": 0.5}, ("x2p", "x2n"), ("d2p", "d2n"), 4e-6, -1),
 }
 SOURCES = ["vinp", "vinn", "vd1p", "vd1n", "vd2p", "vd2n", "vk2p", "vk2n"]
+# a transfer this far from its ideal integrator is no RC path
+LARGEST_EXCESS = math.pi / 4
 
 
 def bits(code):
@@ -27,20 +30,25 @@ def code_lines(vdd, code):
 
 
 def circuit(header, cells):
-    ota_bias = bias_nets(cells, "integ1")[9:13]
-    bias1 = " ".join(f"{net}1" for net in ota_bias)
-    bias2 = " ".join(f"{net}2" for net in ota_bias)
-    return [header, ".include cells.spice", "",
-            "vdda vdda 0 {vdd}", "vrefp vrefp 0 {vrefp}", "vrefn vrefn 0 {vrefn}", "ibias vdda ibias 5u",
-            "vinp in1p 0 dc 1.65 ac 0", "vinn in1n 0 dc 1.65 ac 0 180",
-            "vd1p d1p 0 dc 1.65 ac 0", "vd1n d1n 0 dc 1.65 ac 0 180",
-            "vd2p d2p 0 dc 1.65 ac 0", "vd2n d2n 0 dc 1.65 ac 0 180",
-            "vk2p k2p 0 dc 1.65 ac 0", "vk2n k2n 0 dc 1.65 ac 0 180",
-            *(f"vt{bit} t{bit} 0 0" for bit in range(5)),
-            f"xbias vdda 0 ibias vrefp vrefn vcm {bias1} {bias2} bias",
-            f"xi1 vdda 0 in1p in1n d1p d1n x1p x1n vcm {bias1} t0 t1 t2 t3 t4 integ1",
-            f"xi2 vdda 0 x1p x1n d2p d2n k2p k2n x2p x2n vcm {bias2} t0 t1 t2 t3 t4 integ2",
-            "cw_x1p x1p 0 20f", "cw_x1n x1n 0 20f", "cw_x2p x2p 0 20f", "cw_x2n x2n 0 20f", *DC_PATHS]
+    return [header, ".include cells.spice", "", *circuit_lines(DECK)]
+
+
+def path_error(transfer, design_rc, sign, frequency=FREQUENCY):
+    """RC error in percent and lag in ns of one path, from its transfer against sign / (j w RC) at one frequency."""
+    if sign not in (1, -1):
+        raise MeasurementError(f"path sign {sign!r} is neither 1 nor -1")
+    if not isinstance(design_rc, (int, float)) or not math.isfinite(design_rc) or design_rc <= 0:
+        raise MeasurementError(f"design RC {design_rc!r} is not a positive number")
+    if not isinstance(frequency, (int, float)) or not math.isfinite(frequency) or frequency <= 0:
+        raise MeasurementError(f"frequency {frequency!r} is not a positive number")
+    if not isinstance(transfer, (int, float, complex)) or not cmath.isfinite(transfer) or transfer == 0:
+        raise MeasurementError(f"the transfer {transfer!r} is not a finite nonzero number")
+
+    omega = 2 * math.pi * frequency
+    excess = cmath.phase(transfer * 1j * omega * design_rc / sign)
+    if abs(excess) > LARGEST_EXCESS:
+        raise MeasurementError(f"the transfer is {math.degrees(excess):.0f} degrees from its path's integrator")
+    return {"error_pct": 100 * (1 / (omega * abs(transfer)) / design_rc - 1), "lag_ns": -excess / omega * 1e9}
 
 
 def excitations():
@@ -72,8 +80,7 @@ def control(codes, vdd, with_k=True):
 
 
 def sweep(folder, name, header, cells, codes, vdd, with_k=True):
-    # every operating point starts from code 15's, because at ss_cold code 6 from scratch failed gmin
-    # and source stepping and fell back to a transient operating point
+    # every operating point starts from code 15's, because some codes fail gmin and source stepping from scratch
     lines = [f"rc trim {name}", *circuit(header, cells)]
     start = spice.operating_point(lines, folder, f"{name}_op", code_lines(vdd, MID_CODE))
     deck = "\n".join([*lines, *spice.nodesets(start), *control(codes, vdd, with_k)])
@@ -86,10 +93,7 @@ def sweep(folder, name, header, cells, codes, vdd, with_k=True):
                 magnitude, phase = figures[f"mag_{path}_{code}"], figures[f"ph_{path}_{code}"]
             except KeyError:
                 raise MeasurementError(f"{name}: no transfer printed for {path} at code {code}") from None
-            omega = 2 * math.pi * FREQUENCY
-            ideal = -math.pi / 2 if sign > 0 else math.pi / 2
-            excess = math.remainder(phase - ideal, 2 * math.pi)
-            paths[path] = {"error_pct": 100 * (1 / (omega * magnitude) / design - 1), "lag_ns": -excess / omega * 1e9}
+            paths[path] = path_error(cmath.rect(magnitude, phase), design, sign)
         paths["kratio"] = figures.get(f"kratio_{code}")
         result[code] = paths
     return result
@@ -97,32 +101,3 @@ def sweep(folder, name, header, cells, codes, vdd, with_k=True):
 
 def worst_error(paths):
     return max(abs(paths[path]["error_pct"]) for path in PATHS)
-
-
-def main():
-    folder, header, cells = spice.bench_files()
-    (folder / "cells.spice").write_text(cells)
-    vdd = float(spice.environment("SIGNOFF_VDD"))
-
-    # the code that the production trim picks on the model at 27 C and 3.3 V, then held at the corner
-    from .production import production_trim, write_search
-    result = production_trim(folder, header, cells, spice.environment("SIGNOFF_CORNER"))
-    write_search(folder / "trim_search.csv", result)
-    code = result.code
-    corner = sweep(folder, "corner", header, cells, sorted({code, MID_CODE}), vdd)
-
-    print(f"trim_code = {code}")
-    print(f"rc_nearest_code = {result.rc_nearest_code}")
-    for path in PATHS:
-        print(f"error_{path}_pct = {corner[code][path]['error_pct']:.3f}")
-        print(f"lag_{path}_ns = {corner[code][path]['lag_ns']:.2f}")
-    print(f"k0_ratio = {corner[code]['kratio']:.4f}")
-    print(f"rc_error_pct = {worst_error(corner[code]):.3f}")
-    print(f"untrimmed_error_pct = {worst_error(corner[MID_CODE]):.3f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"rctrim: {error}")

@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from .waves import MeasurementError
 
 # signoff bounds the whole bench with its own minutes, so this only catches a hung ngspice
@@ -67,8 +69,6 @@ def run(deck, folder, name):
 
 def read_complex(path, names):
     """wrdata of complex vectors: frequency, then real and imaginary part of each vector."""
-    import numpy as np
-
     try:
         rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     except OSError as error:

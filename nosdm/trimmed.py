@@ -1,44 +1,21 @@
+import math
 import os
 import re
-import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import blocks, density, model, production, settle, spice
-from .netlist import inner_nets
+from . import density, spice
 from .waves import MeasurementError, read_columns
 
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-# a forward-biased junction conducts well below 0.3 V only at pA
-JUNCTION_LIMIT = 0.3
 SPIKE = 20e-9
 CHUNK = 24
 RESET_CODE = 15
 CYCLES_RUN = 321
-
-
-def production_code(folder, header, cells):
-    """The code that the production trim picks on the model of this corner's process, at 27 C and 3.3 V,
-    with the block parameters it ran on; a code given by hand (SIGNOFF_CODE) comes with none."""
-    forced = os.environ.get("SIGNOFF_CODE")
-    if forced:
-        return int(float(forced)), None
-    result = production.production_trim(folder, header, cells, spice.environment("SIGNOFF_CORNER"))
-    production.write_search(folder / "trim_search.csv", result)
-    return result.code, result
-
-
-def model_density(folder, header, cells, vdd, temp, code, xin, result):
-    """The model's weighted density at this corner, input, code and start state, over the transistor run's cycles."""
-    if result is not None and production.at_production(temp, vdd):
-        values = result.values
-    else:
-        values, _ = blocks.measure(folder / "corner", header, cells, vdd)
-    model.write_parameters(folder / "corner.params", values)
-    bits, _ = model.run(density.SETTLE + density.LENGTH, code, dc=xin, parameters=values)
-    return density.weighted_density(bits)
+# the node watch's start values, which any measured net replaces
+LOW_START = 1e3
+HIGH_START = -1e3
 
 
 def set_param(body, name, value):
@@ -52,7 +29,7 @@ def node_watch(nets):
     """ngspice lines that save every inner net and print the lowest and highest voltage any of them reached."""
     chunks = [nets[start:start + CHUNK] for start in range(0, len(nets), CHUNK)]
     saves = ["save " + " ".join(f"v({net})" for net in chunk) for chunk in chunks]
-    report = ["let node_low_v = 1e3", "let node_high_v = -1e3", "set lowest = none", "set highest = none"]
+    report = [f"let node_low_v = {LOW_START:g}", f"let node_high_v = {HIGH_START:g}", "set lowest = none", "set highest = none"]
     for chunk in chunks:
         report += ["foreach net " + " ".join(chunk),
                    "let extreme = vecmin(v($net))", "if extreme < node_low_v", "let node_low_v = extreme", "set lowest = $net", "end",
@@ -69,9 +46,8 @@ CLOCK = re.compile(r"(?m)^vclk (\S+) (\S+) pulse\(0 \{vddd\} ([\d.]+)u ([\d.]+)n
 def clock_pwl(delay, rise, fall, width, period, stop):
     """Time and level points of the bench clock, with extra points of the same level before each edge.
 
-    ngspice starts a step after a breakpoint at a tenth of the gap to the next one, so an edge
-    met straight after a 50 ns step cuts the step by several hundred at once. The extra points
-    bring the step down in stages of about three, and the waveform stays the pulse it replaces.
+    ngspice cuts the step after a breakpoint to a tenth of the gap to the next one, so the extra
+    points bring the step down in stages on the way into an edge.
     """
     points, start = [(0.0, 0)], delay
     while start < stop:
@@ -112,8 +88,7 @@ def build(template, header, cells, settings, watch=()):
     reltol = os.environ.get("NOSDM_RELTOL")
     if reltol:
         header += f".option reltol={reltol}\n"
-    # KLU solves the 3,737 equations of the whole modulator in 15% less time than Sparse 1.3, with the
-    # same steps and states to 0.3 uV (first 21 cycles at tt); these decks run no .noise, which KLU breaks
+    # KLU is the faster solver here, and these decks run no .noise, which KLU breaks
     header += ".option klu\n"
     saves, report = node_watch(list(watch)) if watch else ([], [])
     body, count = re.subn(r"(?m)^run$", "\n".join(saves + ["run"] + report), body)
@@ -139,7 +114,31 @@ def settled_peak(time, difference, edges, window=SPIKE):
     return float(np.max(np.abs(difference[keep])))
 
 
-def modulator(folder, figures, vdd, xin=None):
+def node_range(log, vdd):
+    """Farthest that any watched net went beyond either rail, from the node watch's lines in an ngspice log."""
+    found = {}
+    for name, pattern in (("low", rf"node_low_v\s*=\s*(\S+)"), ("high", rf"node_high_v\s*=\s*(\S+)"),
+                          ("lowest", r"lowest node\s+(\S+)"), ("highest", r"highest node\s+(\S+)")):
+        matches = re.findall(rf"(?m)^\s*{pattern}\s*$", log)
+        if len(matches) != 1:
+            raise MeasurementError(f"ngspice printed {len(matches)} node watch lines for the {name} net, not one")
+        found[name] = matches[0]
+    try:
+        low, high = float(found["low"]), float(found["high"])
+    except ValueError:
+        raise MeasurementError(f"the node extremes {found['low']!r} and {found['high']!r} are not numbers") from None
+    if not (math.isfinite(low) and math.isfinite(high)) or low > high:
+        raise MeasurementError(f"the node extremes {low:g} and {high:g} V are not a range")
+    if low == LOW_START or high == HIGH_START or "none" in (found["lowest"], found["highest"]):
+        raise MeasurementError("the node watch measured no net")
+    if not isinstance(vdd, (int, float)) or not math.isfinite(vdd) or vdd <= 0:
+        raise MeasurementError(f"the rail {vdd!r} V is not a positive number")
+    return {"junction_excursion_v": max(0.0, -low, high - vdd), "lowest_node": found["lowest"], "highest_node": found["highest"]}
+
+
+def modulator(folder, name, vdd, xin):
+    """Figures of a modulator run from its state and bit records and its log."""
+    folder = Path(folder)
     time, states = read_columns(folder / "states.txt", ["x1p", "x1n", "x2p", "x2n"])
     bits_time, bits = read_columns(folder / "bits.txt", ["register"])
     cycles = density.SETTLE + density.LENGTH
@@ -148,15 +147,14 @@ def modulator(folder, figures, vdd, xin=None):
     x2 = states["x2p"] - states["x2n"]
     falling = density.FIRST_EDGE + density.PERIOD * (np.arange(cycles + 1) + 0.5)
     try:
-        low, high = figures["node_low_v"], figures["node_high_v"]
-    except KeyError:
-        raise MeasurementError("ngspice printed no node extremes") from None
-    if xin is None:
-        xin = float(spice.environment("SIGNOFF_XIN"))
+        log = (folder / f"{name}.log").read_text()
+    except OSError as error:
+        raise MeasurementError(f"no ngspice log of {name}: {error.strerror}") from None
+    excursion = node_range(log, vdd)["junction_excursion_v"]
     return {"density": density.weighted_density(register), "density_error": density.density_error(register, xin),
             "x1_peak_v": float(np.max(np.abs(x1))), "x2_peak_v": float(np.max(np.abs(x2))),
             "x2_settled_peak_v": settled_peak(time, x2, falling),
-            "junction_excursion_v": max(0.0, -low, high - vdd), "min_step_ps": 1e12 * step_floor(time)}
+            "junction_excursion_v": excursion, "min_step_ps": 1e12 * step_floor(time)}
 
 
 def seconds_per_cycle(log):
@@ -164,45 +162,3 @@ def seconds_per_cycle(log):
     if not seconds:
         raise MeasurementError("ngspice printed no transient analysis time")
     return float(seconds[1]) / CYCLES_RUN
-
-
-def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python3 -m nosdm.trimmed DECK")
-    folder, header, cells = spice.bench_files()
-    (folder / "cells.spice").write_text(cells)
-    vdd = float(spice.environment("SIGNOFF_VDD"))
-    name = Path(argv[1]).stem
-    code, result = (RESET_CODE, None) if name == "startup" else production_code(folder, header, cells)
-    settings = {"code": code}
-    watch = ()
-    agreement = None
-    if name == "modulator":
-        settings["xin"] = float(spice.environment("SIGNOFF_XIN"))
-        watch = inner_nets(cells + Path("cells/sdm.spice").read_text(), "sdm", "xdut.")
-        # the model's own block runs go beside the transistor run, which takes far longer
-        temp = float(spice.environment("SIGNOFF_TEMP"))
-        agreement = ThreadPoolExecutor(max_workers=1).submit(model_density, folder, header, cells, vdd, temp, code, settings["xin"], result)
-    figures = spice.run(build(argv[1], header, cells, settings, watch), folder, name)
-    print(f"trim_code = {code}")
-    if result is not None:
-        print(f"rc_nearest_code = {result.rc_nearest_code}")
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-    if name == "modulator":
-        transistors = modulator(folder, figures, vdd)
-        for key, value in transistors.items():
-            print(f"{key} = {value:.6g}")
-        model_value = agreement.result()
-        print(f"model_density = {model_value:.6g}")
-        print(f"model_density_delta = {abs(model_value - transistors['density']):.6g}")
-        print(f"seconds_per_cycle = {seconds_per_cycle(folder / f'{name}.log'):.3f}")
-    if name == "startup":
-        print(f"settle_cycles = {settle.startup_cycles(folder / 'startup.txt')}")
-
-
-if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except MeasurementError as error:
-        sys.exit(f"trimmed: {error}")

@@ -1,0 +1,36 @@
+import math
+import sys
+
+from nosdm import rctrim, spice, trimrun
+from nosdm.waves import MeasurementError
+
+
+def main():
+    folder, header, cells = spice.bench_files()
+    (folder / "cells.spice").write_text(cells)
+    vdd = float(spice.environment("SIGNOFF_VDD"))
+
+    # the code that the production trim picks on the model at 27 C and 3.3 V, then held at the corner
+    result = trimrun.production_trim(folder, header, cells, spice.environment("SIGNOFF_CORNER"))
+    trimrun.write_search(folder / "trim_search.csv", result)
+    code = result.code
+    corner = rctrim.sweep(folder, "corner", header, cells, sorted({code, rctrim.MID_CODE}), vdd)
+    kratio = corner[code]["kratio"]
+    if kratio is None or not math.isfinite(kratio):
+        raise MeasurementError(f"no C_k transfer printed at code {code}")
+
+    print(f"trim_code = {code}")
+    print(f"rc_nearest_code = {result.rc_nearest_code}")
+    for path in rctrim.PATHS:
+        print(f"error_{path}_pct = {corner[code][path]['error_pct']:.3f}")
+        print(f"lag_{path}_ns = {corner[code][path]['lag_ns']:.2f}")
+    print(f"k0_ratio = {kratio:.4f}")
+    print(f"rc_error_pct = {rctrim.worst_error(corner[code]):.3f}")
+    print(f"untrimmed_error_pct = {rctrim.worst_error(corner[rctrim.MID_CODE]):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"rctrim: {error}")
