@@ -1,8 +1,10 @@
+import math
+
 import numpy as np
 import pytest
 
 from nosdm.netlist import inner_nets, subcircuits
-from nosdm.trimmed import build, clock_pwl, node_watch, set_param, settled_peak, step_floor
+from nosdm.trimmed import build, clock_pwl, node_range, node_watch, set_param, settled_peak, step_floor
 from nosdm.waves import MeasurementError
 
 CELLS = """.subckt inner a b vdd
@@ -100,3 +102,41 @@ def test_build_refuses_a_clock_it_cannot_read(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(MeasurementError):
         build(str(benches / "modulator.sp"), "", "", {})
+
+
+def watch_log(low="-2.000000e-01", high="3.400000e+00", lowest="xdut.xi1.sp", highest="xdut.xi2.x2p"):
+    return (f"No. of Data Rows : 232\nnode_low_v = {low}\nnode_high_v = {high}\n"
+            f"lowest node {lowest}\nhighest node {highest}\nNote: Simulation executed from .control section\n")
+
+
+@pytest.mark.parametrize("low, high, expected", [("-2.0e-01", "3.4", 0.2), ("-5.0e-02", "3.6", 0.3), ("0.1", "3.2", 0.0)])
+def test_node_range_takes_the_worse_side(low, high, expected):
+    result = node_range(watch_log(low, high), 3.3)
+    assert result["junction_excursion_v"] == pytest.approx(expected, abs=1e-12)
+    assert result["lowest_node"] == "xdut.xi1.sp" and result["highest_node"] == "xdut.xi2.x2p"
+
+
+def test_node_range_of_a_watch_that_measured_nothing_is_refused():
+    _, report = node_watch(["xdut.a"])
+    low = next(line for line in report if line.startswith("let node_low_v"))
+    high = next(line for line in report if line.startswith("let node_high_v"))
+    start_low, start_high = low.split("= ")[1], high.split("= ")[1]
+    for log in (watch_log(low=start_low), watch_log(high=start_high), watch_log(start_low, start_high, "none", "none"),
+                watch_log(lowest="none"), watch_log(highest="none")):
+        with pytest.raises(MeasurementError):
+            node_range(log, 3.3)
+
+
+@pytest.mark.parametrize("log", [
+    "", watch_log().replace("node_low_v = -2.000000e-01\n", ""), watch_log().replace("highest node xdut.xi2.x2p\n", ""),
+    watch_log() + "node_high_v = 3.5\n", watch_log(low="low"), watch_log(low="nan"), watch_log(high="inf"),
+    watch_log(low="0.5", high="0.2"),
+])
+def test_garbled_or_missing_node_watch_lines_are_refused(log):
+    with pytest.raises(MeasurementError):
+        node_range(log, 3.3)
+
+
+def test_node_range_needs_a_rail():
+    with pytest.raises(MeasurementError):
+        node_range(watch_log(), math.nan)
