@@ -24,7 +24,7 @@ MODEL := build/model/sdm_model
 SIM_INPUTS := $(MODEL) build/extracted/integ1_reduced.spice
 PARAMS ?=
 
-.PHONY: logic flow layout extract sim production-blocks trim trim-nominal datasheet comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings alias untrimmed swing-sweep settings-check model sndr test signoff pending clean
+.PHONY: limited-models logic flow layout extract sim production-blocks trim trim-nominal datasheet comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings alias untrimmed swing-sweep settings-check model sndr test signoff pending clean
 
 PYTHON_EXE ?= python3
 LOGIC_MODEL ?= $(MODEL_SOURCES)
@@ -171,3 +171,26 @@ pending:
 
 clean:
 	rm -rf build
+
+# the kit's PSP 103.6 and r3_cmc with Newton limiting added, compiled under the kit's module names;
+# the trace wrappers print evaluations beyond +-10 V or with non-finite residuals or Jacobian entries
+KIT_VA := $(PDK_ROOT)/ihp-sg13g2/libs.tech/verilog-a
+LIMITED := build/devices
+
+.PRECIOUS: $(LIMITED)/src/%/.patched
+
+limited-models: $(LIMITED)/psp103.osdi $(LIMITED)/r3_cmc.osdi $(LIMITED)/trace/psp103.osdi $(LIMITED)/trace/r3_cmc.osdi
+
+$(LIMITED)/src/%/.patched: devices/%_limit.patch
+	rm -rf $(LIMITED)/src/$*
+	mkdir -p $(LIMITED)/src
+	cp -r $(KIT_VA)/$* $(LIMITED)/src/
+	patch -s -p1 -d $(LIMITED)/src < $<
+	touch $@
+
+$(LIMITED)/%.osdi: $(LIMITED)/src/%/.patched
+	openvaf -D__NGSPICE__ -o $@ $(LIMITED)/src/$*/$*.va > $(LIMITED)/$*.log 2>&1 || (tail -20 $(LIMITED)/$*.log; exit 1)
+
+$(LIMITED)/trace/%.osdi: devices/osdi_trace.c $(LIMITED)/%.osdi
+	mkdir -p $(LIMITED)/trace
+	gcc -O2 -shared -fPIC -Wall -DTARGET='"$(abspath $(LIMITED)/$*.osdi)"' -o $@ $< -ldl -lm

@@ -93,3 +93,44 @@ node_range and step_floor of the project's own configuration, so that a run whic
 collapse cannot pass as a result. In the first staged-clock run that went through (tt, xin = 0,
 reltol 1e-3, 50 ns, schematic integ1) the shortest step was 4.8 ps and the farthest excursion was
 the clock shifter's shift_b at -0.34 V.
+
+## Limited models as build products
+
+`make limited-models` copies the kit's PSP 103.6 and r3_cmc Verilog-A sources into
+`build/devices/src`, applies the patches `devices/psp103_limit.patch` and
+`devices/r3_cmc_limit.patch`, and compiles them with OpenVAF under the kit's module names
+(PSP103VA and r3_cmc), so that the kit's model cards bind to them unchanged.
+
+| Model | Limited voltages | Limit function |
+|---|---|---|
+| PSP 103.6 | Vgs and Vgd (Vds is taken as Vgs - Vgd) | fetlim, vto = 0.5 V |
+| PSP 103.6 | Vbs and both junction voltages | pnjlim, vt = $vt, vcrit = 0.6 V |
+| r3_cmc | body voltage and both terminal-to-body voltages | limitlog, 1 V a step |
+
+OpenVAF accepts `$limit` only outside conditions that depend on the operating point, so the
+PSP patch selects the channel type on the TYPE parameter itself instead of CHNL_TYPE, which the
+model sets from TYPE alone. Limiting a nearly linear resistor changes no Newton solution, because
+the model's correction term restores the linear current, but it keeps r3_cmc from being evaluated
+at iterates far beyond the rails.
+
+The same target builds `build/devices/trace`, a wrapper around each limited library
+(`devices/osdi_trace.c`). It publishes the wrapped library's descriptors with eval replaced, and
+prints the instance, time, node voltages and residuals of every evaluation whose node voltages
+leave ±10 V (`OSDI_TRACE_VMAX`) or whose residuals or resistive Jacobian entries are not finite.
+The Jacobian check was added because the earlier trace read residuals only, and a non-finite
+derivative from finite voltages would have passed it.
+
+`python3 -m nosdm.limited --corner tt --xin 0.5 --out DIR` runs the whole modulator outside
+signoff, from the modulator bench and the deck builder of the trimmed benches, with a header
+written from the corner's model sections, the library cells with integ1 from its reduced
+extraction, a held trim code (tt 14, ss_cold 6, ff_hot 25) and a `.spiceinit` of its own in DIR
+(`--models kit`, `limited` or `trace`). `--order N` shuffles the element lines of every
+subcircuit with seed N. Each run prints power from its own supply currents, swing, node range,
+shortest step, and density at 320 cycles.
+
+Only short runs have been made with these models so far: tt, xin = 0.5, reltol 1e-3 with a
+50 ns limit, 5 cycles with the limited models (1.83 s a cycle of wall time, shortest step 4.78 ps,
+farthest excursion 0.337 V) and 2 cycles through the trace wrapper (power 0.621 mW). The
+equivalence runs against the kit's models, the settings comparison at the three corners, the
+stress runs and the 320-cycle cost run have not been made, so no stop of the limited models has
+been traced yet and every bench still uses the kit's models.
