@@ -21,8 +21,8 @@ def checked_density(value, label):
 def rejection_db(tone_v, shift, resolution=RESOLUTION):
     """Input-referred supply rejection, the tone against the differential input that the density shift stands for.
 
-    A shift within the resolution reads as the resolution, so the figure never claims more than
-    the window can show.
+    The shift is a difference of two windows, so it is widened by twice the resolution, and the
+    figure is the least rejection that the runs can show.
     """
     if not isinstance(tone_v, (int, float)) or not math.isfinite(tone_v) or tone_v <= 0:
         raise MeasurementError(f"tone amplitude {tone_v!r} V is not a positive number")
@@ -30,17 +30,25 @@ def rejection_db(tone_v, shift, resolution=RESOLUTION):
         raise MeasurementError(f"density resolution {resolution!r} is not a positive number")
     if not isinstance(shift, (int, float)) or not math.isfinite(shift):
         raise MeasurementError(f"density shift {shift!r} is not a number")
-    input_shift_v = 2 * FULL_SCALE_V * max(abs(shift), resolution)
+    input_shift_v = 2 * FULL_SCALE_V * (abs(shift) + 2 * resolution)
     return 20 * math.log10(tone_v / input_shift_v)
 
 
 def alias_figures(quiet, phase_0, phase_90, tone_v=TONE_V, resolution=RESOLUTION):
+    """The 0 and 90 degree shifts from the quiet run, and the rejection of their vector sum.
+
+    A tone just off the clock frequency passes through every phase, so its alias is the vector sum
+    of the two shifts, each widened by the resolution of a difference.
+    """
     quiet = checked_density(quiet, "quiet")
     shift_0 = checked_density(phase_0, "0 degree") - quiet
     shift_90 = checked_density(phase_90, "90 degree") - quiet
-    return {"rejection_db": min(rejection_db(tone_v, shift_0, resolution), rejection_db(tone_v, shift_90, resolution)),
+    phase_db = [rejection_db(tone_v, shift, resolution) for shift in (shift_0, shift_90)]
+    vector_db = -10 * math.log10(sum(10 ** (-figure / 10) for figure in phase_db))
+    floor = rejection_db(tone_v, 0.0, resolution)
+    return {"rejection_db": vector_db, "rejection_0_db": phase_db[0], "rejection_90_db": phase_db[1],
             "density_shift_0": shift_0, "density_shift_90": shift_90,
-            "resolution_db_ceiling": rejection_db(tone_v, 0.0, resolution), "tone_v": tone_v}
+            "resolution_db_ceiling": floor - 10 * math.log10(2), "tone_v": tone_v}
 
 
 def worst_run(runs):

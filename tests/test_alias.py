@@ -11,35 +11,43 @@ def test_resolution_is_four_bits_in_the_weight_sum():
 
 
 def test_rejection_of_a_known_shift():
-    # 1e-3 of density is 2 mV differential against a 0.3 V tone
-    assert rejection_db(0.3, 1e-3) == pytest.approx(20 * math.log10(150))
-    assert rejection_db(0.3, -1e-3) == pytest.approx(43.522, abs=1e-3)
+    # 1e-3 of density, widened by two resolutions, against a 0.3 V tone
+    widened = 1e-3 + 8 / 16512
+    assert rejection_db(0.3, 1e-3) == pytest.approx(20 * math.log10(0.3 / (2 * widened)))
+    assert rejection_db(0.3, -1e-3) == pytest.approx(40.09, abs=0.01)
     assert rejection_db(0.6, 1e-3) == pytest.approx(rejection_db(0.3, 1e-3) + 20 * math.log10(2))
 
 
-def test_rejection_stops_at_the_resolution():
-    ceiling = 20 * math.log10(0.3 / (2 * 4 / 16512))
-    assert ceiling == pytest.approx(55.84, abs=0.01)
-    assert rejection_db(0.3, 0.0) == pytest.approx(ceiling)
-    assert rejection_db(0.3, 1e-5) == pytest.approx(ceiling)
-    assert rejection_db(0.3, 1e-2, resolution=1e-2) == pytest.approx(20 * math.log10(15))
+def test_a_zero_shift_reads_as_the_resolution_of_a_difference():
+    floor = 20 * math.log10(0.3 / (2 * 8 / 16512))
+    assert floor == pytest.approx(49.82, abs=0.01)
+    assert rejection_db(0.3, 0.0) == pytest.approx(floor)
+    assert rejection_db(0.3, 1e-5) < floor
+    assert rejection_db(0.3, 1e-2, resolution=1e-2) == pytest.approx(20 * math.log10(0.3 / 0.06))
+
+
+def test_quiet_runs_bound_the_vector_sum_3_db_below_one_phase():
+    figures = alias_figures(0.5, 0.5, 0.5, tone_v=0.3)
+    assert figures["rejection_db"] == pytest.approx(49.82 - 3.01, abs=0.01)
+    assert figures["resolution_db_ceiling"] == pytest.approx(figures["rejection_db"])
 
 
 @pytest.mark.parametrize("shift_0, shift_90", [(1e-3, -4e-3), (-4e-3, 1e-3)])
-def test_the_worse_phase_sets_the_figure(shift_0, shift_90):
-    figures = alias_figures(0.5, 0.5 + shift_0, 0.5 + shift_90, tone_v=0.3)
-    assert figures["rejection_db"] == pytest.approx(20 * math.log10(0.3 / 8e-3))
+def test_both_phases_add_as_vectors(shift_0, shift_90):
+    figures = alias_figures(0.5, 0.5 + shift_0, 0.5 + shift_90, tone_v=0.3, resolution=1e-9)
+    assert figures["rejection_db"] == pytest.approx(20 * math.log10(0.3 / (2 * math.hypot(1e-3, 4e-3))), abs=1e-4)
+    assert min(figures["rejection_0_db"], figures["rejection_90_db"]) == pytest.approx(20 * math.log10(0.3 / 8e-3),
+                                                                                        abs=1e-4)
     assert figures["density_shift_0"] == pytest.approx(shift_0)
     assert figures["density_shift_90"] == pytest.approx(shift_90)
     assert figures["tone_v"] == 0.3
 
 
 def test_shifts_are_taken_from_the_quiet_run():
-    figures = alias_figures(0.52, 0.52, 0.51, tone_v=0.3)
+    figures = alias_figures(0.52, 0.52, 0.51, tone_v=0.3, resolution=1e-9)
     assert figures["density_shift_0"] == 0
     assert figures["density_shift_90"] == pytest.approx(-0.01)
-    assert figures["rejection_db"] == pytest.approx(20 * math.log10(15))
-    assert figures["resolution_db_ceiling"] == pytest.approx(rejection_db(0.3, 0.0))
+    assert figures["rejection_db"] == pytest.approx(20 * math.log10(15), abs=1e-4)
 
 
 @pytest.mark.parametrize("quiet, phase_0, phase_90", [
