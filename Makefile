@@ -141,10 +141,11 @@ sndr: $(MODEL) $(if $(PARAMS),,build/extracted/integ1_reduced.spice)
 	$(if $(PARAMS),python3 -m nosdm.model --corner $(call corner_name,$(CORNER)) --code $(CODE) --params $(PARAMS),\
 	  $(if $(filter auto,$(CODE)),,SIGNOFF_CODE=$(CODE)) signoff sim $(CONFIG) model --corner $(call corner_name,$(CORNER)) --out build/sndr)
 
-# the datasheet from the last sign-off run of the models configuration, which make signoff writes
+# the datasheet from the last sign-off runs of both configurations
 datasheet:
 	@test -f build/signoff/nosdmtrim/spec/values.csv || { echo "make datasheet reads a sign-off run: run make signoff first"; exit 1; }
-	python3 -m scripts.datasheet
+	@test -f build/signoff/integ1/spec/values.csv || { echo "make datasheet reads integ1's sign-off run: run signoff run signoff/integ1.toml first"; exit 1; }
+	python3 -m scripts.datasheet --also build/signoff/integ1
 
 test: $(MODEL)
 	python3 -m pytest -q tests

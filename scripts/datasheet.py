@@ -1,4 +1,5 @@
-"""Writes doc/datasheet.md and its plots from a sign-off run of the models configuration."""
+"""Writes doc/datasheet.md and its plots from a sign-off run of the models configuration, with the rows of
+integ1's own configuration and of the crossings note in its results table."""
 
 import argparse
 import csv
@@ -130,21 +131,15 @@ def revision():
     return done.stdout.strip() if done.returncode == 0 else "an unknown commit"
 
 
-def results(records):
-    lines = ["| Row | Figure | Limit | Worst | Where | Source |", "|---|---|---|---|---|---|"]
-    for row, text, limit, way in results_table.ROWS:
-        found = [record for record in records if record["row"] == row]
-        if not found:
-            lines.append(f"| {row} | {text} | {limit} | not measured | | |")
-            continue
-        record = results_table.worst(found, way)
-        lines.append(f"| {row} | {text} | {limit} | {float(record['value']):.4g} {record['unit']} | {record['where']} "
-                     f"| {results_table.source(row, record)} |")
-    return lines
+def results(records, crossings=None):
+    if crossings is None:
+        crossings = results_table.crossings(results_table.CROSSINGS.read_text(), results_table.abouts())
+    return results_table.rows(records, crossings)
 
 
-def write(run, template, name=None):
+def write(run, template, name=None, others=()):
     records = read_values(run)
+    every = records + [record for other in others for record in read_values(other)]
     FIGURES.mkdir(parents=True, exist_ok=True)
     model_rows = [record for record in records if record["row"] == "model_sndr"]
     if not model_rows:
@@ -161,7 +156,7 @@ def write(run, template, name=None):
     text = template.read_text()
     substitutions = {
         "RUN": name or f"the sign-off run in {run} of commit {revision()}",
-        "RESULTS": "\n".join(results(records)),
+        "RESULTS": "\n".join(results(every)),
         "PICKS": "\n".join(["| Corner | Chosen code | RC-nearest code |", "|---|---|---|"]
                            + [f"| {corner} | {code} | {nearest} |" for corner, (code, nearest) in picks.items()]),
         "WORST_CORNER": worst_corner,
@@ -177,10 +172,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=Path("build/signoff/nosdmtrim"))
     parser.add_argument("--template", type=Path, default=Path("doc/datasheet.template.md"))
+    parser.add_argument("--also", type=Path, action="append", default=[], help="another sign-off run whose rows join the table")
     parser.add_argument("--name", help="how the datasheet names the run, if not by its folder and the checked-out commit")
     arguments = parser.parse_args()
     try:
-        write(arguments.run, arguments.template, arguments.name)
+        write(arguments.run, arguments.template, arguments.name, arguments.also)
     except MeasurementError as error:
         raise SystemExit(f"datasheet: {error}") from None
     print(f"wrote {OUT}")

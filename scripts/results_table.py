@@ -1,8 +1,10 @@
-"""Writes the README's table of results, each row at its worst corner, from the values.csv files of signoff runs."""
+"""Writes the README's table of results, each row at its worst corner, from the values.csv files of signoff runs
+and the committed table of the crossings."""
 
 import argparse
 import csv
 import re
+import tomllib
 from pathlib import Path
 
 # row, figure, limit text, which way is worse
@@ -43,6 +45,11 @@ def source(row, record):
     """Where a row's figure comes from: the model, the RTL, the flow, or the netlist that signoff simulated."""
     return SOURCE.get(row, record["netlist"])
 
+CROSSINGS = Path("doc/crossings.md")
+# the configurations whose rows carry the about text that the crossings table prints
+ABOUTS = (Path("signoff/nosdmtrim.limits.toml"), Path("signoff/nosdmtrim.toml"))
+CELL = re.compile(r"^([-+0-9.eE]+)(?: (\S+))?, (?:met|measured|missed|failed) ")
+
 BEGIN = "<!-- results table: written by scripts/results_table.py -->"
 END = "<!-- end of results table -->"
 
@@ -55,20 +62,84 @@ def worst(records, way):
     return pick(records, key=lambda record: float(record["value"]))
 
 
-def table(values, run):
+def abouts(paths=ABOUTS):
+    """Row names by the about text of their limits."""
+    names = {}
+    for path in paths:
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise SystemExit(f"{path}: {error.strerror}") from None
+        for entry in tomllib.loads(text).get("spec", []):
+            if "about" in entry:
+                names[entry["about"]] = entry["name"]
+    if not names:
+        raise SystemExit("no row has an about text")
+    return names
+
+
+def crossings(text, names):
+    """Each row's figures at the crossings, as (value, unit, crossing), from the crossings note's results table."""
+    lines = [line for line in text.splitlines() if line.startswith("| ")]
+    header = next((line for line in lines if line.startswith("| Row | Limit |")), None)
+    if header is None:
+        raise SystemExit("the crossings note has no results table")
+    places = [cell.strip() for cell in header.strip("|").split("|")][2:]
+    if not places:
+        raise SystemExit("the crossings table names no crossing")
+    found = {}
+    for line in lines[lines.index(header) + 1:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if set(cells[0]) <= set("-"):
+            continue
+        if len(cells) != len(places) + 2:
+            raise SystemExit(f"a crossings row has {len(cells)} cells, not {len(places) + 2}: {line}")
+        if cells[0] not in names:
+            continue
+        figures = []
+        for place, cell in zip(places, cells[2:]):
+            match = CELL.match(cell)
+            if not match:
+                raise SystemExit(f"no figure in the crossings cell {cell!r}")
+            figures.append((float(match[1]), match[2] or "", place))
+        found[names[cells[0]]] = figures
+    if not found:
+        raise SystemExit("no row of the crossings table is a row of the specification")
+    return found
+
+
+def at_crossings(figures, way):
+    """The worst figure of a row over the crossings, as text."""
+    if not figures:
+        return "not run"
+    pick = min if way == "min" else max
+    value, unit, place = pick(figures, key=lambda figure: figure[0])
+    return f"{value:.4g} {unit}, {place}".replace(" ,", ",")
+
+
+def rows(values, crossing_figures):
+    """The results table's lines, each row at its worst corner of the runs and beside it its worst crossing."""
     found = {}
     for record in values:
         found.setdefault(record["row"], []).append(record)
-    lines = [BEGIN, "", f"Each row at its worst corner, from {run}.", "",
-             "| Row | Figure | Limit | Worst | Where | Source |", "|---|---|---|---|---|---|"]
+    lines = ["| Row | Figure | Limit | Worst | Where | Source | Worst at a crossing |", "|---|---|---|---|---|---|---|"]
     for row, figure, limit, way in ROWS:
+        beside = at_crossings(crossing_figures.get(row, []), way)
         records = found.get(row, [])
         if not records:
-            lines.append(f"| {row} | {figure} | {limit} | not measured | | |")
+            lines.append(f"| {row} | {figure} | {limit} | not measured | | | {beside} |")
             continue
         record = worst(records, way)
-        lines.append(f"| {row} | {figure} | {limit} | {float(record['value']):.4g} {record['unit']} | {record['where']} | {source(row, record)} |")
-    return "\n".join(lines + ["", END])
+        lines.append(f"| {row} | {figure} | {limit} | {float(record['value']):.4g} {record['unit']} | {record['where']} "
+                     f"| {source(row, record)} | {beside} |")
+    return lines
+
+
+def table(values, run, crossing_figures):
+    caption = (f"Each row at its worst corner of {run}, the worst of both configurations, and beside it the worst "
+               "figure at any crossing of the specification's ranges (note Block benches at the crossings, "
+               "schematic with integ1 extracted).")
+    return "\n".join([BEGIN, "", caption, "", *rows(values, crossing_figures), "", END])
 
 
 def read(paths):
@@ -96,12 +167,13 @@ def main():
     parser.add_argument("values", type=Path, nargs="+", help="spec/values.csv of signoff runs")
     parser.add_argument("--run", required=True, help="which runs made the values, for the caption")
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
+    parser.add_argument("--crossings", type=Path, default=CROSSINGS, help="the crossings note with its results table")
     arguments = parser.parse_args()
     text = arguments.readme.read_text()
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
     if not pattern.search(text):
         raise SystemExit(f"{arguments.readme} has no results table markers")
-    new = table(read(arguments.values), arguments.run)
+    new = table(read(arguments.values), arguments.run, crossings(arguments.crossings.read_text(), abouts()))
     arguments.readme.write_text(pattern.sub(lambda _: new, text))
 
 

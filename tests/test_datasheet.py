@@ -31,5 +31,5 @@ def test_results_give_every_row_with_its_source():
                {"row": "model_sndr", "where": "tt", "value": "91.1", "unit": "dB", "netlist": "extracted"}]
     lines = datasheet.results(records)
     line = next(line for line in lines if line.startswith("| model_sndr |"))
-    assert "89.5 dB" in line and "ff_hot" in line and line.endswith("| model |")
+    assert "89.5 dB" in line and "ff_hot" in line and "| model | not run |" in line
     assert any(line.startswith("| swing |") and "not measured" in line for line in lines)

@@ -1,6 +1,6 @@
 import pytest
 
-from scripts.results_table import read, table, worst
+from scripts.results_table import abouts, at_crossings, crossings, read, table, worst
 
 
 def record(value, where):
@@ -21,7 +21,7 @@ def test_worst_refuses_an_unknown_direction():
 
 
 def test_table_names_the_corner_and_netlist():
-    text = table([record(0.6, "ff_hot xin=0.5"), record(1.1, "tt xin=0")], "a test run")
+    text = table([record(0.6, "ff_hot xin=0.5"), record(1.1, "tt xin=0")], "a test run", {})
     line = next(line for line in text.splitlines() if line.startswith("| swing |"))
     assert "0.6 V" in line and "ff_hot xin=0.5" in line and "schematic" in line
     assert "| psrr |" in text and "not measured" in text
@@ -60,3 +60,56 @@ def test_model_and_logic_rows_name_their_source():
     assert source("model_sndr", {"netlist": "extracted"}) == "model"
     assert source("flow_setup", {"netlist": ""}) == "flow"
     assert source("swing", {"netlist": "extracted"}) == "extracted"
+
+
+NAMES = {"Largest RC.fs error": "rc_trim", "Common-mode margin": "pm_cm_ota1", "Cycles to settle": "startup"}
+NOTE = """Some text.
+
+| Row | Limit | ss_cold | ff_wcs_hot |
+|---|---|---|---|
+| Largest RC.fs error | at most 5 | 1.731 %, met on the schematic | 4.631 %, met on the schematic |
+| Common-mode margin | at least 45 | 106.19 deg, met on the schematic | 114.22 deg, met on the schematic |
+| Cycles to settle | at most 64 | 2, met on the schematic | 1, met on the schematic |
+| Spread of something else | no limit | 20 ps, measured on the schematic (stretch) | 10 ps, measured on the schematic (stretch) |
+"""
+
+
+def test_crossings_give_each_row_its_figures_by_crossing():
+    found = crossings(NOTE, NAMES)
+    assert found["rc_trim"] == [(1.731, "%", "ss_cold"), (4.631, "%", "ff_wcs_hot")]
+    assert found["startup"] == [(2.0, "", "ss_cold"), (1.0, "", "ff_wcs_hot")]
+    assert set(found) == {"rc_trim", "pm_cm_ota1", "startup"}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_crossing_in_both_orders(order):
+    found = crossings(NOTE, NAMES)
+    assert at_crossings(found["rc_trim"][::order], "max") == "4.631 %, ff_wcs_hot"
+    assert at_crossings(found["pm_cm_ota1"][::order], "min") == "106.2 deg, ss_cold"
+    assert at_crossings(found["startup"][::order], "max") == "2, ss_cold"
+    assert at_crossings([], "max") == "not run"
+
+
+def test_the_table_puts_the_crossing_beside_the_row():
+    rc = {"row": "rc_trim", "where": "ff_hot", "value": "2.088", "unit": "%", "netlist": "schematic"}
+    line = next(line for line in table([rc], "a test run", crossings(NOTE, NAMES)).splitlines()
+                if line.startswith("| rc_trim |"))
+    assert line.endswith("| 2.088 % | ff_hot | schematic | 4.631 %, ff_wcs_hot |")
+
+
+@pytest.mark.parametrize("text", [
+    "no table here",
+    NOTE.replace("4.631 %, met", "high, met"),
+    NOTE.replace("| 4.631 %, met on the schematic |", "|"),
+    NOTE.replace("| Row | Limit | ss_cold | ff_wcs_hot |", "| Row | Limit |"),
+    NOTE.replace("Largest RC.fs error", "A row of another kind").replace("Common-mode margin", "x").replace(
+        "Cycles to settle", "y"),
+])
+def test_garbled_crossings_fail(text):
+    with pytest.raises(SystemExit):
+        crossings(text, NAMES)
+
+
+def test_the_committed_crossings_note_reads():
+    found = crossings(open("doc/crossings.md").read(), abouts())
+    assert at_crossings(found["rc_trim"], "max").endswith("ff_wcs_hot")

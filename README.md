@@ -23,8 +23,23 @@ direct term k0 = 0.219.
   code0..4 -- levelup -- trim0..4 (both banks)          bias: 5 uA bench current, vcm from the references
 ```
 
-The macro's ports are listed in the nosdmtrim datasheet, section Pins. Digital pins (clk,
-code0 to code4, bs) are at the core supply vddd and level-shifted inside the macro.
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdda | supply | 3.0 to 3.6 V | analog supply |
+| vddd | supply | 1.08 to 1.32 V | core supply of the digital pins |
+| vssa | supply | 0 V | ground |
+| clk | input | vddd | 1 MHz clock; the comparator decides on the rising edge, bs changes after the falling edge |
+| inp, inn | input | 1.65 V ± 0.5 V | differential input, full scale ±1.0 V |
+| vrefp, vrefn | input | 2.15 V, 1.15 V | DAC references; vcm is taken from their midpoint |
+| ibias | input | about 1.0 V | 5 µA bias current into the pin |
+| code0 to code4 | input | vddd | RC trim code, code0 the least significant bit, static during operation |
+| bs | output | vddd | bitstream, to be sampled on the rising edge of clk |
+
+The digital pins are level-shifted inside the macro. The trim code is written by the companion
+logic `sdm_ctrl` (note sdm_ctrl), which resets it to code 15, and is found once at production test
+by the procedure of the note Production trim.
 
 ## Results
 
@@ -63,25 +78,21 @@ Each row at its worst corner, from the clean-clone .ci/run of commit 23c4a4a (mo
 <!-- end of results table -->
 
 In the models configuration integ1 is simulated from its reduced extraction and every other block
-as a schematic, and signoff labels those runs schematic. The psrr row of the analog configuration
-(integ1 alone, extracted) is the one labelled layout.
+as a schematic, and signoff labels those runs schematic. The psrr row of integ1's own configuration
+(integ1 alone, extracted) is labelled layout. The crossings were run outside CI, with the netlists
+and trim of their own run (note Block benches at the crossings, section Runs).
 
 The whole-modulator benches (modulator, startup, power) run the part as it leaves production
-test. The modulator, power and rctrim benches first measure the model's block parameters for the
-corner's process at 27 C and 3.3 V and run the production trim on the model with the committed
-nominal table, inside each bench, and then hold that code at the corner. The startup bench runs at
-code 15, the trim register's reset value. Each modulator deck starts from the zero state, with
-the integrator outputs and summing nodes at vcm, and the DC input is a step from that state. Every
-modulator run prints, beside its rows, the peak of each differential state (x2_peak_v, and
-x2_settled_peak_v with 20 ns after each DAC edge left out), the trim code, the model's density
-for the same input, code and corner (model_density_delta is the model_agreement row), and its
-cost in seconds a cycle.
-
-The model bench (`nosdm/modelbench.py`) measures the block parameters at 27 C and 3.3 V, runs the
-production trim, measures them again at the corner, and runs the model at the chosen code for a
-2^20-cycle spectrum of a -6 dBFS tone. Its SNDR includes white and flicker noise fitted to .noise
-runs of the integrators, so every model SNDR is an estimate (notes Real-number model and
-Production trim).
+test. The modulator, power and rctrim benches first run the production trim on the model of the
+corner's process at 27 C and 3.3 V with the committed nominal table, inside each bench, and then
+hold that code at the corner. The startup bench runs at code 15, the trim register's reset value.
+Each modulator deck starts from the zero state, and the DC input is a step from that state. Every
+modulator run prints, beside its rows, the peak of each differential state, the trim code, the
+model's density for the same input, code and corner (model_agreement), and its cost in seconds a
+cycle. The model bench (`benches/model.py`) runs the production trim, measures the block
+parameters at the corner, and runs the model at the chosen code for a 2^20-cycle spectrum of a
+-6 dBFS tone. Its noise is fitted to .noise runs of the integrators, so every model SNDR is an
+estimate (notes Real-number model and Production trim).
 
 Block benches outside the locked rows, each from one `signoff sim` run on the schematic:
 
@@ -101,122 +112,6 @@ The mismatch spread of OTA1's and the comparator's offsets (`make offsets`) is i
 Mismatch spread, the block benches at the crossings of the specification's ranges
 (`make crossings`) in the note Block benches at the crossings, and the path lag of each
 integrator input and its cost in the note Path lag of the integrators, all under `doc/`.
-
-### Cost of a transistor run
-
-The whole-modulator decks run at reltol 1e-4 with a 5 ns step limit (gear, KLU), one thread each,
-because looser settings stop at clock edges (the failure note "Step collapse at clock edges").
-A tt modulator run alone on a lightly loaded machine (`make sim` at tt, xin = 0.5, on the code of
-commit 3e3c9a5) cost 3.86 s a cycle, against the aim of 2.0 s. The clean-clone `.ci/run` of commit
-23c4a4a took 71 minutes, against its 30 minute aim and 60 minute bound: 6 minutes before the
-sign-off runs (the model's build, the drawing and extraction of integ1, the tt block runs and the
-nominal table), 61 minutes for the models configuration's spec check, whose twelve long runs
-shared the eight cores (nine modulator runs at 9.4 to 10.0 s a cycle of wall time each, three
-start-up runs), and 5 minutes for its faults; integ1's configuration ran beside it. The 3,595
-transistor cycles that the locked rows ask for cost about 29 minutes of all eight cores at the
-speed of a run alone, and more with every core busy, before any block run or trim, so the aim is
-out of reach and the bound is missed by about 11 minutes. The attempts and their figures are in
-the failure note "Cost of the CI run"; each modulator run prints its own cost as
-seconds_per_cycle.
-
-## Drawn first integrator
-
-integ1 is drawn by `layout/integ1.tcl`, a Magic script that calls the kit's device generators
-(sg13_hv_pmos and sg13_hv_nmos each inside its own guard ring, rppd, cap_cmim) and wires them by
-hand-placed rules. The devices stand in rows. Sources, drains and guard-ring taps leave on Metal2
-upwards, and gates and the lower ends of resistors and capacitors leave on Metal4 downwards, into
-the channel between two rows, where each net has a Metal3 track at a 1.2 um pitch. Nets that reach more than one
-channel, and every port, also get a Metal4 trunk along the left edge, and the ports are labelled
-on their trunks.
-
-The OTA1 input pair is a cross-quad. Each input transistor is drawn as two halves of eight
-fingers (w = 18 um, l = 0.9 um), placed A B in one row and B A in the row above, with two-finger
-dummies tied to the tail at both ends of each row. The folding sinks are split into halves of 11
-fingers in the same crossed way, and the tail into two halves of 19 fingers. R_in1 and R_dac1 are
-one array of 32 segments in the order inp, dacn, dacp, inn, inn, dacp, dacn, inp, repeated four
-times, so that the input and DAC resistors of each side share their gradients, with a dummy at
-each end. The CMFB sense strings stand in blocks of p n n p on both sides of that array, again
-with dummies. The two trim banks share one array of 12 columns by 11 units. Its columns run
-p n n p three times, so the k-th column of each bank sits beside the k-th column of the other and
-both are filled in the same order. The summing nodes are the units' top plates, joined in
-TopMetal1. The cell is 249.6 um by 568.3 um (0.142 mm²), against the 0.06 to 0.08 mm² that the
-architecture estimated, mostly because of the routing channels, the guard ring round each device
-and the 14 um pitch of the MIM units. The channel tracks were first drawn at a 0.6 um pitch, in a
-cell of 249.6 um by 472.9 um, where the folding nodes' tracks ran side by side and held OTA1's
-margin to 61 degrees (failure note "OTA1 margin after extraction").
-
-![integ1 as drawn, from make layout](doc/figures/integ1_layout.png)
-
-| Change to the schematic | Reason |
-|---|---|
-| Each 2.5 Mohm CMFB sense string is 40 segments of 123 um, not 8 of 615 um | straight segments of the same length as R_in1's, at the same total |
-| The cw_ wire-load capacitors in integ1, ota1 and trimbank1 are removed | a drawn block takes its wiring from extraction |
-| The input pair, the sinks and the tail are drawn in parallel halves | cross-quad and crossed sinks; LVS merges parallel devices, so the schematic keeps one instance |
-| Bit 3's PMOS switch is drawn with fingers of 3.465 um (20.79 um against 20.8 um) | the generator's 5 nm grid; within LVS's 1% |
-
-`make layout extract` gives zero errors in the kit's KLayout deck (run on one thread, density
-rules left out) and an LVS match. `signoff run signoff/integ1.toml` in the clean-clone `.ci/run` of
-commit 23c4a4a ended SIGNOFF PASS:
-DRC, LVS, extraction (5.35 pF of wiring capacitance in all), the psrr row on the extracted cell at
-three corners with five samples each, and the planted layout fault, which LVS caught. Extraction
-is C only.
-
-| Net pair | sp, sn | outp, outn | foldp, foldn (OTA1) |
-|---|---|---|---|
-| extracted capacitance on each net, total | 381, 370 fF | 376, 368 fF | 166, 164 fF |
-| the same at the 0.6 um track pitch | 439, 432 fF | 441, 432 fF | 275, 262 fF |
-
-At the 0.6 um pitch the largest shares were couplings between the two halves, whose channel
-tracks ran side by side (sp to sn 123 fF, foldp to foldn 104 fF). At 1.2 um sp to sn is 83 fF and
-foldp to foldn no longer among the largest couplings.
-
-Figures of the first drawn integ1 (0.6 um track pitch) against the schematic of the same
-netlists (integ1 without wire loads, `--schematic`), each from one `signoff sim` run of the models
-configuration made for this comparison (runs named BENCH_ext_CORNER and BENCH_sch_CORNER); the
-present cell's figures follow below:
-
-| Bench | Figure | tt, extracted / schematic | ss_cold | ff_hot |
-|---|---|---|---|---|
-| loopgain | OTA1 differential phase margin (pm_dm1) | 61.58 / 70.31 deg | 61.14 / 69.34 deg | 62.14 / 71.30 deg |
-| loopgain | OTA1 differential unity-gain frequency | 41.1 / 77.1 MHz | 47.8 / 89.3 MHz | 34.8 / 65.2 MHz |
-| loopgain | OTA1 common-mode phase margin (pm_cm1) | 125.67 / 103.07 deg | 115.34 / 95.47 deg | 110.49 / 116.77 deg |
-| loopgain | OTA1 common-mode unity-gain frequency | 2.10 / 8.38 MHz | 3.45 / 10.65 MHz | 0.82 / 5.88 MHz |
-| loopgain | OTA2 margins, differential and common mode | 88.16, 91.65 / 88.16, 91.81 deg | 88.09, 108.13 / 88.09, 108.12 deg | 87.27, 79.22 / 87.27, 79.48 deg |
-| rctrim | code chosen at 27 C, 3.3 V | 13 / 14 | 5 / 6 | 25 / 26 |
-| rctrim | worst RC·fs error at that code (rc_trim) | 2.383 / 0.893 % | 3.044 / 0.945 % | 2.596 / 2.892 % |
-| rctrim | RC·fs error of in1 and in2 at that code | 0.451, -2.282 / -0.893, -0.250 % | 0.161, -2.939 / -0.945, -0.516 % | 2.588, 1.208 / 1.936, 2.892 % |
-| rctrim | RC·fs error at code 15 (rc_before_trim) | 3.145 / 1.784 % | 22.965 / 21.292 % | 15.712 / 16.431 % |
-| rctrim | lag of the in1 and dac1 paths | 19.96, 20.74 / 16.79, 16.79 ns | 18.76, 19.58 / 15.74, 15.74 ns | 22.34, 23.10 / 19.15, 19.15 ns |
-| psrr | least supply rejection of 5 samples | 88.02 / 81.51 dB | 87.11 / 93.24 dB | 88.84 / 97.60 dB |
-
-The extracted psrr figures of that table are those of integ1's sign-off run on the first cell. In the
-schematic run at tt, samples 3 and 4 settled at an operating point with x1 at 0.05 V and the
-servo's DAC offset near 100 V, so their 81.5 dB is no measurement of the integrator. Every
-extracted sample settled with its DAC offset within 1.5 mV and x1's common mode within 15 mV of
-1.65 V.
-
-In that first cell extraction roughly halved OTA1's differential unity-gain frequency and took 8
-to 9 degrees from its differential margin, which stayed above the 55 degree limit but below the
-plan's 65 degree target (failure note "OTA1 margin after extraction"). Integrator 1's time
-constants came out 0.9 to 1.4% longer than on the schematic (code 15, before trim), from the wiring
-capacitance across the integrating capacitors and the slower OTA, and the extracted supply
-rejection was 87.1 to 88.9 dB over all 15 samples, with a spread of 0.1 dB at each corner, so it
-was set by an asymmetry of the drawn cell, not by mismatch.
-
-The present cell, with its channel tracks at 1.2 um, gave these figures in the clean-clone
-`.ci/run` of commit 23c4a4a (integ1 extracted; loopgain and rctrim from the models configuration,
-the supply rejection from integ1's own configuration, five samples a corner):
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| OTA1 differential phase margin, unity-gain frequency | 66.85 deg, 49.3 MHz | 66.27 deg, 57.1 MHz | 67.51 deg, 41.7 MHz |
-| OTA1 common-mode phase margin, crossing | 115.63 deg, 3.60 MHz | 106.19 deg, 4.84 MHz | 125.83 deg, 1.03 MHz |
-| code chosen by the production trim, worst RC·fs error there (rc_trim) | 14, 1.601 % | 6, 1.731 % | 25, 2.088 % |
-| worst RC·fs error at code 15 (rc_before_trim) | 2.899 % | 22.701 % | 15.606 % |
-| supply rejection, least and most of five samples | 97.32, 97.78 dB | 86.17, 97.01 dB | 98.37, 98.59 dB |
-
-The modulator, startup and power benches simulate the extracted integ1 too, and their figures in
-the results table above come from it.
 
 ## Use
 
@@ -241,7 +136,7 @@ Every target that simulates integ1 draws it first when `build/layout` holds no l
 | `make crossings` | The block benches at the crossings of the specification's ranges beyond the locked corners. |
 | `make model` | Builds the real-number model of the loop with Verilator into `build/model`. |
 | `make sndr CORNER=ss CODE=auto` | Runs the model bench at the corner: its block parameters, the production trim's code (or a held one with `CODE=12`), and a 2^20-cycle spectrum of a -6 dBFS tone, printing SNDR, SNR and in-band noise, a .noise estimate. `make sndr CODE=15 PARAMS=FILE` runs the model alone on a parameter file. |
-| `make datasheet` | Writes `doc/datasheet.md` and its plots from the last `make signoff` run (`scripts/datasheet.py`, template `doc/datasheet.template.md`). |
+| `make datasheet` | Writes `doc/datasheet.md` and its plots from the last sign-off runs of both configurations and the crossings note (`scripts/datasheet.py`, template `doc/datasheet.template.md`). |
 | `make alias CORNER=tt` | The supply tone at the clock frequency at 0 and 90 degrees against a quiet run, three modulator runs side by side, outside CI (note Swing and settings runs). |
 | `make signoff` | The whole sign-off of the models configuration. |
 | `make logic` | The reset test of `sdm_ctrl` in Icarus, then its self-checking testbench around the model in Verilator. `LOGIC_MODEL=FILES` builds it against other model sources. |
@@ -256,23 +151,69 @@ benches at the crossings and Swing and settings runs under `doc/`.
 The project needs the sign-off command `signoff`, installed on the machine. `signoff run
 signoff/nosdmtrim.toml` runs every bench at the typical, slow-cold and fast-hot corners and holds
 each figure to the specification's limits, which the project copies unchanged into
-`signoff/nosdmtrim.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed is listed in `signoff/pending`, each with its reason.
+`signoff/nosdmtrim.limits.toml`. `signoff run signoff/integ1.toml` checks the drawn integ1 (DRC,
+LVS, extraction and its supply rejection). Only a run whose last line is SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each with its
+reason.
 
-`.ci/run` installs the Python packages that the project uses (numpy, scipy, matplotlib, pytest),
-builds the model with Verilator beside drawing and extracting integ1 (`make layout extract`), runs
-the block parameter bench at tt, then `make test` beside the trim's nominal table built again from
-those block runs, then `signoff run signoff/nosdmtrim.toml` (which compares the rebuilt table with
-the committed one) beside `signoff run signoff/integ1.toml`. It writes the datasheet from the
-models run (`make datasheet`), prints `signoff/pending`, and ends with its own run time in minutes.
+`.ci/run` installs the packages that the project uses, builds the model beside drawing and
+extracting integ1, runs the block parameter bench at tt, then `make test` beside the trim's
+nominal table built again from those block runs, then both sign-off configurations (the models
+configuration compares the rebuilt table with the committed one). It writes the datasheet, prints
+`signoff/pending`, and ends with its wall and CPU minutes. Its job counts follow the CPUs that it
+may use.
+
+### Cost of a run
+
+{COST}
+
+## Drawn first integrator
+
+integ1 is drawn by `layout/integ1.tcl`, a Magic script that calls the kit's device generators
+(sg13_hv_pmos and sg13_hv_nmos each inside its own guard ring, rppd, cap_cmim) and wires them by
+hand-placed rules. The devices stand in rows. Sources, drains and guard-ring taps leave on Metal2
+upwards, and gates and the lower ends of resistors and capacitors leave on Metal4 downwards, into
+the channel between two rows, where each net has a Metal3 track at a 1.2 um pitch. Nets that reach more than one
+channel, and every port, also get a Metal4 trunk along the left edge, and the ports are labelled
+on their trunks.
+
+The OTA1 input pair is a cross-quad. Each input transistor is drawn as two halves of eight
+fingers (w = 18 um, l = 0.9 um), placed A B in one row and B A in the row above, with two-finger
+dummies tied to the tail at both ends of each row. The folding sinks are split into halves of 11
+fingers in the same crossed way, and the tail into two halves of 19 fingers. R_in1 and R_dac1 are
+one array of 32 segments in the order inp, dacn, dacp, inn, inn, dacp, dacn, inp, repeated four
+times, so that the input and DAC resistors of each side share their gradients, with a dummy at
+each end. The CMFB sense strings stand in blocks of p n n p on both sides of that array, again
+with dummies. The two trim banks share one array of 12 columns by 11 units. Its columns run
+p n n p three times, so the k-th column of each bank sits beside the k-th column of the other and
+both are filled in the same order. The summing nodes are the units' top plates, joined in
+TopMetal1. The cell is 249.6 um by 568.3 um (0.142 mm²), against the 0.06 to 0.08 mm² that the
+architecture estimated, mostly because of the routing channels, the guard ring round each device
+and the 14 um pitch of the MIM units.
+
+![integ1 as drawn, from make layout](doc/figures/integ1_layout.png)
+
+| Change to the schematic | Reason |
+|---|---|
+| Each 2.5 Mohm CMFB sense string is 40 segments of 123 um, not 8 of 615 um | straight segments of the same length as R_in1's, at the same total |
+| The cw_ wire-load capacitors in integ1, ota1 and trimbank1 are removed | a drawn block takes its wiring from extraction |
+| The input pair, the sinks and the tail are drawn in parallel halves | cross-quad and crossed sinks; LVS merges parallel devices, so the schematic keeps one instance |
+| Bit 3's PMOS switch is drawn with fingers of 3.465 um (20.79 um against 20.8 um) | the generator's 5 nm grid; within LVS's 1% |
+
+`make layout extract` runs the kit's KLayout deck (on one thread, density rules left out), LVS
+and a C-only extraction. `signoff run signoff/integ1.toml` checks DRC, LVS, extraction, the psrr
+row on the extracted cell at three corners with five samples each, and a planted layout fault,
+which LVS must catch. The note OTA1 margin after extraction gives the extracted capacitance of the
+sensitive nets and the first cell's figures against its schematic.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit for each block, with the reason for each size beside the device |
-| `benches/` | ngspice decks for the sign-off rows |
-| `nosdm/` | measurement scripts of the benches (bit density, start-up, loop gain, RC trim) |
+| `benches/` | ngspice decks of the sign-off rows, and the runners of the benches that need more than one run |
+| `nosdm/` | the benches' measurements (bit density, start-up, loop gain, RC trim), the model's runner and the production trim |
+| `devices/` | patches that add Newton limiting to the kit's PSP and r3_cmc sources, for runs outside the sign-off |
 | `signoff/` | sign-off configuration, the copied limits and the pending list |
 | `scripts/` | generators of the README's results table, the plots in `doc/figures` and the sweep tables |
 | `layout/` | the Magic script that draws integ1, and the GDS fix-up that follows it |
@@ -281,11 +222,9 @@ models run (`make datasheet`), prints `signoff/pending`, and ends with its own r
 | `flow/` | the ORFS settings, constraints and run script of `sdm_ctrl` |
 | `model/` | the real-number SystemVerilog model and its Verilator testbench |
 | `tests/` | tests of the measurement scripts, the segmented resistor model and the real-number model |
-| `doc/` | datasheet, design review, mismatch and crossing results, and notes on design failures |
+| `doc/` | datasheet, design review, mismatch, crossing and sweep results, and notes on design failures under `doc/failures` |
 
-## Not built yet
+## Open items
 
 Every part of the specification is built. What is still open stands in `signoff/pending` with its
-reason: the alias row, which runs outside CI because of its cost, and the run cost, whose 60 minute
-bound CI misses by about 11 minutes (failure note "Cost of the CI run").
-
+reason, and `make pending` prints it.

@@ -54,9 +54,12 @@ the code whose RC lies nearest design, from {RUN}.
 
 ## Performance
 
-Each row at its worst corner, from {RUN}. Model rows come from the real-number model on block
-parameters measured at the same corner, and their noise is an estimate from .noise densities.
-Transistor rows name the netlist that was simulated. The first integrator is drawn and simulated
+Each row at its worst corner, from {RUN} and the same run of integ1's own configuration, which
+simulates the extracted integ1 alone for the supply rejection. Beside each row stands its worst
+figure at the crossings of the specification's ranges, from the note Block benches at the
+crossings. Model rows come from the real-number model on block parameters measured at the same
+corner, and their noise is an estimate from .noise densities. Transistor rows name the netlist
+that was simulated. The first integrator is drawn and simulated
 from its extracted netlist, and the other blocks are schematics with estimated wire loads.
 
 {RESULTS}

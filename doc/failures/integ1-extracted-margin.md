@@ -34,3 +34,49 @@ reach their trunks along Metal3 channel tracks that the left-edge assignment put
 track pitch in every channel. The folding nodes lose 110 fF each, the summing nodes 58 fF, and the
 cell grows from 249.6 by 472.9 um to 249.6 by 568.3 um, as the channels are taller. It is the
 drawn cell from this change on; its margin and rejection at every corner are in the sign-off run.
+
+## First cell against its schematic
+
+Figures of the first drawn integ1 (0.6 um track pitch) against the schematic of the same
+netlists (integ1 without wire loads, `--schematic`), each from one `signoff sim` run of the models
+configuration made for this comparison (runs named BENCH_ext_CORNER and BENCH_sch_CORNER). They
+are superseded by the present cell, whose figures are in the nosdmtrim datasheet, section Performance.
+
+| Bench | Figure | tt, extracted / schematic | ss_cold | ff_hot |
+|---|---|---|---|---|
+| loopgain | OTA1 differential phase margin (pm_dm1) | 61.58 / 70.31 deg | 61.14 / 69.34 deg | 62.14 / 71.30 deg |
+| loopgain | OTA1 differential unity-gain frequency | 41.1 / 77.1 MHz | 47.8 / 89.3 MHz | 34.8 / 65.2 MHz |
+| loopgain | OTA1 common-mode phase margin (pm_cm1) | 125.67 / 103.07 deg | 115.34 / 95.47 deg | 110.49 / 116.77 deg |
+| loopgain | OTA1 common-mode unity-gain frequency | 2.10 / 8.38 MHz | 3.45 / 10.65 MHz | 0.82 / 5.88 MHz |
+| loopgain | OTA2 margins, differential and common mode | 88.16, 91.65 / 88.16, 91.81 deg | 88.09, 108.13 / 88.09, 108.12 deg | 87.27, 79.22 / 87.27, 79.48 deg |
+| rctrim | code chosen at 27 C, 3.3 V | 13 / 14 | 5 / 6 | 25 / 26 |
+| rctrim | worst RC·fs error at that code (rc_trim) | 2.383 / 0.893 % | 3.044 / 0.945 % | 2.596 / 2.892 % |
+| rctrim | RC·fs error of in1 and in2 at that code | 0.451, -2.282 / -0.893, -0.250 % | 0.161, -2.939 / -0.945, -0.516 % | 2.588, 1.208 / 1.936, 2.892 % |
+| rctrim | RC·fs error at code 15 (rc_before_trim) | 3.145 / 1.784 % | 22.965 / 21.292 % | 15.712 / 16.431 % |
+| rctrim | lag of the in1 and dac1 paths | 19.96, 20.74 / 16.79, 16.79 ns | 18.76, 19.58 / 15.74, 15.74 ns | 22.34, 23.10 / 19.15, 19.15 ns |
+| psrr | least supply rejection of 5 samples | 88.02 / 81.51 dB | 87.11 / 93.24 dB | 88.84 / 97.60 dB |
+
+The extracted psrr figures of that table are those of integ1's sign-off run on the first cell. In the
+schematic run at tt, samples 3 and 4 settled at an operating point with x1 at 0.05 V and the
+servo's DAC offset near 100 V, so their 81.5 dB is no measurement of the integrator. Every
+extracted sample settled with its DAC offset within 1.5 mV and x1's common mode within 15 mV of
+1.65 V.
+
+In that first cell extraction roughly halved OTA1's differential unity-gain frequency and took 8
+to 9 degrees from its differential margin, which stayed above the 55 degree limit but below the
+plan's 65 degree target (failure note "OTA1 margin after extraction"). Integrator 1's time
+constants came out 0.9 to 1.4% longer than on the schematic (code 15, before trim), from the wiring
+capacitance across the integrating capacitors and the slower OTA, and the extracted supply
+rejection was 87.1 to 88.9 dB over all 15 samples, with a spread of 0.1 dB at each corner, so it
+was set by an asymmetry of the drawn cell, not by mismatch.
+
+The table of extracted capacitance at both track pitches:
+
+| Net pair | sp, sn | outp, outn | foldp, foldn (OTA1) |
+|---|---|---|---|
+| extracted capacitance on each net, total | 381, 370 fF | 376, 368 fF | 166, 164 fF |
+| the same at the 0.6 um track pitch | 439, 432 fF | 441, 432 fF | 275, 262 fF |
+
+At the 0.6 um pitch the largest shares were couplings between the two halves, whose channel
+tracks ran side by side (sp to sn 123 fF, foldp to foldn 104 fF). At 1.2 um sp to sn is 83 fF and
+foldp to foldn no longer among the largest couplings.
