@@ -15,13 +15,18 @@ model carries each path's lag.
 | in2 | 18.9 ns | 17.7 ns | 20.6 ns | 19.2 ns | 23.9 ns | 22.3 ns |
 | dac2 | 17.8 ns | 16.6 ns | 19.6 ns | 18.2 ns | 23.0 ns | 21.4 ns |
 
-"Before" is the netlist with OTA2 as a scaled copy of OTA1 and a bare C_k, "after" the present one.
-Each figure comes from one `signoff sim` run of the rctrim bench on the schematic at the code
-that the bench chooses (6, 14 and 26). integ1 is the same in both.
+"Before" is the netlist with OTA2 as a scaled copy of OTA1 and a bare C_k, "after" the netlist
+recorded in commit 10ef579. Each figure comes from one `signoff sim signoff/nosdmtrim.toml rctrim --corner
+CORNER` run on the schematic at the code that the bench chose (6, 14 and 26), with integ1 as a
+schematic in both. The table is superseded by the drawn integ1, whose extracted wiring adds 2.4 to
+3.5 ns to integrator 1's paths at tt. `make rctrim CORNER=tt` at commit 7b98237 (integ1 extracted, code
+14) gave 19.33 ns for in1, 20.40 ns for dac1, 19.24 ns for in2 and 18.23 ns for dac2. The rctrim
+bench prints every path's lag at each corner in every sign-off run.
 
 ## Where it comes from
 
-The rctrim deck of the present netlist was rerun at tt in two bench-only copies, one with every
+The rctrim deck of the netlist of commit 10ef579 (integ1 as a schematic) was rerun at tt in two
+bench-only copies, one with every
 rppd replaced by an ideal resistor of the same value (no line capacitance), and one with both
 OTAs replaced by ideal amplifiers with a gain of 5000. With both changes the lag falls to
 -0.1 to -0.5 ns, and the two parts add up to the full figure within about 1 ns.
@@ -52,7 +57,8 @@ model.
 integrator 2 scaled by 0.5) exactly between the decision and the DAC edge, with each path's lag as
 a first-order lowpass, which leaves the same charge deficit after an edge as a delay. It prints the
 SQNR of a -6 dBFS tone at 107 Hz over 1 kHz and the mean PSD between 20 and 100 kHz, from
-2^16 cycles. These are model figures.
+2^16 cycles. These are model figures, recorded in commit 10ef579 on the lags of the table above. The
+extracted integ1's lags of 19 to 20 ns lie between the rows for 10 and 30 ns, and were not run.
 
 | Case (lags of in1, dac1, in2, dac2, k0) | SQNR | 20 to 100 kHz figure, against no lag |
 |---|---|---|

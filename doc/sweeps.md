@@ -5,7 +5,10 @@ modulator bench, or of the alias bench for the supply tone, on transistors with 
 reduced extraction and every other block a schematic, 320 cycles from the zero state, on a machine
 shared with other runs. The modulator figures are taken from the tables that
 `scripts/modulator_runs.py` writes for each target, and the alias figures from the line that
-`signoff sim` prints. In every run no
+`signoff sim` prints. Each section names the commit of its runs. The settings check, the untrimmed
+part and the swing sweep ran on integ1 with 0.6 um channel tracks (before commit 9213618) and the
+nominal table of that time, which picked code 13 at tt where the present design picks 14, so
+their tables are superseded and stand as the record of those runs. In every run no
 inner net went more than 0.38 V beyond a rail and no step fell below 0.25 ps, so each run stayed
 physical.
 
@@ -14,7 +17,8 @@ physical.
 `make settings-check` runs the modulator at tt, xin = 0.5, once with the sign-off settings
 (reltol 1e-4, 5 ns step limit) and once with reltol 1e-4 and a 2 ns step limit. The weighted
 density agrees exactly, well within one bit's weight (128/16512, or 0.0078), and the swing
-margins differ by 5.8 mV, within 20 mV.
+margins differ by 5.8 mV, within 20 mV. The runs of `make settings-check` were
+recorded in commit 912eb9d, on the netlists of that commit.
 
 | Settings | Code | Density | density_error | swing_margin_v | x1_peak_v | x2_peak_v | x2_settled_peak_v | Shortest step | Seconds a cycle |
 |---|---|---|---|---|---|---|---|---|---|
@@ -24,7 +28,8 @@ margins differ by 5.8 mV, within 20 mV.
 ## Untrimmed part
 
 `make untrimmed` runs the part at code 15, the trim register's reset value, at xin = 0.5. Both
-runs keep the function and swing limits of the trimmed part.
+runs keep the function and swing limits of the trimmed part. The runs of `make untrimmed` were
+recorded in commit 912eb9d, on the netlists of that commit.
 
 | Corner | density_error | swing_margin_v | x1_peak_v | x2_peak_v | x2_settled_peak_v | junction_excursion_v | Shortest step | Seconds a cycle |
 |---|---|---|---|---|---|---|---|---|
@@ -37,6 +42,7 @@ runs keep the function and swing limits of the trimmed part.
 run keeps its density within 0.015 and its outputs 0.5 V from the rails. At 0.9 of full scale OTA2's
 outputs come close to their limit at tt, where x2 reaches 2.17 V differential and leaves 0.54 V of
 margin. These runs shared the machine with the sign-off run, so their seconds a cycle are high.
+The runs of `make swing-sweep` were recorded in commit 6eb9cb0, on the netlists of that commit.
 
 | Corner | xin | Code | density_error | swing_margin_v | x1_peak_v | x2_peak_v | x2_settled_peak_v | Shortest step | Seconds a cycle |
 |---|---|---|---|---|---|---|---|---|---|

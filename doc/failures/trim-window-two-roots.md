@@ -15,3 +15,13 @@ band differences. At code 15 the slow part's bands lie +0.63, +0.50, +0.73 and +
 5 and 6, because the bands tilt against RC in different ways. The same parameters then chose code
 6 against the RC-nearest 5, and the tt and ff processes their RC-nearest codes (note Production
 trim).
+
+## Runs
+
+The figures above come from `make trim CORNER=ss` on the model with the ss process's block
+parameters, on the single-window search of commit 793a554 and on the four-band search of commit
+140c71a. Both runs predate the drawn integ1 with 1.2 um channel tracks (commit 9213618), the
+committed nominal table of the present blocks and the cheaper search with three codes in its fine
+pass, so their distances are superseded. The mechanism stands. The codes that the present search
+picks at each corner are in the nosdmtrim datasheet, section Trim.
+
