@@ -78,8 +78,7 @@ proc bounds {list} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# Generate a device into the top cell, then read its own geometry back, so that the wiring
-# follows the generator whatever its version does with spacing.
+# read the generated device back, so that the wiring follows the generator's own spacing
 proc generate {name device params x y} {
     global top
     load $top
@@ -122,8 +121,7 @@ proc drop {net x ytop ybottom} {
 # MOS: even stripes on net a (the outer ones when nf is even), odd stripes on b
 proc mos {name device w l nf a b g bulk x y} {
     set kind [expr {[string match *pmos $device] ? "p" : "n"}]
-    # Gate contacts top and bottom (thick oxide wants the pSD round both), no Metal2 on the
-    # gates, and Metal2 on the middle half of each stripe only, clear of the gate via below.
+    # gate contacts at both ends, because thick oxide wants pSD round both
     set params [list w $w l $l nf $nf guard 1 topc 1 botc 1 conn_gates 1 \
         viasrc 50 viadrn 50 viagate 0 full_metal 1]
     lassign [generate $name $device $params $x $y] placed rects
@@ -191,8 +189,7 @@ proc res {name l topnet bottomnet x y} {
     return [expr {[lindex $placed 2] - [lindex $placed 0]}]
 }
 
-# A MIM unit whose bottom plate is tapped below its left corner and whose top plate reaches
-# a TopVia1 island beyond its right edge, for a lone capacitor in a row.
+# lone MIM unit in a row
 proc mim {name size topnet bottomnet x y} {
     lassign [generate $name cap_cmim [list w $size l $size] $x $y] placed rects
     lassign $placed x1 y1 x2 y2
@@ -216,8 +213,7 @@ proc mim {name size topnet bottomnet x y} {
     return [expr {$island + 1.0 - $x1}]
 }
 
-# Both trim banks in one array. Columns run p n n p p n n p p n n p, so the k-th column of
-# each bank sits beside the other's, and each bank is filled in the same snake order.
+# both trim banks, columns interleaved p n n p
 proc caparray {x y} {
     global trimunits
     set pitch 14.0
@@ -465,9 +461,8 @@ proc place_rows {rowlist origins gap} {
     }
 }
 
-# track assignment: one Metal3 track per net and channel, shared along x where nets do not overlap
-# pitch 1.2 um: 0.9 um between 0.3 um tracks; at 0.6 um the folding nodes' tracks, side by side across
-# the rows, coupled 104 fF and held OTA1's margin to 61 deg (note OTA1 margin after extraction)
+# track assignment, one Metal3 track per net and channel
+# the wide pitch keeps the folding nodes' parallel tracks off OTA1's phase margin
 set pitch 1.2
 set margin 1.0
 

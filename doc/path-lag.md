@@ -25,7 +25,7 @@ bench prints every path's lag at each corner in every sign-off run.
 
 ## Where it comes from
 
-The rctrim deck of the netlist of commit 10ef579 (integ1 as a schematic) was rerun at tt in two
+The rctrim deck of the netlist recorded in commit 10ef579 (integ1 as a schematic) was rerun at tt in two
 bench-only copies, one with every
 rppd replaced by an ideal resistor of the same value (no line capacitance), and one with both
 OTAs replaced by ideal amplifiers with a gain of 5000. With both changes the lag falls to
