@@ -34,6 +34,9 @@ logic bench and the flow add the rest. In the caf6060 run the models configurati
 | the block run's DAC delays at a 1 ns step limit | 45.5 to 6.6 s for the edges deck under load; delays within 0.8 ps at tt and 1.3 ps at ss_cold | yes |
 | the edges bench itself at 1 ns | the skews of the ten ss_cold samples moved by up to 5 ps, at 200 ps by up to 2 ps | no |
 | the tt block runs during the model's build, the tests beside the nominal table | what comes before the sign-off run: 8.5 to 6.2 minutes | yes |
+| the production trim inside each bench on the integrator and DAC edge block runs alone, a fine pass of three codes at 2^18 cycles | `make rctrim CORNER=tt` at commit 7b98237: 112 s of CPU against 211 s, the same code 14 and the same figures | yes |
+| a coarse pass at 2^14 cycles | the 107 Hz tone is not resolved from DC | no |
+| PSP and r3_cmc built with Newton limiting under the kit's module names, loaded through the sign-off configuration | signoff's own .spiceinit loads the kit's OSDI files before any entry of the configuration, and ngspice binds a model card to the first module of a name (an r3_cmc with doubled body current loaded after the kit's gave the kit's current), so the sign-off runs cannot use them | no: tool, and the limited models serve only the project's own targets outside the sign-off |
 
 ## State
 
