@@ -13,7 +13,8 @@ vddd vddd 0 {vddd}
 ibias vdda ibias 5u
 .include sdm_drive.inc
 
-.tran 250n 202u 0 5n uic
+* 140 cycles, the last bit sampled at 140.75 us
+.tran 250n 142u 0 5n uic
 
 .control
 save v(ffq) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)

@@ -6,7 +6,9 @@ from .density import FIRST_EDGE, PERIOD, register_bits
 from .waves import MeasurementError, read_columns, sample
 
 RAMP_END = 10e-6
-CYCLES = 200
+# The row allows 64 cycles, counted from cycle 9 at the ramp's end, and the last count needs its
+# 64-bit window after it. Three cycles more let a settle just past the limit print its count.
+CYCLES = 140
 WINDOW = 64
 COMMON_MODE_TOLERANCE = 0.05
 DENSITY_TOLERANCE = 0.05
