@@ -4,8 +4,9 @@ XIN ?= 0.5
 VDD ?=
 TEMP ?=
 CODE ?=
-JOBS ?= 8
-SWEEP_JOBS ?= 2
+# sign-off and sweep runs side by side, one for each CPU the process may use unless given
+JOBS ?= $(shell nproc)
+SWEEP_JOBS ?= $(shell nproc)
 CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot
 CROSSING_BENCHES ?= loopgain rctrim psrr comparator dac levelup edges startup
 TRIM_SOURCE ?= model
