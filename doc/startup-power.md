@@ -1,0 +1,50 @@
+# Start-up and power benches
+
+Both benches run the whole modulator on transistors, with integ1 from its reduced extraction, at
+the sign-off settings of the modulator runs. Their length is set by what the row needs, because
+every cycle costs about 4 s of CPU.
+
+## Start-up
+
+The start-up bench (`benches/startup.sp`) ramps vdda and both references from zero over 10 us,
+while the core supply and the clock run from the start, and holds the trim register's reset code
+15. `nosdm/settle.py` samples the bit register and both integrators' common modes once a cycle.
+The settle count starts at cycle 9, the first rising clock edge after 90% of the ramp, and ends
+at the first cycle from which both common modes stay within 50 mV of vcm and the next 64 bits
+average one half within 0.05.
+
+The startup row allows 64 cycles. A count of 64 needs its 64-bit window after it, so the record
+must hold 9 + 64 + 64 = 137 cycles. The bench records 140 cycles and runs to 142 us. The three
+extra cycles let a settle of 65 to 67 cycles print its count, which fails the row. A later settle,
+or a record that never settles, stops the measurement with an error, which fails the row as well,
+and a record cut short is refused in the same way.
+
+| Corner | Settle, cycles | CPU of the run |
+|---|---|---|
+| tt | 1 | 610 s |
+| ss_cold | 2 | 647 s |
+| ff_hot | 1 | 611 s |
+
+These runs were made at commit 48fa288 with `signoff sim signoff/nosdmtrim.toml startup --corner
+CORNER` (the command of `make startup`), the three corners side by side. The worst corner is ss_cold at
+2 cycles, as in the 200-cycle record that the bench used before. At about 4.4 s of CPU a cycle, the
+shorter record saves about 4.4 CPU minutes a corner.
+
+## Power
+
+The power bench (`benches/power.sp`) runs the part at the code that the production trim picks for
+the corner, with a DC input of zero, from an operating point with the integrators and summing
+nodes held at vcm. It lets the loop settle for 16 cycles and then averages the power drawn from
+vdda, vrefp, vrefn and vddd over 32 whole cycles, from 16.5 to 48.5 us. The start-up bench settles
+in at most 2 cycles from a supply ramp, so 16 cycles from an operating point leave a wide margin.
+The bias current sets the figure, so the average needs few cycles.
+
+| Window | power_mw | references_uw | CPU of the bench |
+|---|---|---|---|
+| 20 cycles of settling, 80 averaged (100.5 us) | 0.622191 | 3.3339 | 460 s |
+| 16 cycles of settling, 32 averaged (48.5 us) | 0.622191 | 3.3338 | 267 s |
+
+Both runs were made at tt with `signoff sim signoff/nosdmtrim.toml power --corner tt` (the
+command of `make power`), the first on commit 24028dc and the second on this bench. They agree to
+within 1 nW, against the row's margin of 0.278 mW (limit 0.9 mW). The bench's CPU includes its
+production trim, which it prints as trim_cpu_s (93 s in the second run).
