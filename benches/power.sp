@@ -15,8 +15,9 @@ ibias vdda ibias 5u
 .ic v(xdut.xi1.sp)=1.65 v(xdut.xi1.sn)=1.65 v(xdut.xi2.sp)=1.65 v(xdut.xi2.sn)=1.65
 .ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.qr)=0 v(xdut.qrb)={vdd}
 
-* 16 cycles to settle from the operating point, then 32 whole cycles averaged
-.tran 250n 48.5u 0 5n
+* 8 cycles to settle from the operating point, four times the worst start-up from a supply ramp,
+* then 16 whole cycles averaged, which gave the power of 80 within 6 nW at tt
+.tran 250n 24.5u 0 5n
 
 .control
 save i(vdda) i(vrefp) i(vrefn) i(vddd) v(vdda) v(vrefp) v(vrefn) v(vddd)
@@ -25,11 +26,11 @@ let vdda_draw = -v(vdda) * i(vdda)
 let vrefp_draw = -v(vrefp) * i(vrefp)
 let vrefn_draw = -v(vrefn) * i(vrefn)
 let vddd_draw = -v(vddd) * i(vddd)
-meas tran vdda_power avg vdda_draw from=16.5u to=48.5u
-meas tran vrefp_power avg vrefp_draw from=16.5u to=48.5u
-meas tran vrefn_power avg vrefn_draw from=16.5u to=48.5u
-meas tran vddd_power avg vddd_draw from=16.5u to=48.5u
-meas tran vdda_level avg v(vdda) from=16.5u to=48.5u
+meas tran vdda_power avg vdda_draw from=8.5u to=24.5u
+meas tran vrefp_power avg vrefp_draw from=8.5u to=24.5u
+meas tran vrefn_power avg vrefn_draw from=8.5u to=24.5u
+meas tran vddd_power avg vddd_draw from=8.5u to=24.5u
+meas tran vdda_level avg v(vdda) from=8.5u to=24.5u
 let power_mw = 1000 * (vdda_power + vrefp_power + vrefn_power + vddd_power)
 let vdda_ua = 1e6 * vdda_power / vdda_level
 let references_uw = 1e6 * (vrefp_power + vrefn_power)

@@ -121,5 +121,5 @@ def test_power_averages_whole_cycles_up_to_the_end_of_the_run():
     low, high = windows.pop()
     edges = [(value * 1e-6 - FIRST_EDGE) / PERIOD for value in (low, high)]
     assert all(edge == pytest.approx(round(edge)) for edge in edges)
-    assert round(edges[1] - edges[0]) == 32 and round(edges[0]) == 16
+    assert round(edges[1] - edges[0]) == 16 and round(edges[0]) == 8
     assert high * 1e-6 == pytest.approx(stop_time("power.sp"))

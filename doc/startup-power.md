@@ -34,17 +34,21 @@ shorter record saves about 4.4 CPU minutes a corner.
 
 The power bench (`benches/power.sp`) runs the part at the code that the production trim picks for
 the corner, with a DC input of zero, from an operating point with the integrators and summing
-nodes held at vcm. It lets the loop settle for 16 cycles and then averages the power drawn from
-vdda, vrefp, vrefn and vddd over 32 whole cycles, from 16.5 to 48.5 us. The start-up bench settles
-in at most 2 cycles from a supply ramp, so 16 cycles from an operating point leave a wide margin.
-The bias current sets the figure, so the average needs few cycles.
+nodes held at vcm. It lets the loop settle for 8 cycles and then averages the power drawn from
+vdda, vrefp, vrefn and vddd over 16 whole cycles, from 8.5 to 24.5 us. The start-up bench settles
+in at most 2 cycles from a supply ramp, so 8 cycles from an operating point leave a margin of four.
+The bias current sets the figure (vdda draws 187.5 uA, the references 3.3 uW), so the average
+needs few cycles.
 
 | Window | power_mw | references_uw | CPU of the bench |
 |---|---|---|---|
 | 20 cycles of settling, 80 averaged (100.5 us) | 0.622191 | 3.3339 | 460 s |
 | 16 cycles of settling, 32 averaged (48.5 us) | 0.622191 | 3.3338 | 267 s |
+| 8 cycles of settling, 16 averaged (24.5 us) | 0.622197 | 3.3339 | 244 s |
 
-Both runs were made at tt with `signoff sim signoff/nosdmtrim.toml power --corner tt` (the
-command of `make power`), the first on commit 24028dc and the second on this bench. They agree to
-within 1 nW, against the row's margin of 0.278 mW (limit 0.9 mW). The bench's CPU includes its
-production trim, which it prints as trim_cpu_s (93 s in the second run).
+All three runs were made at tt with `signoff sim signoff/nosdmtrim.toml power --corner tt` (the
+command of `make power`) on one CPU each, the first on commit 24028dc and the others on this
+bench with the windows shown. The shortest window agrees with the longest within 6 nW, against
+the row's margin of 0.278 mW (limit 0.9 mW). The bench's CPU includes its production trim, which
+it prints as trim_cpu_s (93 s and 115 s in the last two runs, on a machine shared with other
+runs).
