@@ -28,7 +28,7 @@ from the tester but the captures.
 | Supply and temperature | 3.3 V, 27 C |
 | Capture of each code | 4,096 settling cycles, then the measured cycles |
 | Coarse pass | every code, 65,536 measured cycles |
-| Fine pass | the five usable codes of least shape distance, 1,048,576 measured cycles |
+| Fine pass | the three usable codes of least shape distance, 262,144 measured cycles |
 
 The clock high time sets the delay from the comparator's decision to the DAC edge. A loop delay
 error of 1% of Ts moves the figure by about 0.15 dB, as 2% of RC would, so the high time is a
@@ -43,28 +43,10 @@ leave both integrators at their limits.
    stand at least 60 dB above the median bin of the 10 Hz to 1 kHz band. Its power is the sum
    of the seven bins around it. The tone is measured once, here, and every figure of the search
    is taken relative to it.
-2. Every code is captured at the coarse length, and its distance is its figure less its nominal.
-3. A code whose capture holds more than 32 equal bits in a row, or whose tone lies more than
-   1 dB from that of code 15, overloaded the loop. It is marked unusable and the search goes on.
-4. The five usable codes of least distance are captured at the fine length, and the one of least
-   distance is chosen. A tie goes to the lower code.
-
-Each capture is Hann-windowed and its one-sided density is averaged over the bins between 20
-and 100 kHz. The tone's harmonics fall every 107 Hz in that window and stand about 0.5 dB above
-the noise between them, so the two bins on either side of each harmonic are left out where the
-harmonics are at least 16 bins apart (2^18 cycles and longer at 107 Hz). Shorter captures do not
-resolve them and keep every bin. The figure is given in dBc/Hz.
-
-## Search
-
-1. Code 15 is captured first. The tone is the largest bin between 97 and 117 Hz, and it must
-   stand at least 60 dB above the median bin of the 10 Hz to 1 kHz band. Its power is the sum
-   of the seven bins around it. The tone is measured once, here, and every figure of the search
-   is taken relative to it.
 2. Every code is captured at the coarse length, and its shape distance is found.
 3. A code whose capture holds more than 32 equal bits in a row, or whose tone lies more than
    1 dB from that of code 15, overloaded the loop. It is marked unusable and the search goes on.
-4. The five usable codes of least shape distance are captured at the fine length, and the one of
+4. The three usable codes of least shape distance are captured at the fine length, and the one of
    least shape distance is chosen. A tie goes to the lower code.
 
 Each capture is Hann-windowed and its one-sided density is averaged over the bins of each band.
@@ -90,7 +72,8 @@ The procedure stops with a message that begins with `trim:` and a non-zero exit 
 The table is `nosdm/trim_nominal.csv`, written by `make trim-nominal` and committed as production
 data. The target first runs the block parameter bench at tt, 27 C and 3.3 V (`sweeps/blocks.toml`,
 bench production_blocks), then runs the model with those parameters, RC held at design for every
-code and k0 following the code, and captures every code at the fine length. The first line names
+code and k0 following the code, and captures every code at 1,048,576 cycles, four times the
+fine pass, so that the table's own estimate error stays small beside that of a search. The first line names
 the generator. CI builds the table again under `build/trim/` and the sign-off run compares it with
 the committed one ([[rebuilt]]), so that a change of the typical blocks cannot pass unnoticed. A
 circuit fault that the model follows, such as C_k at half its size, then still meets the committed
@@ -155,29 +138,46 @@ judged on the worst path.
 
 ## Results on the model
 
-The block parameters were measured inside the model bench at each corner's process, 27 C and
-3.3 V, with integ1 extracted (at its 1.2 um track pitch) and the other blocks as schematics, and
-the nominal table is the committed one. The first three rows come from the model bench of the
-clean-clone CI run of commit 23c4a4a, the C_k rows from the model-moving fault of the same run, and
-the RC 1.21 row from a run of `make trim` on the first drawn cell (0.6 um track pitch). The RC
-error is that of the worst path at the chosen code, from the same block parameters (model figures).
+The trim inside a bench runs only the block runs whose parameters move its pick, the integrators'
+transfers and loop gains and the DAC edges. The limits, the comparator and the noise stand at the
+model's ideal values during the search, and a bench whose model needs them afterwards (the model
+bench, the modulator's model density) runs them after the trim.
 
-| Part | Chosen code | RC-nearest code | Worst RC error at the chosen code |
-|---|---|---|---|
-| tt process | 14 | 14 | +1.06% |
-| ss process | 6 | 6 | +2.37% |
-| ff process | 25 | 25 | -1.53% |
-| tt process, RC 1.21 at code 15 (first drawn cell) | 6 | 6 | |
-| tt process, C_k at half its size | 31 | 14 | |
-| ss process, C_k at half its size | 26 | 5 | |
-| ff process, C_k at half its size | 31 | 25 | |
+The figures below come from the model bench (`make sndr CORNER=CORNER CODE=auto`, run as `signoff
+sim signoff/nosdmtrim.toml model --corner CORNER`) on commit 1a054c9, with integ1 extracted and the
+other blocks as schematics, and the committed nominal table. The C_k rows are the same bench with
+the planted fault `tests/faults/ck_half_size.patch` applied, whose row trim_proof the sign-off
+expects to fail, and it fails at every corner. Under the fault overload_set_at_09 fails as well
+(22 to 24 equal bits at 0.9 of full scale). The RC 1.21 row is `make trim CORNER=tt
+PARAMS=FILE RC=1.21` on the tt bench's parameter file, the slow part on which the mean over the
+whole window has two roots. The RC error is that of the worst path at the chosen code, from the
+trim's own block parameters (model figures).
+
+| Part | Chosen code | RC-nearest code | trim_proof | Worst RC error at the chosen code | Model SNDR |
+|---|---|---|---|---|---|
+| tt process | 14 | 14 | 0 | +1.06% | 91.14 dB |
+| ss process | 6 | 6 | 0 | +2.37% | 92.00 dB |
+| ff process | 25 | 25 | 0 | -1.53% | 90.35 dB |
+| tt process, C_k at half its size | 31 | 14 | 17 | +33.90% | 91.06 dB |
+| ss process, C_k at half its size | 26 | 5 | 21 | +50.86% | 91.80 dB |
+| ff process, C_k at half its size | 31 | 25 | 6 | +8.75% | 90.27 dB |
+| tt process, RC 1.21 at code 15 | 6 | 6 | 0 | | |
 
 The RC-nearest code follows the worse of the two integrators' paths (integ1 extracted, integ2
 schematic), and the procedure follows the loop's noise shape, which both integrators set.
 
-A trim takes 7.49 M model cycles (32 codes at 69,632 and five at 1,052,672), about 80 seconds of
-CPU. The model starts every capture from rest, so its captures do not depend on their order, and
-the search takes them four at a time; a capture source that carries its state from one code to the
-next, as silicon on a tester does, is captured one code after another. The transistor benches
-that run at the trimmed code (rctrim, modulator, power) and the model bench run the block
-parameters and the procedure themselves.
+## Cost
+
+A trim takes 3.03 M model cycles (32 codes at 69,632 and three at 266,240). The model starts every
+capture from rest, so its captures do not depend on their order, and the search takes them side
+by side, one for each CPU that the process may use. A capture source that carries its state from
+one code to the next, as silicon on a tester does, is captured one code after another.
+
+| Run at tt on one CPU, commit 5003b61 | CPU |
+|---|---|
+| the search alone (`python3 -m nosdm.trim --source model`, on the power bench's block parameters) | 36.6 s |
+| block runs and search inside the power bench (trim_cpu_s) | 93.3 s |
+| the whole rctrim bench (`make rctrim CORNER=tt` under `/usr/bin/time`) | 96.3 s |
+
+The trim inside a bench thus costs about 93 s of CPU at tt, 57 s of it in the block runs, against
+an aim of one CPU minute.
