@@ -25,10 +25,10 @@ and a record cut short is refused in the same way.
 | ss_cold | 2 | 647 s |
 | ff_hot | 1 | 611 s |
 
-These runs were made at commit 48fa288 with `signoff sim signoff/nosdmtrim.toml startup --corner
-CORNER` (the command of `make startup`), the three corners side by side. The worst corner is ss_cold at
-2 cycles, as in the 200-cycle record that the bench used before. At about 4.4 s of CPU a cycle, the
-shorter record saves about 4.4 CPU minutes a corner.
+These runs were made at commit 48fa288 with `signoff sim signoff/nosdmtrim.toml startup
+--corner CORNER` (the command of `make startup`), the three corners side by side. The worst corner
+is ss_cold at 2 cycles, the figure of the results table, which was measured on a record of 200
+cycles. At about 4.4 s of CPU a cycle, the 60 cycles less save about 4.4 CPU minutes a corner.
 
 ## Power
 
