@@ -110,6 +110,20 @@ def test_startup_record_cut_short_is_refused(tmp_path):
         settle.startup_cycles(path)
 
 
+
+def test_garbled_startup_record_is_refused(tmp_path):
+    path = record(tmp_path / "startup.txt", alternating(settle.CYCLES), np.full(settle.CYCLES, 0.01))
+    original = path.read_text().splitlines()
+    lines = list(original)
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="not a row of numbers"):
+        settle.startup_cycles(path)
+    lines[500] = " ".join(original[500].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="finite numbers"):
+        settle.startup_cycles(path)
+
 def power_windows():
     text = (ROOT / "benches" / "power.sp").read_text()
     return {(float(low), float(high)) for low, high in re.findall(r"(?m)^meas tran \w+ avg \S+ from=([\d.]+)u to=([\d.]+)u$", text)}
