@@ -45,10 +45,12 @@ needs few cycles.
 | 20 cycles of settling, 80 averaged (100.5 us) | 0.622191 | 3.3339 | 460 s |
 | 16 cycles of settling, 32 averaged (48.5 us) | 0.622191 | 3.3338 | 267 s |
 | 8 cycles of settling, 16 averaged (24.5 us) | 0.622197 | 3.3339 | 244 s |
+| the same at code 15, held with `SIGNOFF_CODE=15` | 0.622200 | 3.3339 | 134 s |
 
-All three runs were made at tt with `signoff sim signoff/nosdmtrim.toml power --corner tt` (the
+The runs were made at tt with `signoff sim signoff/nosdmtrim.toml power --corner tt` (the
 command of `make power`) on one CPU each, the first on commit 24028dc and the others on this
-bench with the windows shown. The shortest window agrees with the longest within 6 nW, against
-the row's margin of 0.278 mW (limit 0.9 mW). The bench's CPU includes its production trim, which
-it prints as trim_cpu_s (93 s and 115 s in the last two runs, on a machine shared with other
-runs).
+bench with the windows shown. The trim picked code 14 in the first three. The shortest window
+agrees with the longest within 6 nW, against the row's margin of 0.278 mW (limit 0.9 mW). The
+bench's CPU includes its production trim, which it prints as trim_cpu_s (93 s and 115 s in the
+second and third runs, on a machine shared with other runs). The run at the held code shows that
+the figure does not depend on the code.
