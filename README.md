@@ -157,11 +157,11 @@ off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pendin
 reason.
 
 `.ci/run` installs the packages that the project uses, builds the model beside drawing and
-extracting integ1, runs the block parameter bench at tt, then `make test` beside the trim's
-nominal table built again from those block runs, then both sign-off configurations (the models
-configuration compares the rebuilt table with the committed one). It writes the datasheet, prints
-`signoff/pending`, and ends with its wall and CPU minutes. Its job counts follow the CPUs that it
-may use.
+extracting integ1, runs the block parameter bench at tt, builds the trim's nominal table again
+from those block runs, and then runs both sign-off configurations with `make test` beside them
+(the models configuration compares the rebuilt table with the committed one). It writes the
+datasheet, prints `signoff/pending`, and ends with its wall and CPU minutes. Its job counts follow
+the CPUs that it may use.
 
 ### Cost of a run
 
