@@ -62,30 +62,37 @@ side, each on its own core: the trimmed part at xin = 0 with a quiet supply, and
 on vdda at exactly 1 MHz, locked to the clock so that its rising zero crossing (0°) or its crest
 (90°) meets every rising clock edge. The shift of each phase from the quiet run is referred to the
 input, where full scale is ±1 V differential and the density is (1 + xin)/2, so a shift of Δ
-stands for 2Δ V. rejection_db is the 0.3 V tone against that input change at the worse phase.
+stands for 2Δ V.
 
 The weighted density of a second-order loop carries the loop's quantization error at the two ends
-and the apex of the triangular window, so it is uncertain by up to 4/16512 (2.4e-4). A shift
-within that reads as the resolution, which with the 0.3 V tone caps the figure at 55.8 dB
-(resolution_db_ceiling). A figure at the ceiling is therefore a lower bound. The runs keep the
-full 256-cycle window, because a 128-cycle window would put the ceiling at 43.9 dB, too close to
-the 40 dB row to show a margin. Note that a tone just off fs passes through every phase, so its
-alias is the vector sum of the 0° and 90° shifts and can be up to 3 dB above the worse phase.
-Below the ceiling the figure should be read with that allowance.
+and the apex of the triangular window, so one window is uncertain by up to 4/16512 (2.4e-4). A
+shift is the difference of two windows, so the bench widens each phase's shift by twice that
+before it refers it to the input (rejection_0_db and rejection_90_db). A tone just off fs passes
+through every phase, so its alias is the vector sum of the two shifts, and rejection_db is the
+0.3 V tone against that sum. With no shift at all the bench resolves 49.8 dB for one phase and
+46.8 dB for the sum (resolution_db_ceiling), so a figure at that bound means at least that much.
+The runs keep the full 256-cycle window, because a 128-cycle window would halve the weight sum
+and put the bound 6 dB lower, too close to the 40 dB row to show a margin.
 
 The tone takes the supply 0.3 V beyond the specified 3.0 to 3.6 V at ss_cold and ff_hot (2.7 V
 and 3.9 V at the crest). Nets on vdda follow the tone, so the junction excursion of the tone
 runs is taken against the supply's crest.
 
-The runs were made from commit f767426 with `make alias CORNER=tt`, then with CORNER=ss_cold and
-CORNER=ff_hot. The figures are from the extracted integ1 in the whole transistor modulator. At
-every corner one phase moved the density by one weight step (1/16512) and the other left it
-unchanged, both within the resolution, so the bench shows at least 55.8 dB against the 40 dB row.
-Seconds a cycle are given for the quiet, 0° and 90° runs, which ran three at once, and the wall
-time includes the trim code search. No other supply, xin or phase was run.
+The present figures come from `make alias CORNER=tt`, then CORNER=ss_cold and CORNER=ff_hot, at
+commit 99e4874, with the extracted integ1 in the whole transistor modulator. At tt no phase moved
+the density, and at ss_cold and ff_hot one phase moved it by one weight step (1/16512), so the
+bench shows at least 46.3 dB against the 40 dB row at every corner. Seconds a cycle are given for the quiet, 0° and 90° runs, which ran
+three at once beside other runs, and the wall time includes the production trim. No other supply,
+xin or phase was run.
 
 | Corner | Code | density_shift_0 | density_shift_90 | rejection_db | resolution_db_ceiling | junction_excursion_v | Shortest step | Seconds a cycle | Wall time |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 13 | 0 | 6.1e-5 | 55.8 dB | 55.8 dB | 0.37 V | 0.34 ps | 5.10, 5.62, 5.63 | 31 min |
-| ss_cold | 5 | 6.1e-5 | 0 | 55.8 dB | 55.8 dB | 0.32 V | 1.07 ps | 5.78, 6.40, 6.39 | 35 min |
-| ff_hot | 25 | 6.1e-5 | 0 | 55.8 dB | 55.8 dB | 0.38 V | 0.55 ps | 4.48, 4.88, 4.74 | 27 min |
+| tt | 14 | 0 | 0 | 46.8 dB | 46.8 dB | 0.37 V | 1.11 ps | 3.92, 4.31, 4.22 | 24 min |
+| ss_cold | 6 | 6.1e-5 | 0 | 46.3 dB | 46.8 dB | 0.32 V | 0.81 ps | 4.86, 5.13, 5.18 | 29 min |
+| ff_hot | 25 | 0 | 6.1e-5 | 46.3 dB | 46.8 dB | 0.38 V | 0.03 ps | 4.64, 4.62, 4.70 | 26 min |
+
+The runs recorded in commit 01bc620, on integ1 with 0.6 um channel tracks and the nominal table
+of that time (code 13 at tt, 5 at ss_cold, 25 at ff_hot), moved the density by one weight step
+(6.1e-5) at one phase of each corner and left the other unchanged. Their figure of 55.8 dB was the
+single-window ceiling of the code of that time, not a measurement, and is superseded. Read with
+the present bound, those shifts give 46.3 dB.
