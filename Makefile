@@ -25,7 +25,7 @@ MODEL := build/model/sdm_model
 SIM_INPUTS := $(MODEL) build/extracted/integ1_reduced.spice
 PARAMS ?=
 
-.PHONY: limited-models logic flow layout extract sim production-blocks trim trim-nominal datasheet comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings alias untrimmed swing-sweep settings-check model sndr test signoff pending clean
+.PHONY: limited-models model-equivalence stress logic flow layout extract sim production-blocks trim trim-nominal datasheet comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings alias untrimmed swing-sweep settings-check model sndr test signoff pending clean
 
 PYTHON_EXE ?= python3
 LOGIC_MODEL ?= $(MODEL_SOURCES)
@@ -195,3 +195,10 @@ $(LIMITED)/%.osdi: $(LIMITED)/src/%/.patched
 $(LIMITED)/trace/%.osdi: devices/osdi_trace.c $(LIMITED)/%.osdi
 	mkdir -p $(LIMITED)/trace
 	gcc -O2 -shared -fPIC -Wall -DTARGET='"$(abspath $(LIMITED)/$*.osdi)"' -o $@ $< -ldl -lm
+
+# the limited models against the kit's own: dc sweeps at three corners, integ1's ac response and a
+# short modulator run at tight settings; exits non-zero on any miss or on a run that cannot run
+EQUIVALENCE_JOBS ?= 2
+
+model-equivalence: limited-models build/extracted/integ1_reduced.spice
+	python3 -m nosdm.equivalence --out build/equivalence --jobs $(EQUIVALENCE_JOBS)
