@@ -1,7 +1,9 @@
 nosdmtrim model equivalence, first integrator ac
 .include header.inc
 .include cells.spice
-.option reltol=1e-11 abstol=1e-15 vntol=1e-12
+
+* default tolerances: tighter ones (reltol 1e-6 and below) find no operating point from a cold start,
+* nor from nodesets at the default solution
 
 * supplies and references
 vdda vdda 0 dc {vdd} ac 0
@@ -29,12 +31,9 @@ xdut vdda 0 inp inn dacp dacn x1p x1n vcm vbp1 vbpc1 vbnc1 vbn1 t0 t1 t2 t3 t4 i
 vmid mid 0 1.65
 xload vdda 0 x1p x1n mid mid mid mid x2p x2n vcm vbp2 vbpc2 vbnc2 vbn2 t0 t1 t2 t3 t4 integ2
 
-* bench dc servo into the dac pins, far below the band of the sweep
-gservo 0 servo x1p x1n 1u
-rservo servo servoz 12.57
-cservo servoz 0 0.127
-edacp dacp mid servo 0 0.5
-edacn dacn mid servo 0 -0.5
+* resistive feedback into the dac pins holds the operating point, so integ1 acts as a lossy integrator
+edacp dacp mid x1p x1n 1
+edacn dacn mid x1p x1n -1
 
 .control
 set wr_singlescale

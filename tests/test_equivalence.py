@@ -133,7 +133,8 @@ def test_every_dc_result_is_compared(tmp_path, monkeypatch):
     monkeypatch.setattr(equivalence.limited, "cell_netlist", lambda order=None: "")
     runs, comparisons = equivalence.jobs(tmp_path)
     labels = [label for label, *rest in comparisons]
-    assert len(runs) == 2 * (3 * 2 + 2)
+    assert len(runs) == 2 * (3 * 3 + 2)
     for corner in equivalence.CORNERS:
         assert f"{corner} mos_n_vgs_0" in labels and f"{corner} mos_p_vds_1" in labels and f"{corner} rppd_long_10" in labels
+        assert f"{corner} step_tran" in labels
     assert "tt integ1_ac_input" in labels
