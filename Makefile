@@ -202,3 +202,10 @@ EQUIVALENCE_JOBS ?= 2
 
 model-equivalence: limited-models build/extracted/integ1_reduced.spice
 	python3 -m nosdm.equivalence --out build/equivalence --jobs $(EQUIVALENCE_JOBS)
+
+# many short whole-modulator runs with the limited models at reltol 1e-3 and a 50 ns step limit, over
+# the three corners, inputs from -0.9 to 0.9 of full scale and three netlist orders; not part of CI
+STRESS_JOBS ?= 2
+
+stress: limited-models build/extracted/integ1_reduced.spice
+	python3 -m nosdm.stress --out build/stress --jobs $(STRESS_JOBS)

@@ -208,7 +208,7 @@ def run_modulator(folder, corner, xin, models, cycles=320, reltol=1e-3, maxstep=
     result["min_step_ps"] = 1e12 * step_floor(state_time)
     if cycles >= 320:
         from .trimmed import modulator
-        transistors = modulator(folder, printed, vdd, xin)
+        transistors = modulator(folder, "modulator", vdd, xin)
         result["density"] = transistors["density"]
         result["density_error"] = transistors["density_error"]
     return result

@@ -107,6 +107,9 @@ the clock shifter's shift_b at -0.34 V.
 | PSP 103.6 | Vbs and both junction voltages | pnjlim, vt = $vt, vcrit = 0.6 V |
 | r3_cmc | body voltage and both terminal-to-body voltages | limitlog, 1 V a step |
 
+Every limit is left out of the first transient evaluation (`analysis("ic")`), as explained under
+Initial charges below.
+
 OpenVAF accepts `$limit` only outside conditions that depend on the operating point, so the
 PSP patch selects the channel type on the TYPE parameter itself instead of CHNL_TYPE, which the
 model sets from TYPE alone. Limiting a nearly linear resistor changes no Newton solution, because
@@ -128,9 +131,66 @@ extraction, a held trim code (tt 14, ss_cold 6, ff_hot 25) and a `.spiceinit` of
 subcircuit with seed N. Each run prints power from its own supply currents, swing, node range,
 shortest step, and density at 320 cycles.
 
-Only short runs have been made with these models so far: tt, xin = 0.5, reltol 1e-3 with a
-50 ns limit, 5 cycles with the limited models (1.83 s a cycle of wall time, shortest step 4.78 ps,
-farthest excursion 0.337 V) and 2 cycles through the trace wrapper (power 0.621 mW). The
-equivalence runs against the kit's models, the settings comparison at the three corners, the
-stress runs and the 320-cycle cost run have not been made, so no stop of the limited models has
-been traced yet and every bench still uses the kit's models.
+## Initial charges
+
+The first limited build started every transient with a step. In a deck of one sg13_hv_nmos whose
+gate is held at 3.3 V through 1 Mohm, the gate fell to 1.01 V at the first time point (0.1 ps)
+with the limited model and stayed at 3.3 V with the kit's. In the whole modulator at tt the states
+moved apart by 0.39 V within the first 0.5 us, and x2 stayed about 10 mV apart after 20 us,
+although the operating points agreed in every printed digit.
+
+ngspice's OSDI interface hands a model one state vector as both the previous and the next limiting
+state, and the transient's first evaluation (MODEINITTRAN) finds there a state vector that the
+operating point did not write. The first evaluation therefore limits from a stale value, and it is
+the evaluation whose charges ngspice stores as the initial charges. The patches now select the
+plain terminal voltage when `analysis("ic")` is true, which is the case only in that evaluation,
+whose voltages are the converged operating point. The same stale state is read at the first
+iteration of every later time step. There it costs iterations but no accuracy, because a time
+point is accepted only after an iteration without active limiting.
+
+## Equivalence with the kit's models
+
+`make model-equivalence` runs every deck twice, once with a `.spiceinit` that loads the kit's four
+OSDI libraries and once with the limited PSP and r3_cmc beside the kit's other two, and compares
+the results (`nosdm/equivalence.py`). It prints one line a comparison with its worst difference
+and the limit at that point, and a last line with the count. It exits non-zero on any miss that
+is not listed, on a listed miss that passes, and on any run that cannot run.
+
+| Deck | Corners | What is compared | Limit |
+|---|---|---|---|
+| `benches/equiv_mos.sp` | tt, ss_cold, ff_hot | drain and body current of sg13_hv_nmos and sg13_hv_pmos over Vgs and over Vds, body 1 V reverse and 0.3 V forward | 1e-9 relative, 1 fA floor |
+| `benches/equiv_rppd.sp` | tt, ss_cold, ff_hot | current of two rppd segments over 0 to vdd, body and far end at either rail | 1e-9 relative, 1 fA floor |
+| `benches/equiv_step.sp` | tt, ss_cold, ff_hot | first 2 ns of a transient from the operating point, both MOS types and an rppd chain | 1e-9 relative, 1 pV floor |
+| `benches/equiv_integ1_ac.sp` | tt | integ1 (reduced extraction) with integ2 as its load, operating point and ac response from the input and from vdda, 1 Hz to 100 MHz | 1e-9 relative, 1 pV floor (1 fA for the supply current) |
+| modulator bench, 21 cycles | tt, code 14, xin = 0.5 | x1p, x1n, x2p and x2n at every time point that both runs hold, reltol 1e-4, 2 ns step limit | 0.3 uV |
+
+The device decks solve at reltol 1e-11, abstol 1e-16 A and vntol 1e-12 V, so that the solver's
+own tolerance lies well below the limits. Result of the run on the code of commit 41d3c6c:
+
+| Comparison | Worst difference | Limit there | Result |
+|---|---|---|---|
+| MOS sweeps, 24 tables | 3.5e-17 A (pmos body current) | 1 fA | pass |
+| rppd sweeps, 24 tables | 6.8e-17 A (ss_cold, body at vdda) | 1 fA | pass |
+| first transient steps, 3 corners | 2.4e-14 V | 1 pV | pass |
+| modulator, 3,573 shared time points | 0.279 uV (x2p at 17.47 us) | 0.3 uV | pass |
+| integ1 operating point | 5.7e-8 V (dac offset) | 1 pV | listed miss |
+| integ1 ac from the input | 7.4e-12 V (4.3e-9 relative) | 1.7e-12 V | listed miss |
+| integ1 ac from vdda | 9.3e-10 V | 1 pV | listed miss |
+
+The integ1 comparison is listed as a miss. Its operating point is found only at ngspice's default
+tolerances. At reltol 1e-6 and below gmin and source stepping fail from a cold start, and so does
+a start from nodesets at the default solution, with a singular matrix at r3_cmc's internal nodes in
+the CMFB sense strings. The two models' operating points then differ within the solver's tolerance
+(x1's differential output 1.1e-8 V against -1.7e-8 V), and the ac responses differ accordingly.
+A DC servo of the kind used by the psrr bench (a capacitor with no DC path) made the operating
+point ill-posed, so the deck holds the operating point with resistive feedback into the DAC pins
+instead.
+
+The whole target cost 218 s of wall time and 6.6 CPU minutes while other runs shared the machine,
+against its aim of 5 CPU minutes. The two modulator runs are nearly all of it (159 s with the kit's
+models, 218 s with the limited ones). The limited run is the slower because of the extra
+iterations from the stale limiting state. The 0.279 uV against 0.3 uV also leaves little margin.
+
+## Looser settings with the limited models
+
+PLACEHOLDER_RUNS
