@@ -12,7 +12,7 @@ import numpy as np
 
 from . import spice
 from .netlist import inner_nets
-from .trimmed import build, step_floor
+from .trimmed import build, modulator, step_floor
 from .waves import MeasurementError, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -207,7 +207,6 @@ def run_modulator(folder, corner, xin, models, cycles=320, reltol=1e-3, maxstep=
     result["junction_excursion_v"] = max(0.0, -low, high - vdd)
     result["min_step_ps"] = 1e12 * step_floor(state_time)
     if cycles >= 320:
-        from .trimmed import modulator
         transistors = modulator(folder, "modulator", vdd, xin)
         result["density"] = transistors["density"]
         result["density_error"] = transistors["density_error"]

@@ -193,4 +193,38 @@ iterations from the stale limiting state. The 0.279 uV against 0.3 uV also leave
 
 ## Looser settings with the limited models
 
-PLACEHOLDER_RUNS
+The whole modulator was run with the limited models of commit 41d3c6c at reltol 1e-3 with a 50 ns
+step limit, 60 cycles a run, two runs at a time, with the trace wrappers:
+
+```
+python3 -m nosdm.stress --corners tt ss_cold ff_hot --inputs 0 0.5 --orders none --models trace --cycles 60 --jobs 2 --out build/trace1
+```
+
+| Corner, xin | Result | Seconds a cycle (traced) | Shortest step | Farthest excursion | Swing margin | Power |
+|---|---|---|---|---|---|---|
+| tt, 0 | ran through | 3.09 | 4.76 ps | 0.337 V | 1.366 V | 0.6222 mW |
+| tt, 0.5 | ran through | 3.07 | 4.74 ps | 0.337 V | 1.326 V | 0.6218 mW |
+| ss_cold, 0 | ran through | 2.75 | 13 ps | 0.285 V | 1.040 V | 0.5624 mW |
+| ss_cold, 0.5 | ran through | 2.82 | 13 ps | 0.285 V | 1.039 V | 0.5618 mW |
+| ff_hot, 0 | ran through | 2.41 | 7.62 ps | 0.358 V | 1.443 V | 0.6839 mW |
+| ff_hot, 0.5 | ran through | 2.51 | 2.59 ps | 0.358 V | 1.292 V | 0.6836 mW |
+
+None of the six runs stopped, so there was no stop to trace and no further change was made to the
+limits. The trace reported wide iterates only in the operating point and at the first two time
+points (2.5 and 5 ns), and no non-finite residual or Jacobian entry. The earlier stops (tt at
+58.5 us and ff_hot at 31.5 us, from the first limited build) were not reproduced with their own
+decks, so whether the initial-charge error contributed to them is not known. Six runs are no
+evidence of a stop rate near one in 1,300.
+
+MORE_RUNS
+
+A 320-cycle run at tt, xin = 0.5, code 14 with the limited models alone (the only run of this
+work on the machine, other users' runs beside it) took 781 s of transient analysis, 2.43 s a
+cycle, against the aim of 1.6 s. It ran through with density error 0.00103, swing margin 1.297 V,
+power 0.6221 mW, shortest step 2.28 ps and farthest excursion 0.337 V. The stale limiting state
+described under Initial charges adds iterations at every time step and is the first place to look
+for the missing speed.
+
+`make stress` runs 63 runs of 60 cycles (tt, ss_cold and ff_hot, xin from -0.9 to 0.9 in steps of
+0.3, the netlist as written and in two shuffled orders) and writes `build/stress/record.txt`, one
+line a run and a closing count. It exits non-zero on any stop. It is not part of CI.
