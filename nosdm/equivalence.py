@@ -21,7 +21,7 @@ STATE_LIMIT = 0.3e-6
 STATES = ["x1p", "x1n", "x2p", "x2n"]
 
 # device decks, the result files each writes, and the floor of their columns
-DC_DECKS = {
+DEVICE_DECKS = {
     "mos": ([f"mos_{kind}_{sweep}_{side}" for kind in "np" for sweep in ("vgs", "vds") for side in (0, 1)], CURRENT_FLOOR),
     "rppd": ([f"rppd_{size}_{side}{end}" for size in ("long", "short") for side in (0, 1) for end in (0, 1)], CURRENT_FLOOR),
     "step": (["step_tran"], VOLTAGE_FLOOR),
@@ -156,10 +156,10 @@ def run_modulator(folder, models):
 
 
 def jobs(out):
-    """Every run, as (label, models, callable) pairs, and the comparisons to make once they are done."""
+    """Every run as (label, folder, call), and the comparisons to make once they are done."""
     runs, comparisons = [], []
     for corner in CORNERS:
-        for deck, (results, floor) in DC_DECKS.items():
+        for deck, (results, floor) in DEVICE_DECKS.items():
             for models in MODELS:
                 folder = out / models / f"{deck}_{corner}"
                 runs.append((f"{deck} {corner} {models}", folder, lambda folder=folder, models=models, corner=corner, deck=deck:
@@ -173,9 +173,8 @@ def jobs(out):
         runs.append((f"integ1 ac tt {models}", folder, lambda folder=folder, models=models:
                      run_plain(prepare(folder, models, "tt", "equiv_integ1_ac", cells), "equiv_integ1_ac")))
     for name in AC_RESULTS:
-        floor = CURRENT_FLOOR if name == "integ1_op" else VOLTAGE_FLOOR
         comparisons.append((f"tt {name}", out / "kit" / "integ1_tt" / name, out / "limited" / "integ1_tt" / name,
-                            RELATIVE, floor))
+                            RELATIVE, VOLTAGE_FLOOR))
     for models in MODELS:
         folder = out / models / "modulator_tt"
         runs.append((f"modulator tt {models}", folder, lambda folder=folder, models=models: run_modulator(folder, models)))

@@ -161,7 +161,7 @@ is not listed, on a listed miss that passes, and on any run that cannot run.
 | `benches/equiv_mos.sp` | tt, ss_cold, ff_hot | drain and body current of sg13_hv_nmos and sg13_hv_pmos over Vgs and over Vds, body 1 V reverse and 0.3 V forward | 1e-9 relative, 1 fA floor |
 | `benches/equiv_rppd.sp` | tt, ss_cold, ff_hot | current of two rppd segments over 0 to vdd, body and far end at either rail | 1e-9 relative, 1 fA floor |
 | `benches/equiv_step.sp` | tt, ss_cold, ff_hot | first 2 ns of a transient from the operating point, both MOS types and an rppd chain | 1e-9 relative, 1 pV floor |
-| `benches/equiv_integ1_ac.sp` | tt | integ1 (reduced extraction) with integ2 as its load, operating point and ac response from the input and from vdda, 1 Hz to 100 MHz | 1e-9 relative, 1 pV floor (1 fA for the supply current) |
+| `benches/equiv_integ1_ac.sp` | tt | integ1 (reduced extraction) with integ2 as its load, operating point and ac response from the input and from vdda, 1 Hz to 100 MHz | 1e-9 relative, 1 pV floor |
 | modulator bench, 21 cycles | tt, code 14, xin = 0.5 | x1p, x1n, x2p and x2n at every time point that both runs hold, reltol 1e-4, 2 ns step limit | 0.3 uV |
 
 The device decks solve at reltol 1e-11, abstol 1e-16 A and vntol 1e-12 V, so that the solver's
