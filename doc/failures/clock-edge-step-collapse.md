@@ -186,9 +186,10 @@ A DC servo of the kind used by the psrr bench (a capacitor with no DC path) made
 point ill-posed, so the deck holds the operating point with resistive feedback into the DAC pins
 instead.
 
-The whole target cost 218 s of wall time and 6.6 CPU minutes while other runs shared the machine,
-against its aim of 5 CPU minutes. The two modulator runs are nearly all of it (159 s with the kit's
-models, 218 s with the limited ones). The limited run is the slower because of the extra
+The whole target cost 218 s of wall time and 6.6 CPU minutes in one run and 177 s and 5.5 CPU
+minutes in another, while other runs shared the machine, against its aim of 5 CPU minutes. The two
+modulator runs are nearly all of it (133 to 159 s with the kit's models, 176 to 218 s with the
+limited ones). The limited run is the slower because of the extra
 iterations from the stale limiting state. The 0.279 uV against 0.3 uV also leaves little margin.
 
 ## Looser settings with the limited models
@@ -212,11 +213,27 @@ python3 -m nosdm.stress --corners tt ss_cold ff_hot --inputs 0 0.5 --orders none
 None of the six runs stopped, so there was no stop to trace and no further change was made to the
 limits. The trace reported wide iterates only in the operating point and at the first two time
 points (2.5 and 5 ns), and no non-finite residual or Jacobian entry. The earlier stops (tt at
-58.5 us and ff_hot at 31.5 us, from the first limited build) were not reproduced with their own
+58.5 us and ff_hot at 31.5 us, from the first limited build) were not rerun with their own
 decks, so whether the initial-charge error contributed to them is not known. Six runs are no
 evidence of a stop rate near one in 1,300.
 
-MORE_RUNS
+Eighteen more runs of 60 cycles were made with the same limited models, without the trace wrappers,
+in shuffled netlist orders, two at a time:
+
+```
+python3 -m nosdm.stress --inputs -0.9 0.9 --orders 1 2 --models limited --cycles 60 --jobs 2 --out build/stress_a
+python3 -m nosdm.stress --inputs -0.3 0.3 --orders 1 --models limited --cycles 60 --jobs 2 --out build/stress_b
+```
+
+| Inputs and orders | Runs | Stops | Seconds a cycle | Shortest step | Least swing margin |
+|---|---|---|---|---|---|
+| xin = -0.9 and 0.9, orders 1 and 2, three corners | 12 | 0 | 2.32 to 2.81 | 4.74 ps (tt) | 0.305 V (ss_cold, 0.9) |
+| xin = -0.3 and 0.3, order 1, three corners | 6 | 0 | 2.73 to 3.10 | 4.75 ps (tt) | 1.032 V (ss_cold, -0.3) |
+
+The shortest step and the farthest excursion depend on the corner alone (tt 4.7 ps and 0.337 V,
+ss_cold 13 ps and 0.285 V, ff_hot 7.6 ps and 0.358 V), and the netlist order changed no figure in
+the table. The seconds a cycle are those of a shared machine. In all, 24 runs of 60 cycles with
+the limited models went through without a stop.
 
 A 320-cycle run at tt, xin = 0.5, code 14 with the limited models alone (the only run of this
 work on the machine, other users' runs beside it) took 781 s of transient analysis, 2.43 s a
@@ -227,4 +244,6 @@ for the missing speed.
 
 `make stress` runs 63 runs of 60 cycles (tt, ss_cold and ff_hot, xin from -0.9 to 0.9 in steps of
 0.3, the netlist as written and in two shuffled orders) and writes `build/stress/record.txt`, one
-line a run and a closing count. It exits non-zero on any stop. It is not part of CI.
+line a run and a closing count. It exits non-zero on any stop. It is not part of CI, and it has not
+been run in full; the 24 runs above were made with the same runner. Every bench of the sign-off
+configuration still uses the kit's models.
