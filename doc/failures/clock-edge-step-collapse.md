@@ -107,6 +107,9 @@ the clock shifter's shift_b at -0.34 V.
 | PSP 103.6 | Vbs and both junction voltages | pnjlim, vt = $vt, vcrit = 0.6 V |
 | r3_cmc | body voltage and both terminal-to-body voltages | limitlog, 1 V a step |
 
+Every limit is left out of the first transient evaluation (`analysis("ic")`), as explained under
+Initial charges below.
+
 OpenVAF accepts `$limit` only outside conditions that depend on the operating point, so the
 PSP patch selects the channel type on the TYPE parameter itself instead of CHNL_TYPE, which the
 model sets from TYPE alone. Limiting a nearly linear resistor changes no Newton solution, because
@@ -128,9 +131,119 @@ extraction, a held trim code (tt 14, ss_cold 6, ff_hot 25) and a `.spiceinit` of
 subcircuit with seed N. Each run prints power from its own supply currents, swing, node range,
 shortest step, and density at 320 cycles.
 
-Only short runs have been made with these models so far: tt, xin = 0.5, reltol 1e-3 with a
-50 ns limit, 5 cycles with the limited models (1.83 s a cycle of wall time, shortest step 4.78 ps,
-farthest excursion 0.337 V) and 2 cycles through the trace wrapper (power 0.621 mW). The
-equivalence runs against the kit's models, the settings comparison at the three corners, the
-stress runs and the 320-cycle cost run have not been made, so no stop of the limited models has
-been traced yet and every bench still uses the kit's models.
+## Initial charges
+
+The first limited build started every transient with a step. In a deck of one sg13_hv_nmos whose
+gate is held at 3.3 V through 1 Mohm, the gate fell to 1.01 V at the first time point (0.1 ps)
+with the limited model and stayed at 3.3 V with the kit's. In the whole modulator at tt the states
+moved apart by 0.39 V within the first 0.5 us, and x2 stayed about 10 mV apart after 20 us,
+although the operating points agreed in every printed digit.
+
+ngspice's OSDI interface hands a model one state vector as both the previous and the next limiting
+state, and the transient's first evaluation (MODEINITTRAN) finds there a state vector that the
+operating point did not write. The first evaluation therefore limits from a stale value, and it is
+the evaluation whose charges ngspice stores as the initial charges. The patches now select the
+plain terminal voltage when `analysis("ic")` is true, which is the case only in that evaluation,
+whose voltages are the converged operating point. The same stale state is read at the first
+iteration of every later time step. There it costs iterations but no accuracy, because a time
+point is accepted only after an iteration without active limiting.
+
+## Equivalence with the kit's models
+
+`make model-equivalence` runs every deck twice, once with a `.spiceinit` that loads the kit's four
+OSDI libraries and once with the limited PSP and r3_cmc beside the kit's other two, and compares
+the results (`nosdm/equivalence.py`). It prints one line a comparison with its worst difference
+and the limit at that point, and a last line with the count. It exits non-zero on any miss that
+is not listed, on a listed miss that passes, and on any run that cannot run.
+
+| Deck | Corners | What is compared | Limit |
+|---|---|---|---|
+| `benches/equiv_mos.sp` | tt, ss_cold, ff_hot | drain and body current of sg13_hv_nmos and sg13_hv_pmos over Vgs and over Vds, body 1 V reverse and 0.3 V forward | 1e-9 relative, 1 fA floor |
+| `benches/equiv_rppd.sp` | tt, ss_cold, ff_hot | current of two rppd segments over 0 to vdd, body and far end at either rail | 1e-9 relative, 1 fA floor |
+| `benches/equiv_step.sp` | tt, ss_cold, ff_hot | first 2 ns of a transient from the operating point, both MOS types and an rppd chain | 1e-9 relative, 1 pV floor |
+| `benches/equiv_integ1_ac.sp` | tt | integ1 (reduced extraction) with integ2 as its load, operating point and ac response from the input and from vdda, 1 Hz to 100 MHz | 1e-9 relative, 1 pV floor |
+| modulator bench, 21 cycles | tt, code 14, xin = 0.5 | x1p, x1n, x2p and x2n at every time point that both runs hold, reltol 1e-4, 2 ns step limit | 0.3 uV |
+
+The device decks solve at reltol 1e-11, abstol 1e-16 A and vntol 1e-12 V, so that the solver's
+own tolerance lies well below the limits. Result of the run on the code of commit 41d3c6c:
+
+| Comparison | Worst difference | Limit there | Result |
+|---|---|---|---|
+| MOS sweeps, 24 tables | 3.5e-17 A (pmos body current) | 1 fA | pass |
+| rppd sweeps, 24 tables | 6.8e-17 A (ss_cold, body at vdda) | 1 fA | pass |
+| first transient steps, 3 corners | 2.4e-14 V | 1 pV | pass |
+| modulator, 3,573 shared time points | 0.279 uV (x2p at 17.47 us) | 0.3 uV | pass |
+| integ1 operating point | 5.7e-8 V (dac offset) | 1 pV | listed miss |
+| integ1 ac from the input | 7.4e-12 V (4.3e-9 relative) | 1.7e-12 V | listed miss |
+| integ1 ac from vdda | 9.3e-10 V | 1 pV | listed miss |
+
+The integ1 comparison is listed as a miss. Its operating point is found only at ngspice's default
+tolerances. At reltol 1e-6 and below gmin and source stepping fail from a cold start, and so does
+a start from nodesets at the default solution, with a singular matrix at r3_cmc's internal nodes in
+the CMFB sense strings. The two models' operating points then differ within the solver's tolerance
+(x1's differential output 1.1e-8 V against -1.7e-8 V), and the ac responses differ accordingly.
+A DC servo of the kind used by the psrr bench (a capacitor with no DC path) made the operating
+point ill-posed, so the deck holds the operating point with resistive feedback into the DAC pins
+instead.
+
+The whole target cost 218 s of wall time and 6.6 CPU minutes in one run and 177 s and 5.5 CPU
+minutes in another, while other runs shared the machine, against its aim of 5 CPU minutes. The two
+modulator runs are nearly all of it (133 to 159 s with the kit's models, 176 to 218 s with the
+limited ones). The limited run is the slower because of the extra
+iterations from the stale limiting state. The 0.279 uV against 0.3 uV also leaves little margin.
+
+## Looser settings with the limited models
+
+The whole modulator was run with the limited models of commit 41d3c6c at reltol 1e-3 with a 50 ns
+step limit, 60 cycles a run, two runs at a time, with the trace wrappers:
+
+```
+python3 -m nosdm.stress --corners tt ss_cold ff_hot --inputs 0 0.5 --orders none --models trace --cycles 60 --jobs 2 --out build/trace1
+```
+
+| Corner, xin | Result | Seconds a cycle (traced) | Shortest step | Farthest excursion | Swing margin | Power |
+|---|---|---|---|---|---|---|
+| tt, 0 | ran through | 3.09 | 4.76 ps | 0.337 V | 1.366 V | 0.6222 mW |
+| tt, 0.5 | ran through | 3.07 | 4.74 ps | 0.337 V | 1.326 V | 0.6218 mW |
+| ss_cold, 0 | ran through | 2.75 | 13 ps | 0.285 V | 1.040 V | 0.5624 mW |
+| ss_cold, 0.5 | ran through | 2.82 | 13 ps | 0.285 V | 1.039 V | 0.5618 mW |
+| ff_hot, 0 | ran through | 2.41 | 7.62 ps | 0.358 V | 1.443 V | 0.6839 mW |
+| ff_hot, 0.5 | ran through | 2.51 | 2.59 ps | 0.358 V | 1.292 V | 0.6836 mW |
+
+None of the six runs stopped, so there was no stop to trace and no further change was made to the
+limits. The trace reported wide iterates only in the operating point and at the first two time
+points (2.5 and 5 ns), and no non-finite residual or Jacobian entry. The earlier stops (tt at
+58.5 us and ff_hot at 31.5 us, from the first limited build) were not rerun with their own
+decks, so whether the initial-charge error contributed to them is not known. Six runs are no
+evidence of a stop rate near one in 1,300.
+
+Eighteen more runs of 60 cycles were made with the same limited models, without the trace wrappers,
+in shuffled netlist orders, two at a time:
+
+```
+python3 -m nosdm.stress --inputs -0.9 0.9 --orders 1 2 --models limited --cycles 60 --jobs 2 --out build/stress_a
+python3 -m nosdm.stress --inputs -0.3 0.3 --orders 1 --models limited --cycles 60 --jobs 2 --out build/stress_b
+```
+
+| Inputs and orders | Runs | Stops | Seconds a cycle | Shortest step | Least swing margin |
+|---|---|---|---|---|---|
+| xin = -0.9 and 0.9, orders 1 and 2, three corners | 12 | 0 | 2.32 to 2.81 | 4.74 ps (tt) | 0.305 V (ss_cold, 0.9) |
+| xin = -0.3 and 0.3, order 1, three corners | 6 | 0 | 2.73 to 3.10 | 4.75 ps (tt) | 1.032 V (ss_cold, -0.3) |
+
+The shortest step and the farthest excursion depend on the corner alone (tt 4.7 ps and 0.337 V,
+ss_cold 13 ps and 0.285 V, ff_hot 7.6 ps and 0.358 V), and the netlist order changed no figure in
+the table. The seconds a cycle are those of a shared machine. In all, 24 runs of 60 cycles with
+the limited models went through without a stop.
+
+A 320-cycle run at tt, xin = 0.5, code 14 with the limited models alone (the only run of this
+work on the machine, other users' runs beside it) took 781 s of transient analysis, 2.43 s a
+cycle, against the aim of 1.6 s. It ran through with density error 0.00103, swing margin 1.297 V,
+power 0.6221 mW, shortest step 2.28 ps and farthest excursion 0.337 V. The stale limiting state
+described under Initial charges adds iterations at every time step and is the first place to look
+for the missing speed.
+
+`make stress` runs 63 runs of 60 cycles (tt, ss_cold and ff_hot, xin from -0.9 to 0.9 in steps of
+0.3, the netlist as written and in two shuffled orders) and writes `build/stress/record.txt`, one
+line a run and a closing count. It exits non-zero on any stop. It is not part of CI, and it has not
+been run in full; the 24 runs above were made with the same runner. Every bench of the sign-off
+configuration still uses the kit's models.
