@@ -4,9 +4,10 @@ Design review
 The plan was reviewed twice before circuit work. The first review found R1 to R10 by working concrete
 cases through the plan with ideal-loop arithmetic and the kit's model files, and ran no circuit. The
 second review found S1 to S4 by reading the plan and the specification, and ran nothing either. Later
-reviews read the landed work and ran parts of it. Each line gives the failing case, its severity, the
+reviews read the landed work and ran parts of it, and the last one read the plan beyond the
+specification (P1 to P5). Each line gives the failing case, its severity, the
 fix taken into the design, and the test or run that covers it today. Where that test or run does not
-exist yet, or misses its limit, the line says so and the item stands in ``signoff/pending``.
+exist yet the line says so, and a row that misses its limit stands in ``signoff/pending``.
 
 First review
 ------------
@@ -283,6 +284,171 @@ and nothing was run. T1 to T5 are its findings.
      - The alias bench costs about as much CPU as the nine modulator runs.
      - medium
      - Run it in CI only if CI stays within its time, otherwise as a recorded make target.
-     - ``make alias``: three 321-cycle runs a corner, 27 to 35 minutes on three cores, at least
-       55.8 dB at each corner, which is the bench's resolution with a 0.3 V tone. It runs outside CI,
-       and psrr_alias stays in signoff/pending (note Swing and settings runs).
+     - ``make alias``: three 321-cycle runs a corner, 24 to 29 minutes on three cores, at least
+       46.3 dB at every corner, a bound set by the bench's resolution with a 0.3 V tone (V4). It
+       runs outside CI, and psrr_alias stays in signoff/pending (note Swing and settings runs).
+
+Review of the built specification
+---------------------------------
+
+The landed netlists, benches, scripts, tests and notes were read side by side, short
+operating-point and AC decks and the unit tests were run, two measurements were mutated, and CI
+was rerun on a clean clone. V1 to V7 concern the measurements and documents, C1 to C4 the
+circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The conversion of an AC transfer into RC·fs error and lag had no known-answer test. Path
+       in2's design RC changed from 2e-6 to 4e-6 left every test passing.
+     - high
+     - The conversion is a pure function, ``rctrim.path_error(transfer, design_rc, sign,
+       frequency)``, which the rctrim bench and the block runs call.
+     - ``tests/test_rctrim.py`` on synthetic transfers 1/(jωRC)·exp(-jωτ) of known RC and lag for
+       both path signs: a factor of 2 in RC reads as 100% and -50%, a swapped sign is refused, and
+       each path's design RC is held to the ideal model's. The in2 mutation to 4e-6 and a flipped
+       sign each failed these tests in a scratch copy.
+   * - V2
+     - node_range started its extremes at sentinels, so a run whose net scan measured nothing read
+       0 V, a pass, and the formula swapped to max(0, low, vdd - high) passed every test too.
+     - high
+     - ``trimmed.node_range`` refuses a record whose extremes are still the start values or whose
+       lowest or highest net is none, and a garbled or missing watch line.
+     - ``tests/test_trimmed.py`` on synthetic records with a known excursion below ground and
+       above the rail, each side worst once, and on records that measured nothing.
+   * - V3
+     - This table said that the model and production trim were not built, that the alias bench
+       was pending, and that rc_trim ran on the RC-nearest code.
+     - medium
+     - The covering column of every line was rewritten against the code as built.
+     - This table. Each line names the test or run that covers it.
+   * - V4
+     - The alias figure "at least 55.8 dB" was the ceiling of ``rejection_db``, not a
+       measurement, and came from an older design.
+     - medium
+     - Each phase's shift is a difference of two windows, each uncertain by 4/16512, so the bench
+       widens it by twice that and takes the vector sum of both phases, which a tone just off fs
+       passes through. With no shift at all the bench resolves 46.8 dB with the 0.3 V tone.
+     - ``tests/test_alias.py`` (the bound 49.8 dB for one phase and 46.8 dB for the vector sum).
+       ``make alias`` at tt, ss_cold and ff_hot on commit 99e4874 (codes 14, 6 and 25): at least
+       46.8, 46.3 and 46.3 dB (note Swing and settings runs, section Supply tone at the clock
+       frequency).
+   * - V5
+     - The tables of the swing and settings runs, the path lag and the trim window predated the
+       drawn integ1 and the present nominal table and named no run.
+     - medium
+     - Each table names the commit and command of its runs, and those made before the drawn
+       integ1 with 1.2 um tracks are marked superseded.
+     - The notes Swing and settings runs, Path lag of the integrators and Trim window with two
+       roots, read table by table.
+   * - V6
+     - The trim search was tested at tt and ff_hot only. On the stand-in at ss_cold it picked 7
+       against the RC-nearest 6, with code 17 only 0.10 dB behind.
+     - medium
+     - The ss_cold case is in the tests.
+     - ``tests/test_trim.py``: with the search of three codes in its fine pass the stand-in's
+       ss_cold part takes code 17, the far root, against the RC-nearest 6. The case fails and
+       stays in as a listed miss (strict xfail). trim_proof on the model with each corner's
+       block parameters is the row that judges the product's search.
+   * - V7
+     - The README and the datasheet gave different worst psrr figures (86.17 dB on the drawn cell
+       against 89.46 dB from the models run), and the worst rc_trim at a crossing (4.63% at
+       ff_wcs_hot) appeared in neither.
+     - medium
+     - One results table, written by ``scripts/results_table.py`` for the README and by the
+       datasheet's generator, takes each row's worst over both configurations and gives beside
+       it the worst figure at any crossing. The README is a reference manual, and the history
+       of the drawn cell is in its failure note.
+     - ``tests/test_results_table.py``: the crossings table is read by row, its worst is taken in
+       both orders, and a garbled table fails. The README and the datasheet, whose tables name
+       their run.
+   * - C1
+     - At ff_wcs_hot rc_trim is 4.63% at code 6, and one step off in1 reaches about 6.3% while
+       trim_proof allows that step. In1 sits 2.1 to 2.4% above in2 at every code, and the drawn
+       bank's bit 0 steps alternate between 0.0197 and 0.0135 C_nom.
+     - high
+     - Not built yet: matched paths, a binary drawn bank and a composite resistor.
+     - Nothing yet, since the fix is not built.
+   * - C2
+     - Each C_k branch drives up to 10 uA into integrator 2, while OTA2 sources about 5 uA a side,
+       so an output slews for about 30 ns after each DAC edge.
+     - medium
+     - Not built yet.
+     - Nothing yet, since the fix is not built.
+   * - C3
+     - The comparator's kickback is measured on a 20 kohm and 1 pF stand-in, not on integ2.
+     - low
+     - Not built yet.
+     - Nothing yet, since the fix is not built.
+   * - C4
+     - Every bench drives the references from ideal sources, so their data-dependent current is
+       never seen or specified.
+     - medium
+     - Not built yet.
+     - Nothing yet, since the fix is not built.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The specification and the plan's sections on run cost, power-down, the decimation filter and the
+trim margin were read with the built cells and notes, and the filter, noise folding, trim and CPU
+figures were computed in Python. No circuit was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With pd high the bench current keeps flowing from vdda, or drives ibias above vdda, and
+       references switched off would forward-bias the DAC's PMOS wells from the input.
+     - high
+     - Not built yet.
+     - Nothing yet, since the fix is not built.
+   * - P2
+     - A frozen bitstream of ones maps to +2^23 and wraps, and the compensating FIR overshoots a
+       full-scale step by up to 13%.
+     - high
+     - Not built yet.
+     - Nothing yet, since the fix is not built.
+   * - P3
+     - The CI budget rested on settings that stopped in 2 of 6 runs and on a trim counted at
+       1 CPU minute where one trim is about 7.5 M model cycles.
+     - high
+     - The kit's PSP and r3_cmc are built with Newton limiting, and their first transient
+       evaluation, which stored the initial charges at stale limited voltages, is left unlimited.
+       The sign-off cannot load them, since it loads the kit's models first, so the sign-off
+       benches keep the kit's models at reltol 1e-4 with a 5 ns limit. The trim's fine pass runs
+       three codes at 2^18 cycles on the integrator and DAC edge block runs alone, the start-up
+       record is 140 cycles and the power average 16, and CI's job counts follow its CPUs.
+     - ``make model-equivalence`` in CI (52 of 55 comparisons met, integ1's AC comparison a
+       listed miss at about 4e-9 relative). The traced and shuffled-order runs at reltol 1e-3 with
+       a 50 ns limit (24 of the 63 runs of ``make stress``, none stopped) in the failure note Step
+       collapse at clock edges. trim_proof at three corners and the C_k fault in the note
+       Production trim. The comparison of loose and tight settings at three corners with the
+       limited models is not built, since the sign-off runs cannot use them. CI's CPU and wall time
+       on 8 cores in the README; the run on 2 cores was not made. run_cost stays in
+       ``signoff/pending``.
+   * - P4
+     - The trim-margin fixes still leave about 5.4% on in1 at ff_wcs_hot one step off.
+     - high
+     - Not built yet.
+     - Nothing yet, since the fix is not built.
+   * - P5
+     - A frozen bitstream sets the sticky overload flag 25 cycles into every power-down, and the
+       decimator's words are wrong for about 4.7 ms after pd falls or a trim write.
+     - medium
+     - Not built yet.
+     - Nothing yet, since the fix is not built.
+

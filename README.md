@@ -135,6 +135,9 @@ Every target that simulates integ1 draws it first when `build/layout` holds no l
 | `make offsets` | OTA1's and the comparator's input offsets over 20 mismatch samples at each locked corner, with mean and sigma. |
 | `make crossings` | The block benches at the crossings of the specification's ranges beyond the locked corners. |
 | `make model` | Builds the real-number model of the loop with Verilator into `build/model`. |
+| `make limited-models` | Builds the kit's PSP 103.6 and r3_cmc from their Verilog-A sources under PDK_ROOT with the Newton limiting of `devices/*.patch` into `build/devices`, with trace wrappers. They serve the two targets below and never a sign-off run. |
+| `make model-equivalence` | Compares the limited models with the kit's: DC sweeps of the hv MOS and rppd at three corners, integ1's AC response, and 21 modulator cycles at reltol 1e-4 with a 2 ns limit. CI runs it. |
+| `make stress` | 63 whole-modulator runs of 60 cycles with the limited models at reltol 1e-3 and a 50 ns limit, over three corners, inputs from -0.9 to 0.9 of full scale and three netlist orders, with a record of stops. |
 | `make sndr CORNER=ss CODE=auto` | Runs the model bench at the corner: its block parameters, the production trim's code (or a held one with `CODE=12`), and a 2^20-cycle spectrum of a -6 dBFS tone, printing SNDR, SNR and in-band noise, a .noise estimate. `make sndr CODE=15 PARAMS=FILE` runs the model alone on a parameter file. |
 | `make datasheet` | Writes `doc/datasheet.md` and its plots from the last sign-off runs of both configurations and the crossings note (`scripts/datasheet.py`, template `doc/datasheet.template.md`). |
 | `make alias CORNER=tt` | The supply tone at the clock frequency at 0 and 90 degrees against a quiet run, three modulator runs side by side, outside CI (note Swing and settings runs). |
@@ -165,7 +168,23 @@ the CPUs that it may use.
 
 ### Cost of a run
 
-{COST}
+The whole-modulator decks run at reltol 1e-4 with a 5 ns step limit (gear, KLU), one thread each,
+with the kit's device models, because looser settings stopped at clock edges with them (failure
+note Step collapse at clock edges). The models with Newton limiting cannot replace the kit's in a
+sign-off run, since signoff loads the kit's models first and ngspice binds a model card to the
+first module of its name.
+
+| Run | Figure |
+|---|---|
+| tt modulator run alone (`make sim`, commit 3e3c9a5) | 3.86 s a cycle |
+| production trim inside a bench at tt, block runs and search (note Production trim, section Cost) | 93 to 96 s of CPU |
+| tt alias runs, three side by side beside other runs (`make alias`, commit 99e4874) | 3.92 to 4.31 s a cycle |
+| ss_cold alias runs, the same way | 4.86 to 5.18 s a cycle |
+{CI_COST}
+
+The CPU that CI may use is budgeted at 180 minutes, with at most 110 minutes of wall time on 2
+cores and 30 on 8. The budget is not met, and run_cost stays in `signoff/pending` with its figures.
+The attempts are in the failure note Cost of the CI run.
 
 ## Drawn first integrator
 
