@@ -45,35 +45,35 @@ by the procedure of the note Production trim.
 
 <!-- results table: written by scripts/results_table.py -->
 
-Each row at its worst corner, from the clean-clone .ci/run of commit 23c4a4a (models configuration and integ1's analog configuration).
+Each row at its worst corner of the clean-clone .ci/run of commit 6b28552 (models configuration and integ1's own configuration), the worst of both configurations, and beside it the worst figure at any crossing of the specification's ranges (note Block benches at the crossings, schematic with integ1 extracted).
 
-| Row | Figure | Limit | Worst | Where | Source |
-|---|---|---|---|---|---|
-| function | density error, xin = -0.5, 0, +0.5 | at most 0.015 | 0.001151  | ff_hot xin=-0.5 | schematic |
-| swing | least integrator output distance from a rail | at least 0.5 V | 1.008 V | ss_cold xin=0.5 | schematic |
-| node_range | farthest inner net beyond a rail | at most 0.5 V | 0.3815 V | ff_hot xin=-0.5 | schematic |
-| step_floor | shortest accepted time step | at least 0.001 ps | 0.03 ps | ff_hot xin=0.0 | schematic |
-| startup | cycles to settle after the vdda ramp | at most 64 | 2  | ss_cold | schematic |
-| pm_dm_ota1 | OTA1 differential phase margin | at least 55 deg | 66.27 deg | ss_cold | schematic |
-| pm_dm_ota2 | OTA2 differential phase margin | at least 55 deg | 92.42 deg | ss_cold | schematic |
-| pm_cm_ota1 | OTA1 common-mode phase margin | at least 45 deg | 106.2 deg | ss_cold | schematic |
-| pm_cm_ota2 | OTA2 common-mode phase margin | at least 45 deg | 94.75 deg | ss_cold | schematic |
-| psrr | input-referred supply rejection, 5 mismatch samples | at least 60 dB | 86.17 dB | ss_cold sample 4 | layout |
-| rc_trim | RC·fs error at the code chosen at 27 C, 3.3 V | at most 5 % | 2.088 % | ff_hot | schematic |
-| rc_before_trim | RC·fs error at code 15 | printed | 22.7 % | ss_cold | schematic |
-| dac_edge_skew | DAC edge-delay difference, mismatch samples | at most 100 ps | 38 ps | ss_cold sample 2 | schematic |
-| power | power from vdda, vrefp, vrefn and vddd, tt | at most 0.9 mW | 0.6222 mW | tt | schematic |
-| model_sndr | model SNDR at -6 dBFS after trim, noise from .noise | at least 84 dB | 90.35 dB | ff_hot | model |
-| model_sndr_90 | the same, stretch | at least 90 dB | 90.35 dB | ff_hot | model |
-| trim_proof | steps from the trim's code to the RC-nearest code | at most 1 | 0  | tt | model |
-| model_agreement | weighted DC density, model against transistors | at most 0.01 | 0.0001817  | tt xin=0.5 | schematic |
-| overload_clear_at_08 | longest run of equal bits at ±0.8 of full scale, trimmed model | at most 24 | 15  | tt | model |
-| overload_set_at_09 | longest run of equal bits at ±0.9 of full scale, trimmed model | at least 25 | 25  | tt | model |
-| logic_bench | failures of the logic testbench around the model | 0 | 0  | tt | RTL |
-| logic_reset | outputs unknown after reset | 0 | 0  | tt | RTL |
-| flow_setup | sdm_ctrl setup slack, slow and fast corners | at least 0 ns | 494.3 ns | tt | flow |
-| flow_hold | sdm_ctrl hold slack, slow and fast corners | at least 0 ns | 0.104 ns | tt | flow |
-| flow_routing | sdm_ctrl routing violations | 0 | 0  | tt | flow |
+| Row | Figure | Limit | Worst | Where | Source | Worst at a crossing |
+|---|---|---|---|---|---|---|
+| function | density error, xin = -0.5, 0, +0.5 | at most 0.015 | 0.001151  | ff_hot xin=-0.5 | schematic | not run |
+| swing | least integrator output distance from a rail | at least 0.5 V | 1.008 V | ss_cold xin=0.5 | schematic | not run |
+| node_range | farthest inner net beyond a rail | at most 0.5 V | 0.3815 V | ff_hot xin=-0.5 | schematic | not run |
+| step_floor | shortest accepted time step | at least 0.001 ps | 0.03 ps | ff_hot xin=0.0 | schematic | not run |
+| startup | cycles to settle after the vdda ramp | at most 64 | 2  | ss_cold | schematic | 3, ss_bcs_cold |
+| pm_dm_ota1 | OTA1 differential phase margin | at least 55 deg | 66.27 deg | ss_cold | schematic | 66.27 deg, ss_cold |
+| pm_dm_ota2 | OTA2 differential phase margin | at least 55 deg | 92.42 deg | ss_cold | schematic | 92.42 deg, ss_cold |
+| pm_cm_ota1 | OTA1 common-mode phase margin | at least 45 deg | 106.2 deg | ss_cold | schematic | 106.2 deg, ss_cold |
+| pm_cm_ota2 | OTA2 common-mode phase margin | at least 45 deg | 94.75 deg | ss_cold | schematic | 94.38 deg, ss_bcs_cold |
+| psrr | input-referred supply rejection, 5 mismatch samples | at least 60 dB | 86.17 dB | ss_cold sample 4 | layout | 89.46 dB, ss_cold |
+| rc_trim | RC·fs error at the code chosen at 27 C, 3.3 V | at most 5 % | 2.088 % | ff_hot | schematic | 4.631 %, ff_wcs_hot |
+| rc_before_trim | RC·fs error at code 15 | printed | 22.7 % | ss_cold | schematic | 26.19 %, ff_wcs_hot |
+| dac_edge_skew | DAC edge-delay difference, mismatch samples | at most 100 ps | 38 ps | ss_cold sample 2 | schematic | 66 ps, ff_hot_low |
+| power | power from vdda, vrefp, vrefn and vddd, tt | at most 0.9 mW | 0.6222 mW | tt | schematic | not run |
+| model_sndr | model SNDR at -6 dBFS after trim, noise from .noise | at least 84 dB | 90.35 dB | ff_hot | model | not run |
+| model_sndr_90 | the same, stretch | at least 90 dB | 90.35 dB | ff_hot | model | not run |
+| trim_proof | steps from the trim's code to the RC-nearest code | at most 1 | 0  | tt | model | not run |
+| model_agreement | weighted DC density, model against transistors | at most 0.01 | 0.0001817  | tt xin=0.5 | schematic | not run |
+| overload_clear_at_08 | longest run of equal bits at ±0.8 of full scale, trimmed model | at most 24 | 15  | tt | model | not run |
+| overload_set_at_09 | longest run of equal bits at ±0.9 of full scale, trimmed model | at least 25 | 25  | tt | model | not run |
+| logic_bench | failures of the logic testbench around the model | 0 | 0  | tt | RTL | not run |
+| logic_reset | outputs unknown after reset | 0 | 0  | tt | RTL | not run |
+| flow_setup | sdm_ctrl setup slack, slow and fast corners | at least 0 ns | 494.3 ns | tt | flow | not run |
+| flow_hold | sdm_ctrl hold slack, slow and fast corners | at least 0 ns | 0.104 ns | tt | flow | not run |
+| flow_routing | sdm_ctrl routing violations | 0 | 0  | tt | flow | not run |
 
 <!-- end of results table -->
 
@@ -180,10 +180,13 @@ first module of its name.
 | production trim inside a bench at tt, block runs and search (note Production trim, section Cost) | 93 to 96 s of CPU |
 | tt alias runs, three side by side beside other runs (`make alias`, commit 99e4874) | 3.92 to 4.31 s a cycle |
 | ss_cold alias runs, the same way | 4.86 to 5.18 s a cycle |
-{CI_COST}
+| the nine modulator runs of the clean-clone `.ci/run` of commit 6b28552, twelve runs sharing 8 CPUs | 8.10 to 8.58 s a cycle of wall time |
+| that `.ci/run`, 8 CPUs, empty HOME | 58.9 minutes of wall time, 424.2 CPU minutes |
+| `.ci/run` on 2 CPUs | not run; by the CPU a cycle of a run alone, about 175 to 205 minutes |
 
 The CPU that CI may use is budgeted at 180 minutes, with at most 110 minutes of wall time on 2
-cores and 30 on 8. The budget is not met, and run_cost stays in `signoff/pending` with its figures.
+cores and 30 on 8. The budget is not met, since the transient runs alone cost more than it allows, and run_cost stays
+in `signoff/pending` with its figures.
 The attempts are in the failure note Cost of the CI run.
 
 ## Drawn first integrator

@@ -36,11 +36,18 @@ logic bench and the flow add the rest. In the caf6060 run the models configurati
 | the tt block runs during the model's build, the tests beside the nominal table | what comes before the sign-off run: 8.5 to 6.2 minutes | yes |
 | the production trim inside each bench on the integrator and DAC edge block runs alone, a fine pass of three codes at 2^18 cycles | `make rctrim CORNER=tt` at commit 7b98237: 112 s of CPU against 211 s, the same code 14 and the same figures | yes |
 | a coarse pass at 2^14 cycles | the 107 Hz tone is not resolved from DC | no |
+| the start-up record at 140 cycles, the power average over 16 cycles after 8 | start-up about 4.4 CPU minutes less a corner with the same settle counts; power 460 to 244 s of CPU at tt, within 6 nW (note Start-up and power benches) | yes |
+| job counts from the CPUs that CI may use, the nominal table on all of them before the sign-off runs | the same order on 8 CPUs; on 2 every part still runs | yes |
 | PSP and r3_cmc built with Newton limiting under the kit's module names, loaded through the sign-off configuration | signoff's own .spiceinit loads the kit's OSDI files before any entry of the configuration, and ngspice binds a model card to the first module of a name (an r3_cmc with doubled body current loaded after the kit's gave the kit's current), so the sign-off runs cannot use them | no: tool, and the limited models serve only the project's own targets outside the sign-off |
 
 ## State
 
-The 30 minute aim lies below what the transient runs alone cost on these cores. The 60 minute
-bound is missed by about 11 minutes, and stays in signoff/pending (run_cost). In the 23c4a4a run
-each modulator run cost 9.4 to 10.0 s a cycle of wall time, with twelve long runs and their block
-runs sharing eight cores; the CPU a cycle under load, not the count of runs, is what is left to cut.
+The clean-clone `.ci/run` of commit 6b28552, with every change above that is kept, took 58.9
+minutes of wall time and 424.2 CPU minutes on 8 CPUs, against the aim of 30 minutes and the budget
+of 180 CPU minutes, and within 2% of the 430 CPU minutes of the rerun of 11c8429. Its nine
+modulator runs cost 8.1 to 8.6 s a cycle of wall time, with twelve runs sharing the CPUs, and
+`make model-equivalence` ran for 853 s beside them. The run's CPU was not broken down by part, so
+it is not measured where the CPU saved on the trim and on the start-up and power runs went. A run on 2 CPUs was not made. By the CPU a
+cycle of a run alone it would take about 175 to 205 minutes, beyond the 120 minutes at which CI is
+stopped. The transient runs alone need more than the budget while the sign-off keeps the kit's
+device models at reltol 1e-4 with a 5 ns limit, so run_cost stays in signoff/pending.
