@@ -434,8 +434,8 @@ figures were computed in Python. No circuit was run.
        record is 140 cycles and the power average 16, and CI's job counts follow its CPUs.
      - ``make model-equivalence`` in CI (52 of 55 comparisons met, integ1's AC comparison a
        listed miss at about 4e-9 relative). The traced and shuffled-order runs at reltol 1e-3 with
-       a 50 ns limit (24 of the 63 runs of ``make stress``, none stopped) in the failure note Step
-       collapse at clock edges. trim_proof at three corners and the C_k fault in the note
+       a 50 ns limit (24 traced and shuffled-order runs, then all 63 runs of ``make stress``,
+       none stopped) in the failure note Step collapse at clock edges. trim_proof at three corners and the C_k fault in the note
        Production trim. The comparison of loose and tight settings at three corners with the
        limited models is not built, since the sign-off runs cannot use them. CI's CPU and wall time
        on 8 cores in the README; the run on 2 cores was not made. run_cost stays in

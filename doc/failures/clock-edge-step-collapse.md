@@ -244,6 +244,11 @@ for the missing speed.
 
 `make stress` runs 63 runs of 60 cycles (tt, ss_cold and ff_hot, xin from -0.9 to 0.9 in steps of
 0.3, the netlist as written and in two shuffled orders) and writes `build/stress/record.txt`, one
-line a run and a closing count. It exits non-zero on any stop. It is not part of CI, and it has not
-been run in full; the 24 runs above were made with the same runner. Every bench of the sign-off
-configuration still uses the kit's models.
+line a run and a closing count. It exits non-zero on any stop. It is not part of CI. `make stress
+STRESS_JOBS=8` at commit 6b28552 ran all 63 runs in 21.8 minutes on 8 CPUs: 63 ran through, none
+stopped. Their shortest steps were 0.24 to 13 ps, their farthest excursion 0.358 V beyond a rail,
+and their seconds a cycle 2.0 to 3.2 with eight runs at once. Together with the 24 runs above, 87
+runs of the limited models at reltol 1e-3 with a 50 ns limit ran through after the initial-charge
+fix, which bounds a stop rate below about one in 29 at 95% confidence, far from the one in 1,300
+that CI needs. Every bench of the sign-off configuration still uses the kit's models, since the
+sign-off cannot load the limited ones.
