@@ -18,8 +18,8 @@ set_input_delay -clock clk -clock_fall -max 5.0 [get_ports bs]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports bs]
 
 # register interface, half a period each way
-set register_inputs [get_ports {rst_n trim_we trim_data[*]}]
-set register_outputs [get_ports {code[*] bit_out overload}]
+set register_inputs [get_ports {rst_n trim_we trim_data[*] pd_we pd_data}]
+set register_outputs [get_ports {code[*] pd bit_out overload}]
 set_input_delay -clock clk -max [expr {$clk_period / 2}] $register_inputs
 set_input_delay -clock clk -min 0.0 $register_inputs
 set_output_delay -clock clk -max [expr {$clk_period / 2}] $register_outputs

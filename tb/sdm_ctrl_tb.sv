@@ -4,6 +4,8 @@ module sdm_ctrl_tb;
 
   localparam int RUN_LENGTH = 25;
   localparam int TRIM_RESET = 15;
+  localparam int WAKE_CYCLES = 64;
+  localparam int PD_CYCLES = 1000;
   localparam realtime PERIOD = 1000ns;
   localparam int SETTLE_CYCLES = 512;
   localparam int WINDOW_CYCLES = 4096;
@@ -15,25 +17,35 @@ module sdm_ctrl_tb;
   logic trim_we = 1'b0;
   logic [4:0] trim_data = '0;
   logic [4:0] code;
+  logic pd_we = 1'b0;
+  logic pd_data = 1'b0;
+  logic pd;
   logic bs, bit_out, overload;
 
   real xin = 0.0;
   logic model_bs;
   logic drive_pattern = 1'b0;
   logic pattern_bit = 1'b0;
+  logic live_bs;
+  logic frozen_bs = 1'b0;
 
   int failures = 0;
   int cycles = 0;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  assign bs = drive_pattern ? pattern_bit : model_bs;
+  // the macro's clock is gated in power-down, so its retimer holds the last bit
+  assign live_bs = drive_pattern ? pattern_bit : model_bs;
+  assign bs = pd ? frozen_bs : live_bs;
+
+  always @(posedge pd) frozen_bs = live_bs;
 
   sdm_model model (.clk(clk), .xin(xin), .code(code), .bs(model_bs));
 
   sdm_ctrl dut (
       .clk(clk), .rst_n(rst_n), .trim_we(trim_we), .trim_data(trim_data),
-      .code(code), .bs(bs), .bit_out(bit_out), .overload(overload)
+      .code(code), .pd_we(pd_we), .pd_data(pd_data), .pd(pd),
+      .bs(bs), .bit_out(bit_out), .overload(overload)
   );
 
   task automatic check(input bit condition, input string what);
@@ -44,8 +56,11 @@ module sdm_ctrl_tb;
   endtask
 
   // reference of the flag
-  // It keeps the last RUN_LENGTH sampled bits and is compared after every rising edge.
+  // It keeps the last RUN_LENGTH sampled bits and is compared after every rising edge. Bits
+  // sampled in power-down and in the WAKE_CYCLES edges after it count for nothing.
   logic [RUN_LENGTH-1:0] history = '0;
+  logic expected_pd = 1'b1;
+  int awake = 0;
   int sampled = 0;
   logic expected_bit = 1'b0;
   logic expected_overload = 1'b0;
@@ -62,7 +77,17 @@ module sdm_ctrl_tb;
       sampled = 0;
       expected_bit = 1'b0;
       expected_overload = 1'b0;
+      expected_pd = 1'b1;
+      awake = 0;
+    end else if (expected_pd || awake < WAKE_CYCLES) begin
+      awake = expected_pd ? 0 : awake + 1;
+      history = '0;
+      sampled = 0;
+      expected_overload = expected_overload && !trim_we;
+      expected_bit = bs;
+      if (pd_we) expected_pd = pd_data;
     end else begin
+      if (pd_we) expected_pd = pd_data;
       run = (sampled > 0 && bs == expected_bit) ? run + 1 : 1;
       if (run > longest_run) longest_run = run;
       if (bs) ones++;
@@ -76,6 +101,7 @@ module sdm_ctrl_tb;
     check(bit_out === expected_bit, $sformatf("bit_out %b, expected %b", bit_out, expected_bit));
     check(overload === expected_overload,
           $sformatf("overload %b, expected %b", overload, expected_overload));
+    check(pd === expected_pd, $sformatf("pd %b, expected %b", pd, expected_pd));
   end
 
   // bench steps, driven at the falling edge like the macro's bs
@@ -90,6 +116,15 @@ module sdm_ctrl_tb;
     @(negedge clk);
     trim_we = 1'b0;
     trim_data = ~value;
+  endtask
+
+  task automatic write_pd(input logic value);
+    @(negedge clk);
+    pd_we = 1'b1;
+    pd_data = value;
+    @(negedge clk);
+    pd_we = 1'b0;
+    pd_data = ~value;
   endtask
 
   task automatic drive_bits(input logic value, input int count);
@@ -113,11 +148,22 @@ module sdm_ctrl_tb;
   task automatic test_reset;
     idle(3);
     check(code === 5'(TRIM_RESET), $sformatf("code %0d in reset", code));
+    check(pd === 1'b1, "pd low in reset");
     check(bit_out === 1'b0 && overload === 1'b0, "bit_out or overload set in reset");
     @(negedge clk);
     rst_n = 1'b1;
     #1ns;
     check(code === 5'(TRIM_RESET), $sformatf("code %0d after reset", code));
+    idle(2);
+    check(pd === 1'b1, "pd low after reset without a write");
+  endtask
+
+  // the macro turned on, and the flag idle until the loop has woken
+  task automatic power_up;
+    write_pd(1'b0);
+    #1ns;
+    check(pd === 1'b0, "pd high after writing 0");
+    idle(WAKE_CYCLES + 2);
   endtask
 
   // trim writes and reads
@@ -176,6 +222,72 @@ module sdm_ctrl_tb;
     drive_pattern = 1'b0;
   endtask
 
+  // power-down and wake-up around a frozen bitstream
+  task automatic test_power_down;
+    @(negedge clk);
+    drive_pattern = 1'b1;
+    drive_bits(1'b0, 2);
+
+    // a flag set before pd holds through it
+    drive_bits(1'b1, RUN_LENGTH);
+    @(posedge clk);
+    #2ns;
+    check(overload === 1'b1, "no overload before power-down");
+    write_pd(1'b1);
+    #1ns;
+    check(pd === 1'b1, "pd low after writing 1");
+    idle(PD_CYCLES);
+    check(overload === 1'b1, "overload lost in power-down");
+
+    // trim writes land in power-down, and a frozen bitstream never sets the flag
+    write_trim(5'd3);
+    #2ns;
+    check(code === 5'd3 && overload === 1'b0, "trim write in power-down not taken");
+    idle(PD_CYCLES);
+    check(overload === 1'b0, "frozen bitstream set overload in power-down");
+    write_trim(5'(TRIM_RESET));
+
+    // the wake-up window, then the flag works again
+    write_pd(1'b0);
+    drive_bits(1'b1, WAKE_CYCLES - 2);
+    @(posedge clk);
+    #2ns;
+    check(overload === 1'b0, "overload set while the loop wakes");
+    drive_bits(1'b1, RUN_LENGTH);
+    @(posedge clk);
+    #2ns;
+    check(overload === 1'b0, "overload set by bits of the wake-up window");
+    drive_bits(1'b1, 1);
+    @(posedge clk);
+    #2ns;
+    check(overload === 1'b1, "no overload after the wake-up window");
+
+    // a flag held through a pulse of one cycle and its wake-up window
+    @(negedge clk);
+    pd_we = 1'b1;
+    pd_data = 1'b1;
+    @(negedge clk);
+    pd_data = 1'b0;
+    @(negedge clk);
+    pd_we = 1'b0;
+    drive_bits(1'b0, WAKE_CYCLES);
+    check(overload === 1'b1, "overload lost in a short power-down");
+    write_trim(code);
+    #2ns;
+    check(overload === 1'b0, "overload not cleared after a short power-down");
+    drive_bits(1'b0, RUN_LENGTH + 8);
+    @(posedge clk);
+    #2ns;
+    check(overload === 1'b1, "no overload after a short power-down");
+    drive_bits(1'b1, 1);
+    write_trim(code);
+    #2ns;
+    check(overload === 1'b0, "overload not cleared after the run");
+
+    @(negedge clk);
+    drive_pattern = 1'b0;
+  endtask
+
   // the model at a DC input, from settled at zero
   task automatic dc_window(input real level, output int longest);
     int settle_longest;
@@ -221,9 +333,11 @@ module sdm_ctrl_tb;
   initial begin
     if ($test$plusargs("params")) $display("model parameters from +params");
     test_reset();
+    power_up();
     test_trim();
     test_run_boundary();
     test_model();
+    test_power_down();
     $display("cycles = %0d", cycles);
     $display("failures = %0d", failures);
     $finish(0);

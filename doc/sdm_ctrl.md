@@ -1,7 +1,8 @@
 # sdm_ctrl
 
 sdm_ctrl is the companion logic of nosdmtrim. It holds the trim code that drives the macro's code
-pins, registers the bitstream for the decimator, and flags an overloaded modulator. It is built
+pins and the power-down bit that drives its pd pin, registers the bitstream for the decimator, and
+flags an overloaded modulator. It is built
 from the PDK's 1.2 V standard cells (sg13g2_stdcell) on the core supply vddd (1.08 to 1.32 V) and
 runs from the 1 MHz clock of the macro. The RTL is `rtl/sdm_ctrl.sv`.
 
@@ -11,6 +12,11 @@ The trim register drives code[4:0]. Reset sets it to 15, the nominal code, so th
 up near its nominal RC·fs before firmware writes the code found at production test. A write is
 made by holding trim_data and asserting trim_we for one rising edge. The code is read back on the
 same pins that drive the macro, and it must not change while the modulator runs.
+
+The power-down register drives pd. Reset sets it, so the macro draws no bias current until
+firmware has written the trim code and then clears pd to start a conversion. A write is made by
+holding pd_data and asserting pd_we for one rising edge, as for the trim register, and the trim
+register can be written in either state.
 
 The macro changes bs shortly after the falling clock edge, because its retimer passes the bit on
 that edge and a level shifter brings it down to vddd. sdm_ctrl samples bs on the rising edge, half
@@ -23,6 +29,13 @@ the bitstream does. Any trim write clears it, so firmware that only wants to cle
 writes the present code again. A write made while the run still lasts leaves the flag asserted,
 so an overload that has not ended is never hidden.
 
+While pd is high the macro's clock is gated, so bs holds its last value, and after pd falls the
+loop needs up to 64 cycles to reach its operating point. The run counter is therefore held at zero
+while pd is high and for WAKE_CYCLES (64) rising edges after the edge at which pd falls, and the
+flag neither sets nor clears on its own in that time. A trim write still clears it. The first bit
+sampled after the window starts a new run, so a frozen bitstream never raises overload, and a
+flag raised before a power-down is still there after it.
+
 All registers are reset asynchronously by rst_n, which must be released synchronously to clk.
 
 ## Ports
@@ -34,6 +47,9 @@ All registers are reset asynchronously by rst_n, which must be released synchron
 | trim_we | input | 1 | write strobe of the trim register |
 | trim_data | input | 5 | code written when trim_we is high |
 | code | output | 5 | trim register, to the macro's code0 to code4 |
+| pd_we | input | 1 | write strobe of the power-down register |
+| pd_data | input | 1 | value written when pd_we is high |
+| pd | output | 1 | power-down register, to the macro's pd pin |
 | bs | input | 1 | bitstream of the macro |
 | bit_out | output | 1 | bs sampled on the rising edge |
 | overload | output | 1 | sticky overload flag |
@@ -43,10 +59,11 @@ All registers are reset asynchronously by rst_n, which must be released synchron
 | Register | Access | Reset | Contents |
 |---|---|---|---|
 | TRIM | written through trim_we and trim_data, read on code | 15 | trim code of both capacitor banks |
+| PD | written through pd_we and pd_data, read on pd | 1 | macro powered down when set |
 | BIT | read on bit_out | 0 | latest bitstream sample |
-| OVERLOAD | read on overload, cleared by any TRIM write | 0 | set once bs has held RUN_LENGTH equal bits in a row |
+| OVERLOAD | read on overload, cleared by any TRIM write | 0 | set once bs has held RUN_LENGTH equal bits in a row, outside power-down and its wake-up window |
 
-RUN_LENGTH is a parameter of the RTL and is 25.
+RUN_LENGTH and WAKE_CYCLES are parameters of the RTL and are 25 and 64.
 
 ## Overload run length
 
@@ -103,14 +120,17 @@ long captures of the model bench.
 input unknown while reset is asserted and drives random inputs after it, and counts the output
 bits that are ever unknown (unknown_outputs). The self-checking testbench (`tb/sdm_ctrl_tb.sv`,
 Verilator) instantiates the real-number model `sdm_model` from `model/`, whose bitstream drives
-sdm_ctrl and which takes its code from sdm_ctrl. `LOGIC_MODEL=FILES` builds it against other model
+sdm_ctrl and which takes its code from sdm_ctrl. While pd is high the testbench holds bs at the
+bit it had when pd rose, as the gated macro does. `LOGIC_MODEL=FILES` builds it against other model
 sources, and `MODEL_PLUSARGS=+params=FILE` passes parameters to the model, which otherwise runs
-ideal blocks. A reference of the flag, kept from the bits sampled at each rising edge, is
-compared with bit_out and overload after every rising edge. Besides that, the testbench checks:
+ideal blocks. A reference of pd and of the flag, kept from the register writes and the
+bits sampled at each rising edge, is compared with pd, bit_out and overload after every rising
+edge. Besides that, the testbench checks:
 
 | Step | Check |
 |---|---|
-| reset | code is 15, bit_out and overload are low, during reset and after it |
+| reset | code is 15, pd is high, bit_out and overload are low, during reset and after it |
+| power-up | a PD write of 0 clears pd, then the wake-up window passes |
 | trim | each of the 32 codes is written and read back, and holds without a write |
 | run boundary | RUN_LENGTH - 1 equal ones or zeros leave overload low, RUN_LENGTH equal bits assert it |
 | clearing | a TRIM write clears the flag after the run, and leaves it asserted during the run |
@@ -118,6 +138,9 @@ compared with bit_out and overload after every rising edge. Besides that, the te
 | model at ±0.96 | overload is asserted within 4096 cycles |
 | sticky flag | overload stays asserted over 1024 cycles at zero input, then a TRIM write clears it |
 | model density | the ones density of the windows at ±0.8 is within 0.01 of (1 + xin)/2 |
+| power-down | a flag set before pd holds through 1000 cycles of it, a TRIM write in power-down takes effect and clears it, and 1000 more cycles of a frozen bitstream leave it low |
+| wake-up | after pd falls, ones over the 64-cycle window and the next RUN_LENGTH - 1 bits leave overload low, and the next one asserts it |
+| short power-down | a pd pulse of one cycle holds the flag through its window, and runs are counted again after it |
 
 It also prints the longest run at 0.8, 0.85, 0.9 and 0.95 of full scale, and the count of failed
 checks (failures). Both benches fail to run, and the target exits non-zero, when a tool or the
