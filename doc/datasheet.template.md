@@ -79,8 +79,9 @@ at the crossings.
 
 ## Companion logic
 
-sdm_ctrl runs on vddd with the kit's 1.2 V standard cells. It holds the trim code, samples bs and
-flags overload. Its full description is in the note sdm_ctrl.
+sdm_ctrl runs on vddd with the kit's 1.2 V standard cells. It holds the trim code and the
+power-down bit, samples bs and flags overload. The macro comes out of reset powered down, and the
+flag ignores the frozen bitstream of a power-down and the 64 cycles after it. Its full description is in the note sdm_ctrl.
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
@@ -89,6 +90,9 @@ flags overload. Its full description is in the note sdm_ctrl.
 | trim_we | input | 1 | write strobe of the trim register |
 | trim_data | input | 5 | code written when trim_we is high |
 | code | output | 5 | trim register, to the macro's code0 to code4 |
+| pd_we | input | 1 | write strobe of the power-down register |
+| pd_data | input | 1 | value written when pd_we is high |
+| pd | output | 1 | power-down register, to the macro's pd pin |
 | bs | input | 1 | bitstream of the macro |
 | bit_out | output | 1 | bs sampled on the rising edge |
 | overload | output | 1 | sticky overload flag |
@@ -96,8 +100,9 @@ flags overload. Its full description is in the note sdm_ctrl.
 | Register | Access | Reset | Contents |
 |---|---|---|---|
 | TRIM | written through trim_we and trim_data, read on code | 15 | trim code of both capacitor banks |
+| PD | written through pd_we and pd_data, read on pd | 1 | macro powered down when set |
 | BIT | read on bit_out | 0 | latest bitstream sample |
-| OVERLOAD | read on overload, cleared by any TRIM write | 0 | set once bs has held 25 equal bits in a row |
+| OVERLOAD | read on overload, cleared by any TRIM write | 0 | set once bs has held 25 equal bits in a row, outside power-down and the 64 cycles after it |
 
 ## Layout
 

@@ -164,12 +164,16 @@ bit directions). One run on the schematic at ss_cold without mismatch
 rising bs and 2.48 ns for a falling one. The margin of 1.7 ns covers mismatch and a longer wire
 to sdm_ctrl than the 20 fF that the testbench puts on bs.
 
+The figures below come from `make flow` on the RTL with the power-down register (commit
+0ef779f), counted from the flow's logs and its final DEF.
+
 | Figure | Value |
 |---|---|
-| cells after synthesis (12 flip-flops) | 45 |
-| cells after hold repair, fill excluded | 77 |
-| worst setup slack | 494.31 ns |
-| worst hold slack | 0.104 ns |
+| cells after synthesis (20 flip-flops) | 87 |
+| cells after hold repair, fill excluded | 132 |
+| cell area after synthesis | 1626 µm² |
+| worst setup slack | 494.265 ns |
+| worst hold slack | 0.091 ns |
 | router DRC errors, antenna nets, DRC markers | 0, 0, 0 |
 
 The hold repair buffers sit on the inputs, whose earliest arrival is taken at the clock pin
