@@ -449,6 +449,11 @@ figures were computed in Python. No circuit was run.
      - A frozen bitstream sets the sticky overload flag 25 cycles into every power-down, and the
        decimator's words are wrong for about 4.7 ms after pd falls or a trim write.
      - medium
-     - Not built yet.
-     - Nothing yet, since the fix is not built.
+     - sdm_ctrl's power-down register comes out of reset set, and the run counter is held at
+       zero, with the flag neither setting nor clearing on its own, while pd is high and for 64
+       rising edges after it falls. The decimator's clear and flush are not built yet.
+     - The power-down, wake-up and short power-down steps of ``tb/sdm_ctrl_tb.sv``, with a
+       reference of pd and the flag compared at every edge (``make logic``, 0 failures at commit
+       0ef779f). A copy whose window was cut to the pd-high time alone, and one with pd reset
+       low, failed them (each run once, by hand patching a copy, not kept as planted faults).
 
