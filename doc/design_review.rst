@@ -455,5 +455,5 @@ figures were computed in Python. No circuit was run.
      - The power-down, wake-up and short power-down steps of ``tb/sdm_ctrl_tb.sv``, with a
        reference of pd and the flag compared at every edge (``make logic``, 0 failures at commit
        0ef779f). A copy whose window was cut to the pd-high time alone, and one with pd reset
-       low, failed them (each run once, by hand patching a copy, not kept as planted faults).
+       low, failed them (each an edited copy run once, not kept as planted faults).
 
