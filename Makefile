@@ -7,7 +7,7 @@ CODE ?=
 # sign-off and sweep runs side by side, one for each CPU the process may use unless given
 JOBS ?= $(shell nproc)
 SWEEP_JOBS ?= $(shell nproc)
-CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot
+CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot ss_wcs_hot
 CROSSING_BENCHES ?= loopgain rctrim psrr comparator dac levelup edges startup
 TRIM_SOURCE ?= model
 TRIM_NOMINAL ?= nosdm/trim_nominal.csv

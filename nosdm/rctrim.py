@@ -1,5 +1,6 @@
 import cmath
 import math
+import numbers
 
 from . import spice
 from .netlist import circuit_lines
@@ -100,4 +101,42 @@ def sweep(folder, name, header, cells, codes, vdd, with_k=True):
 
 
 def worst_error(paths):
-    return max(abs(paths[path]["error_pct"]) for path in PATHS)
+    errors = []
+    for path in PATHS:
+        try:
+            error = paths[path]["error_pct"]
+        except (KeyError, TypeError):
+            raise MeasurementError(f"no RC error for path {path}") from None
+        if not isinstance(error, (int, float)) or not math.isfinite(error):
+            raise MeasurementError(f"the RC error of path {path} is {error!r}")
+        errors.append(abs(error))
+    return max(errors)
+
+
+def step_codes(code):
+    """The code and its neighbours one step either side, within the bank."""
+    if not isinstance(code, numbers.Integral) or isinstance(code, bool) or code not in CODES:
+        raise MeasurementError(f"trim code {code!r} is outside 0 to {CODES[-1]}")
+    return [neighbour for neighbour in (code - 1, code, code + 1) if neighbour in CODES]
+
+
+def one_step_error(result, code):
+    """Largest RC error of the four paths at the code and one step either side of it."""
+    missing = [neighbour for neighbour in step_codes(code) if neighbour not in result]
+    if missing:
+        raise MeasurementError(f"no path transfers at code {', '.join(map(str, missing))}")
+    return max(worst_error(result[neighbour]) for neighbour in step_codes(code))
+
+
+def drift(at_corner, at_production):
+    """RC change in percent of one path from the production test's conditions to the corner's."""
+    ratios = []
+    for paths in (at_corner, at_production):
+        try:
+            error = paths["error_pct"]
+        except (KeyError, TypeError):
+            raise MeasurementError("no RC error to take a drift from") from None
+        if not isinstance(error, (int, float)) or isinstance(error, bool) or not math.isfinite(error) or error <= -100:
+            raise MeasurementError(f"RC error {error!r} is no finite error of a positive RC")
+        ratios.append(1 + error / 100)
+    return 100 * (ratios[0] / ratios[1] - 1)
