@@ -493,11 +493,25 @@ proc channel_nets {trunks} {
         }
         set tracks {}
         set assigned [dict create]
+        set reach -1e9
         foreach net [lsort [dict keys $spans]] {
             lappend order [list $net {*}[dict get $spans $net]]
         }
+        set shielded {}
         foreach entry [lsort -real -index 1 $order] {
             lassign $entry net a b
+            if {[string match plate* $net]} {
+                if {[llength $shielded] == 0 || [lindex $shielded end] != [llength $tracks] - 1} {
+                    lappend shielded [llength $tracks]
+                    lappend tracks 1e9
+                }
+                dict set assigned $net [llength $tracks]
+                lappend tracks 1e9
+                lappend shielded [llength $tracks]
+                lappend tracks 1e9
+                set reach [expr {max($reach, $b)}]
+                continue
+            }
             set placed 0
             for {set t 0} {$t < [llength $tracks]} {incr t} {
                 if {[lindex $tracks $t] + 1.0 < $a} {
@@ -513,7 +527,7 @@ proc channel_nets {trunks} {
             }
         }
         unset order
-        dict set result $c [list [llength $tracks] $assigned $spans]
+        dict set result $c [list [llength $tracks] $assigned $spans $shielded $reach]
     }
     return $result
 }
@@ -546,11 +560,22 @@ set globals [global_nets]
 set trunkpitch 1.0
 set trunks [dict create]
 set index 0
-foreach net $globals {
+foreach net [lsearch -all -inline -not -glob $globals plate*] {
     dict set trunks $net [expr {0.8 + $index * $trunkpitch}]
     incr index
 }
-set region [expr {0.8 + [llength $globals] * $trunkpitch + 3.0}]
+
+# The switched plates' trunks and tracks stand between vssa shields. Unshielded, each plate
+# coupled 20 to 40 fF to its neighbours, which made the bank's steps unequal.
+set shields {}
+foreach net [lsearch -all -inline -glob $globals plate*] {
+    lappend shields [expr {0.8 + $index * $trunkpitch}]
+    dict set trunks $net [expr {0.8 + ($index + 1) * $trunkpitch}]
+    incr index 2
+}
+lappend shields [expr {0.8 + $index * $trunkpitch}]
+incr index
+set region [expr {0.8 + $index * $trunkpitch + 3.0}]
 set firstwidths $widths
 set span [tcl::mathfunc::max {*}$firstwidths]
 set rowcount [llength $rowlist]
@@ -593,7 +618,7 @@ set routing [channel_nets $trunks]
 # wiring
 set trackys [dict create]
 dict for {c info} $routing {
-    lassign $info count assigned spans
+    lassign $info count assigned spans shielded reach
     if {$count + 4 > ([lindex $heights $c] - 2 * $margin) / $pitch + 0.01} {
         error "channel $c needs $count tracks"
     }
@@ -607,6 +632,12 @@ dict for {c info} $routing {
             via via3 metal3 metal4 [dict get $trunks $net] $ty 0.3
             dict lappend trunkys $net $ty
         }
+    }
+    foreach t $shielded {
+        set ty [expr {$base + $t * $pitch}]
+        hwire metal3 $ty [expr {[lindex $shields 0] - 0.15}] [expr {$reach + 0.15}] 0.3
+        foreach x $shields {via via3 metal3 metal4 $x $ty 0.3}
+        lappend shieldys $ty
     }
 }
 foreach s $stubs {
@@ -624,6 +655,20 @@ foreach s $stubs {
 dict for {net ys} $trunkys {
     set x [dict get $trunks $net]
     vwire metal4 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] 0.4
+}
+
+# shield lines over the plates' whole reach, down to the nearest vssa track
+set low [tcl::mathfunc::min {*}$shieldys]
+set high [tcl::mathfunc::max {*}$shieldys]
+set ties {}
+dict for {c nets} $trackys {
+    if {[dict exists $nets vssa] && [dict get $nets vssa] <= $high} {lappend ties [dict get $nets vssa]}
+}
+if {[llength $ties] == 0} {error "no vssa track below the plate shields"}
+set low [expr {min($low, [tcl::mathfunc::max {*}$ties])}]
+foreach x $shields {vwire metal4 $x [expr {$low - 0.2}] [expr {$high + 0.2}] 0.4}
+foreach ty $ties {
+    if {$ty >= $low} {foreach x $shields {via via3 metal3 metal4 $x $ty 0.3}}
 }
 
 # port labels on the trunks
