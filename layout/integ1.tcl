@@ -560,21 +560,21 @@ set globals [global_nets]
 set trunkpitch 1.0
 set trunks [dict create]
 set index 0
-foreach net [lsearch -all -inline -not -glob $globals plate*] {
-    dict set trunks $net [expr {0.8 + $index * $trunkpitch}]
-    incr index
-}
 
 # The switched plates' trunks and tracks stand between vssa shields. Unshielded, each plate
 # coupled 20 to 40 fF to its neighbours, which made the bank's steps unequal.
 set shields {}
-foreach net [lsearch -all -inline -glob $globals plate*] {
-    lappend shields [expr {0.8 + $index * $trunkpitch}]
-    dict set trunks $net [expr {0.8 + ($index + 1) * $trunkpitch}]
-    incr index 2
+set plate 0
+foreach net [concat $globals {{}}] {
+    if {$plate || [string match plate* $net]} {
+        lappend shields [expr {0.8 + $index * $trunkpitch}]
+        incr index
+    }
+    set plate [string match plate* $net]
+    if {$net eq ""} break
+    dict set trunks $net [expr {0.8 + $index * $trunkpitch}]
+    incr index
 }
-lappend shields [expr {0.8 + $index * $trunkpitch}]
-incr index
 set region [expr {0.8 + $index * $trunkpitch + 3.0}]
 set firstwidths $widths
 set span [tcl::mathfunc::max {*}$firstwidths]
@@ -668,7 +668,9 @@ if {[llength $ties] == 0} {error "no vssa track below the plate shields"}
 set low [expr {min($low, [tcl::mathfunc::max {*}$ties])}]
 foreach x $shields {vwire metal4 $x [expr {$low - 0.2}] [expr {$high + 0.2}] 0.4}
 foreach ty $ties {
-    if {$ty >= $low} {foreach x $shields {via via3 metal3 metal4 $x $ty 0.3}}
+    if {$ty < $low} continue
+    hwire metal3 $ty [expr {[lindex $shields 0] - 0.15}] [dict get $trunks vssa] 0.3
+    foreach x $shields {via via3 metal3 metal4 $x $ty 0.3}
 }
 
 # port labels on the trunks
