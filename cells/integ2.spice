@@ -1,64 +1,64 @@
 .subckt integ2 vdda vssa inp inn dacp dacn dackp dackn outp outn vcm vbp vbpc vbnc vbn trim0 trim1 trim2 trim3 trim4
 
-* input resistors from integrator 1, 500k each
-xrinp0 inp rinp_1 vssa rppd w=0.5u l=122.8u b=0  ; 8 x 62.5k, lag about 8 ns
-xrinp1 rinp_1 rinp_2 vssa rppd w=0.5u l=122.8u b=0
-xrinp2 rinp_2 rinp_3 vssa rppd w=0.5u l=122.8u b=0
-xrinp3 rinp_3 rinp_4 vssa rppd w=0.5u l=122.8u b=0
-xrinp4 rinp_4 rinp_5 vssa rppd w=0.5u l=122.8u b=0
-xrinp5 rinp_5 rinp_6 vssa rppd w=0.5u l=122.8u b=0
-xrinp6 rinp_6 rinp_7 vssa rppd w=0.5u l=122.8u b=0
-xrinp7 rinp_7 sp vssa rppd w=0.5u l=122.8u b=0
-xrinn0 inn rinn_1 vssa rppd w=0.5u l=122.8u b=0
-xrinn1 rinn_1 rinn_2 vssa rppd w=0.5u l=122.8u b=0
-xrinn2 rinn_2 rinn_3 vssa rppd w=0.5u l=122.8u b=0
-xrinn3 rinn_3 rinn_4 vssa rppd w=0.5u l=122.8u b=0
-xrinn4 rinn_4 rinn_5 vssa rppd w=0.5u l=122.8u b=0
-xrinn5 rinn_5 rinn_6 vssa rppd w=0.5u l=122.8u b=0
-xrinn6 rinn_6 rinn_7 vssa rppd w=0.5u l=122.8u b=0
-xrinn7 rinn_7 sn vssa rppd w=0.5u l=122.8u b=0
+* input resistors from integrator 1, 494.7k each, scaled to integ1 as drawn
+xrinp0 inp rinp_1 vssa rppd w=0.5u l=121.49u b=0  ; 8 x 61.8k, lag about 8 ns
+xrinp1 rinp_1 rinp_2 vssa rppd w=0.5u l=121.49u b=0
+xrinp2 rinp_2 rinp_3 vssa rppd w=0.5u l=121.49u b=0
+xrinp3 rinp_3 rinp_4 vssa rppd w=0.5u l=121.49u b=0
+xrinp4 rinp_4 rinp_5 vssa rppd w=0.5u l=121.49u b=0
+xrinp5 rinp_5 rinp_6 vssa rppd w=0.5u l=121.49u b=0
+xrinp6 rinp_6 rinp_7 vssa rppd w=0.5u l=121.49u b=0
+xrinp7 rinp_7 sp vssa rppd w=0.5u l=121.49u b=0
+xrinn0 inn rinn_1 vssa rppd w=0.5u l=121.49u b=0
+xrinn1 rinn_1 rinn_2 vssa rppd w=0.5u l=121.49u b=0
+xrinn2 rinn_2 rinn_3 vssa rppd w=0.5u l=121.49u b=0
+xrinn3 rinn_3 rinn_4 vssa rppd w=0.5u l=121.49u b=0
+xrinn4 rinn_4 rinn_5 vssa rppd w=0.5u l=121.49u b=0
+xrinn5 rinn_5 rinn_6 vssa rppd w=0.5u l=121.49u b=0
+xrinn6 rinn_6 rinn_7 vssa rppd w=0.5u l=121.49u b=0
+xrinn7 rinn_7 sn vssa rppd w=0.5u l=121.49u b=0
 
-* dac bridged t, 1M of transresistance
-xrtap0 dacp rtap_1 vssa rppd w=0.5u l=61.2u b=0  ; 250k arms keep the lag near 2 ns
-xrtap1 rtap_1 rtap_2 vssa rppd w=0.5u l=61.2u b=0
-xrtap2 rtap_2 rtap_3 vssa rppd w=0.5u l=61.2u b=0
-xrtap3 rtap_3 rtap_4 vssa rppd w=0.5u l=61.2u b=0
-xrtap4 rtap_4 rtap_5 vssa rppd w=0.5u l=61.2u b=0
-xrtap5 rtap_5 rtap_6 vssa rppd w=0.5u l=61.2u b=0
-xrtap6 rtap_6 rtap_7 vssa rppd w=0.5u l=61.2u b=0
-xrtap7 rtap_7 midp vssa rppd w=0.5u l=61.2u b=0
-xrtbp0 midp rtbp_1 vssa rppd w=0.5u l=61.2u b=0
-xrtbp1 rtbp_1 rtbp_2 vssa rppd w=0.5u l=61.2u b=0
-xrtbp2 rtbp_2 rtbp_3 vssa rppd w=0.5u l=61.2u b=0
-xrtbp3 rtbp_3 rtbp_4 vssa rppd w=0.5u l=61.2u b=0
-xrtbp4 rtbp_4 rtbp_5 vssa rppd w=0.5u l=61.2u b=0
-xrtbp5 rtbp_5 rtbp_6 vssa rppd w=0.5u l=61.2u b=0
-xrtbp6 rtbp_6 rtbp_7 vssa rppd w=0.5u l=61.2u b=0
-xrtbp7 rtbp_7 sn vssa rppd w=0.5u l=61.2u b=0
-xrtan0 dacn rtan_1 vssa rppd w=0.5u l=61.2u b=0
-xrtan1 rtan_1 rtan_2 vssa rppd w=0.5u l=61.2u b=0
-xrtan2 rtan_2 rtan_3 vssa rppd w=0.5u l=61.2u b=0
-xrtan3 rtan_3 rtan_4 vssa rppd w=0.5u l=61.2u b=0
-xrtan4 rtan_4 rtan_5 vssa rppd w=0.5u l=61.2u b=0
-xrtan5 rtan_5 rtan_6 vssa rppd w=0.5u l=61.2u b=0
-xrtan6 rtan_6 rtan_7 vssa rppd w=0.5u l=61.2u b=0
-xrtan7 rtan_7 midn vssa rppd w=0.5u l=61.2u b=0
-xrtbn0 midn rtbn_1 vssa rppd w=0.5u l=61.2u b=0
-xrtbn1 rtbn_1 rtbn_2 vssa rppd w=0.5u l=61.2u b=0
-xrtbn2 rtbn_2 rtbn_3 vssa rppd w=0.5u l=61.2u b=0
-xrtbn3 rtbn_3 rtbn_4 vssa rppd w=0.5u l=61.2u b=0
-xrtbn4 rtbn_4 rtbn_5 vssa rppd w=0.5u l=61.2u b=0
-xrtbn5 rtbn_5 rtbn_6 vssa rppd w=0.5u l=61.2u b=0
-xrtbn6 rtbn_6 rtbn_7 vssa rppd w=0.5u l=61.2u b=0
-xrtbn7 rtbn_7 sp vssa rppd w=0.5u l=61.2u b=0
-xrbr0 midp rbr_1 vssa rppd w=0.5u l=61.2u b=0  ; 250k bridge, its centre is a differential ground
-xrbr1 rbr_1 rbr_2 vssa rppd w=0.5u l=61.2u b=0
-xrbr2 rbr_2 rbr_3 vssa rppd w=0.5u l=61.2u b=0
-xrbr3 rbr_3 rbr_4 vssa rppd w=0.5u l=61.2u b=0
-xrbr4 rbr_4 rbr_5 vssa rppd w=0.5u l=61.2u b=0
-xrbr5 rbr_5 rbr_6 vssa rppd w=0.5u l=61.2u b=0
-xrbr6 rbr_6 rbr_7 vssa rppd w=0.5u l=61.2u b=0
-xrbr7 rbr_7 midn vssa rppd w=0.5u l=61.2u b=0
+* dac bridged t, 0.991M of transresistance, scaled to integ1 as drawn
+xrtap0 dacp rtap_1 vssa rppd w=0.5u l=60.635u b=0  ; 250k arms keep the lag near 2 ns
+xrtap1 rtap_1 rtap_2 vssa rppd w=0.5u l=60.635u b=0
+xrtap2 rtap_2 rtap_3 vssa rppd w=0.5u l=60.635u b=0
+xrtap3 rtap_3 rtap_4 vssa rppd w=0.5u l=60.635u b=0
+xrtap4 rtap_4 rtap_5 vssa rppd w=0.5u l=60.635u b=0
+xrtap5 rtap_5 rtap_6 vssa rppd w=0.5u l=60.635u b=0
+xrtap6 rtap_6 rtap_7 vssa rppd w=0.5u l=60.635u b=0
+xrtap7 rtap_7 midp vssa rppd w=0.5u l=60.635u b=0
+xrtbp0 midp rtbp_1 vssa rppd w=0.5u l=60.635u b=0
+xrtbp1 rtbp_1 rtbp_2 vssa rppd w=0.5u l=60.635u b=0
+xrtbp2 rtbp_2 rtbp_3 vssa rppd w=0.5u l=60.635u b=0
+xrtbp3 rtbp_3 rtbp_4 vssa rppd w=0.5u l=60.635u b=0
+xrtbp4 rtbp_4 rtbp_5 vssa rppd w=0.5u l=60.635u b=0
+xrtbp5 rtbp_5 rtbp_6 vssa rppd w=0.5u l=60.635u b=0
+xrtbp6 rtbp_6 rtbp_7 vssa rppd w=0.5u l=60.635u b=0
+xrtbp7 rtbp_7 sn vssa rppd w=0.5u l=60.635u b=0
+xrtan0 dacn rtan_1 vssa rppd w=0.5u l=60.635u b=0
+xrtan1 rtan_1 rtan_2 vssa rppd w=0.5u l=60.635u b=0
+xrtan2 rtan_2 rtan_3 vssa rppd w=0.5u l=60.635u b=0
+xrtan3 rtan_3 rtan_4 vssa rppd w=0.5u l=60.635u b=0
+xrtan4 rtan_4 rtan_5 vssa rppd w=0.5u l=60.635u b=0
+xrtan5 rtan_5 rtan_6 vssa rppd w=0.5u l=60.635u b=0
+xrtan6 rtan_6 rtan_7 vssa rppd w=0.5u l=60.635u b=0
+xrtan7 rtan_7 midn vssa rppd w=0.5u l=60.635u b=0
+xrtbn0 midn rtbn_1 vssa rppd w=0.5u l=60.635u b=0
+xrtbn1 rtbn_1 rtbn_2 vssa rppd w=0.5u l=60.635u b=0
+xrtbn2 rtbn_2 rtbn_3 vssa rppd w=0.5u l=60.635u b=0
+xrtbn3 rtbn_3 rtbn_4 vssa rppd w=0.5u l=60.635u b=0
+xrtbn4 rtbn_4 rtbn_5 vssa rppd w=0.5u l=60.635u b=0
+xrtbn5 rtbn_5 rtbn_6 vssa rppd w=0.5u l=60.635u b=0
+xrtbn6 rtbn_6 rtbn_7 vssa rppd w=0.5u l=60.635u b=0
+xrtbn7 rtbn_7 sp vssa rppd w=0.5u l=60.635u b=0
+xrbr0 midp rbr_1 vssa rppd w=0.5u l=60.635u b=0  ; 250k bridge, its centre is a differential ground
+xrbr1 rbr_1 rbr_2 vssa rppd w=0.5u l=60.635u b=0
+xrbr2 rbr_2 rbr_3 vssa rppd w=0.5u l=60.635u b=0
+xrbr3 rbr_3 rbr_4 vssa rppd w=0.5u l=60.635u b=0
+xrbr4 rbr_4 rbr_5 vssa rppd w=0.5u l=60.635u b=0
+xrbr5 rbr_5 rbr_6 vssa rppd w=0.5u l=60.635u b=0
+xrbr6 rbr_6 rbr_7 vssa rppd w=0.5u l=60.635u b=0
+xrbr7 rbr_7 midn vssa rppd w=0.5u l=60.635u b=0
 
 * direct dac branch, k0 = 0.219 scaled by 0.5
 * The series resistor spreads the c_k charge over 44 ns so that ota2 can follow it, instead of c2

@@ -39,6 +39,7 @@ xfix32 sum out cap_cmim w=7.25u l=7.25u
 xfix33 sum out cap_cmim w=7.25u l=7.25u
 xfix34 sum out cap_cmim w=7.25u l=7.25u
 xfix35 sum out cap_cmim w=7.25u l=7.25u
+xfixw sum out cap_cmim w=7u l=7u $ stands for the fixed wiring share that integ1 carries as drawn
 
 * bit 0
 xcap0_01 sum plate0 cap_cmim w=7.25u l=7.25u
