@@ -1,0 +1,45 @@
+# Unequal steps of integ1's drawn trim bank
+
+On the first drawn integ1 the trim bank was no longer binary. At tt, with integ1 extracted, one
+code step moved integrator 1's RC·fs by 1.30 to 2.85% against 2.02% on the schematic, the steps of
+bit 0 alone ran from 1.30 to 2.29%, and the four paths spread by up to 2.65% at one code. The trim
+then lands on a code whose neighbours can be far more than one nominal step away, which the margin
+of the rc_trim row cannot absorb at the crossings.
+
+The cause was the routing of the switched plates. Every plate net reaches three channels (the
+NMOS switches, the PMOS switches and the capacitor array), so each has a Metal4 trunk on the left
+edge. The trunks stood in name order at a 1.0 um pitch over about 250 um, which put platen0 beside
+outp (36 fF), each plate beside the next bit's plate (21 to 41 fF), platen4 beside platep0 (21 fF)
+and platep4 beside sn (22 fF). A coupling between two plates adds to the integrating capacitor
+whenever exactly one of the two bits is set, and a coupling from a plate to its output subtracts
+while the bit is clear, so the steps depended on the code.
+
+## Fix
+
+Each plate trunk now stands between two vssa shield lines, and each plate track in a channel
+between two vssa shield tracks, tied to the vssa tracks that the shield lines cross. The cell grew
+from 249.6 by 568.3 um to 260.6 by 607.9 um. The extraction then gives 3 to 10 fF between plates
+(the largest where one plate's drop runs under another's units in the array) and 2 to 2.2 fF a
+unit from each plate to its output and summing node, which scale with the units of each bit.
+
+| Figure at tt, integ1 extracted | Before | After |
+|---|---|---|
+| integrator 1 step between neighbouring codes | 1.30 to 2.85% | 1.91 to 2.18% |
+| bit 0 steps | 1.30 to 2.29% | 1.93 to 2.04% |
+| largest departure from a sum of bit weights | not fitted | 0.16% |
+| spread of the four paths at one code, largest | 2.65% | 0.21% |
+
+The figures come from AC runs of the rctrim deck at all 32 codes. The "after" column also holds
+the changes to integrator 2 described below.
+
+## Fixed share of the wiring
+
+With the plates shielded, the drawn integ1 still carries about 0.9 of a unit of capacitance across
+each integrating capacitor that does not switch (sp to outn and sn to outp 48 fF each, and the
+clear plates' coupling to their outputs), so its RC·fs rose from 0.7248 to 1.35 of design over
+the codes where 35 + code units alone give a constant ratio. Scaling R_in2 and R_dac2 alone left a
+tilt of 1% between the integrators over the codes (0.55% spread at best). trimbank2 therefore holds
+one more fixed cap_cmim of 7 by 7 um (74 fF, 0.93 of its unit), and R_in2 and R_dac2 were scaled
+to match (494.7 kohm and 0.991 Mohm). The schematic of integ1 carries none of that wiring, so on the
+schematic integrator 1 now sits up to 1.9% below integrator 2, and the 0.5% aim between the paths
+is met on the drawn integ1 only.
