@@ -19,9 +19,10 @@ model carries each path's lag.
 recorded in commit 10ef579. Each figure comes from one `signoff sim signoff/nosdmtrim.toml rctrim --corner
 CORNER` run on the schematic at the code that the bench chose (6, 14 and 26), with integ1 as a
 schematic in both. The table is superseded by the drawn integ1, whose extracted wiring adds 2.4 to
-3.5 ns to integrator 1's paths at tt. `make rctrim CORNER=tt` at commit 7b98237 (integ1 extracted, code
-14) gave 19.33 ns for in1, 20.40 ns for dac1, 19.24 ns for in2 and 18.23 ns for dac2. The rctrim
-bench prints every path's lag at each corner in every sign-off run.
+3.5 ns to integrator 1's paths at tt. `make rctrim CORNER=tt` at commit b2915af (integ1 extracted with
+its shielded trim bank, R_in2 of 494.7 kohm and R_dac2 of 0.991 Mohm, code 14) gave 19.64 ns for in1,
+20.71 ns for dac1, 19.34 ns for in2 and 18.38 ns for dac2. The rctrim bench prints every path's lag
+at each corner in every sign-off run.
 
 ## Where it comes from
 

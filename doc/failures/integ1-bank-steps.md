@@ -18,9 +18,10 @@ while the bit is clear, so the steps depended on the code.
 
 Each plate trunk now stands between two vssa shield lines, and each plate track in a channel
 between two vssa shield tracks, tied to the vssa tracks that the shield lines cross. The cell grew
-from 249.6 by 568.3 um to 260.6 by 607.9 um. The extraction then gives 3 to 10 fF between plates
-(the largest where one plate's drop runs under another's units in the array) and 2 to 2.2 fF a
-unit from each plate to its output and summing node, which scale with the units of each bit.
+to 260.6 by 607.9 um. The extraction then gives 3 to 10 fF between plates (the largest where one
+plate's drop runs under another bit's units in the array). Bits 3 and 4 couple 1.7 to 2.1 fF a
+unit to their output and summing nodes, about the fringe of every unit, and bits 0 to 2 about
+4 to 9 fF each from their switches' stubs.
 
 | Figure at tt, integ1 extracted | Before | After |
 |---|---|---|
@@ -35,11 +36,11 @@ the changes to integrator 2 described below.
 ## Fixed share of the wiring
 
 With the plates shielded, the drawn integ1 still carries about 0.9 of a unit of capacitance across
-each integrating capacitor that does not switch (sp to outn and sn to outp 48 fF each, and the
-clear plates' coupling to their outputs), so its RC·fs rose from 0.7248 to 1.35 of design over
-the codes where 35 + code units alone give a constant ratio. Scaling R_in2 and R_dac2 alone left a
-tilt of 1% between the integrators over the codes (0.55% spread at best). trimbank2 therefore holds
-one more fixed cap_cmim of 7 by 7 um (74 fF, 0.93 of its unit), and R_in2 and R_dac2 were scaled
-to match (494.7 kohm and 0.991 Mohm). The schematic of integ1 carries none of that wiring, so on the
-schematic integrator 1 now sits up to 1.9% below integrator 2, and the 0.5% aim between the paths
-is met on the drawn integ1 only.
+each integrating capacitor that does not switch, mostly the clear plates' coupling to their output.
+Fitted to 35 + code units, integrator 1 then reads as 35.97 units plus code at tt where its
+schematic reads as 35.04, so integrator 1's RC, relative to integrator 2's, fell by about 1% from
+code 0 to code 31. Scaling R_in2 and R_dac2 alone left that tilt (0.55% spread at best).
+trimbank2 therefore holds one more fixed cap_cmim of 7 by 7 um (74 fF, 0.93 of its unit), and
+R_in2 and R_dac2 were scaled to match (494.7 kohm and 0.991 Mohm). The schematic of integ1 carries
+none of that wiring, so on the schematic integrator 1 sits up to 1.9% below integrator 2, and the
+0.5% aim between the paths is met on the drawn integ1 only.
