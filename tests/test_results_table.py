@@ -112,4 +112,4 @@ def test_garbled_crossings_fail(text):
 
 def test_the_committed_crossings_note_reads():
     found = crossings(open("doc/crossings.md").read(), abouts())
-    assert at_crossings(found["rc_trim"], "max").endswith("ff_wcs_hot")
+    assert at_crossings(found["rc_trim"], "max").endswith("ss_wcs_hot")

@@ -21,6 +21,54 @@ sign-off does not hold (unity-gain frequency, comparator, DAC and shifter figure
 limits from the block budgets of the nosdmtrim architecture (sections Blocks and Budgets) and are
 judged in that configuration alone.
 
+## Trim margin
+
+The rctrim bench holds the code that the production trim picks on the model at 27 C and 3.3 V
+(n) and prints the worst of the four paths (in1, dac1, in2, dac2) at n and at n - 1 and n + 1
+(rc_trim_one_step), since the procedure is allowed to land one step from the RC-nearest code. It
+also prints each path's drift, the change of its RC·fs at code n from 27 C and 3.3 V to the
+crossing.
+
+| Crossing | n | RC-nearest code at 27 C | rc_trim | rc_trim_one_step | Worst path and code | Drift of in1, in2 |
+|---|---|---|---|---|---|---|
+| ss_cold | 6 | 5 | 0.87% | 3.22% | dac2 at 7 | -1.11%, -1.23% |
+| ff_hot_low | 25 | 26 | 1.90% | 3.57% | dac2 at 26 | +1.79%, +1.99% |
+| ss_bcs_cold | 25 | 25 | 1.34% | 2.96% | in2 at 24 | -1.14%, -1.28% |
+| ff_wcs_hot | 6 | 5 | 3.93% | 6.40% | dac2 at 7 | +1.75%, +1.91% |
+| ss_wcs_hot | 6 | 5 | 4.00% | 6.48% | dac2 at 7 | +1.77%, +1.93% |
+
+The four paths now lie within 0.29% of each other at every code that the crossings swept (n and
+its neighbours), against 2.1 to 2.4% between in1 and in2 before (failure note Unequal steps of
+integ1's drawn trim bank).
+
+## Drift from the production test
+
+The trim is set at 27 C and 3.3 V, so every change of RC·fs with temperature lands in rc_trim
+unchanged. Each path's drift at tt, from the rctrim bench at the code the trim picked (14 with the
+drawn integ1, 15 with its schematic):
+
+| Path | Drawn integ1, -40 C | Drawn integ1, 105 C | Schematic, -40 C | Schematic, 105 C |
+|---|---|---|---|---|
+| in1 | -1.12% | +1.77% | -1.11% | +1.76% |
+| dac1 | -1.12% | +1.77% | -1.11% | +1.76% |
+| in2 | -1.25% | +1.95% | -1.25% | +1.95% |
+| dac2 | -1.23% | +1.92% | -1.23% | +1.92% |
+
+Most of it is rppd. The kit's model gives its body a first-order coefficient of 170 ppm/K and a
+second-order one of 0.4 ppm/K², so one 62.5 kohm segment of the integrator resistors moves by
+-0.94% at -40 C and +1.55% at 105 C (an operating point of the segment alone at each
+temperature). cap_cmim moves by 3.6 ppm/K (+0.03% at 105 C), so the capacitors cannot offset it.
+The rest, about 0.2% on integrator 1 and 0.4% on integrator 2 at 105 C, comes from the OTAs.
+
+The one part of rppd with a negative coefficient is its contact head, modelled as 35 ohm·um over
+the width at each end with -950 ppm/K. A short segment is mostly head: 0.5 um of length (394 ohm)
+moves by +1.64% at -40 C and -1.62% at 105 C. A resistor with 43% of its value in such segments
+would hold its drift within ±0.18% over the range, but that is about 550 heads for each 500 kohm,
+some 5,000 in the two integrators, with the array of integ1 drawn again. The kit gives the head
+resistance no corner or mismatch spread of its own, so the cancellation would rest on one model
+parameter that no corner checks. It was not built, and the remaining drift is the one above. The
+specification's device set (sg13_hv MOS, rppd and cap_cmim) offers nothing else that cuts it.
+
 ## Results
 
 Figures from the runs listed under Runs: integ1 from its drawn and extracted layout (reduced as
@@ -49,53 +97,6 @@ crossing (section Runs).
 | Mean delay from the falling clock pin to the DAC outputs | no limit | not run | not run | not run | not run | 2.6662 ns, measured on the schematic (stretch) |
 | Delay from the falling clock pin to a rising bs | no limit | not run | not run | not run | not run | 3.154 ns, measured on the schematic (stretch) |
 | Clock cycles from the supply ramp's end until the modulator runs at its operating point | at most 64 | not run | not run | not run | not run | 2, met on the schematic |
-
-## Trim margin
-
-The rctrim bench holds the code that the production trim picks on the model at 27 C and 3.3 V
-(n) and prints the worst of the four paths (in1, dac1, in2, dac2) at n and at n - 1 and n + 1
-(rc_trim_one_step), since the procedure is allowed to land one step from the RC-nearest code. It
-also prints each path's drift, the change of its RC·fs at code n from 27 C and 3.3 V to the
-crossing.
-
-| Crossing | n | RC-nearest code at 27 C | rc_trim | rc_trim_one_step | Worst path and code | Drift of in1, in2 |
-|---|---|---|---|---|---|---|
-| ss_cold | 6 | 5 | 0.87% | 3.22% | dac2 at 7 | -1.11%, -1.23% |
-| ff_hot_low | 25 | 26 | 1.90% | 3.57% | dac2 at 26 | +1.79%, +1.99% |
-| ss_bcs_cold | 25 | 25 | 1.34% | 2.96% | in2 at 24 | -1.14%, -1.28% |
-| ff_wcs_hot | 6 | 5 | 3.93% | 6.40% | dac2 at 7 | +1.75%, +1.91% |
-| ss_wcs_hot | 6 | 5 | 4.00% | 6.48% | dac2 at 7 | +1.77%, +1.93% |
-
-The four paths now lie within 0.29% of each other at every code that the crossings swept (n and
-its neighbours), against 2.1 to 2.4% between in1 and in2 before (failure note Unequal steps of
-integ1's drawn trim bank).
-
-## Drift from the production test
-
-The trim is set at 27 C and 3.3 V, so every change of RC·fs with temperature lands in rc_trim
-unchanged. Each path's drift at tt, from the rctrim bench at the code the trim picked (14):
-
-| Path | Drawn integ1, -40 C | Drawn integ1, 105 C | Schematic, -40 C | Schematic, 105 C |
-|---|---|---|---|---|
-| in1 | -1.12% | +1.77% | SCH_IN1_M40 | SCH_IN1_105 |
-| dac1 | -1.12% | +1.77% | SCH_DAC1_M40 | SCH_DAC1_105 |
-| in2 | -1.25% | +1.95% | SCH_IN2_M40 | SCH_IN2_105 |
-| dac2 | -1.23% | +1.92% | SCH_DAC2_M40 | SCH_DAC2_105 |
-
-Most of it is rppd. The kit's model gives its body a first-order coefficient of 170 ppm/K and a
-second-order one of 0.4 ppm/K², so one 62.5 kohm segment of the integrator resistors moves by
--0.94% at -40 C and +1.55% at 105 C (an operating point of the segment alone at each
-temperature). cap_cmim moves by 3.6 ppm/K (+0.03% at 105 C), so the capacitors cannot offset it.
-The rest, about 0.2% on integrator 1 and 0.4% on integrator 2 at 105 C, comes from the OTAs.
-
-The one part of rppd with a negative coefficient is its contact head, modelled as 35 ohm·um over
-the width at each end with -950 ppm/K. A short segment is mostly head: 0.5 um of length (394 ohm)
-moves by +1.64% at -40 C and -1.62% at 105 C. A resistor with 43% of its value in such segments
-would hold its drift within ±0.18% over the range, but that is about 550 heads for each 500 kohm,
-some 5,000 in the two integrators, with the array of integ1 drawn again. The kit gives the head
-resistance no corner or mismatch spread of its own, so the cancellation would rest on one model
-parameter that no corner checks. It was not built, and the remaining drift is the one above. The
-specification's device set (sg13_hv MOS, rppd and cap_cmim) offers nothing else that cuts it.
 
 ## Findings
 

@@ -42,5 +42,5 @@ schematic reads as 35.04, so integrator 1's RC, relative to integrator 2's, fell
 code 0 to code 31. Scaling R_in2 and R_dac2 alone left that tilt (0.55% spread at best).
 trimbank2 therefore holds one more fixed cap_cmim of 7 by 7 um (74 fF, 0.93 of its unit), and
 R_in2 and R_dac2 were scaled to match (494.7 kohm and 0.991 Mohm). The schematic of integ1 carries
-none of that wiring, so on the schematic integrator 1 sits up to 1.9% below integrator 2, and the
+none of that wiring, so on the schematic integrator 1 sits 1.5 to 1.7% below integrator 2 at tt, and the
 0.5% aim between the paths is met on the drawn integ1 only.
