@@ -125,4 +125,20 @@ crossings with wcs passives, and psrr at ff_hot_low, where one sample gave no va
 
 ## Runs
 
-RUNS
+`make crossings` ran at commit b2915af on two CPUs, in parts so that two simulations ran at a
+time, each make with `SWEEP_JOBS=1`:
+
+- `make crossings CROSSINGS="ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot" CROSSING_BENCHES="loopgain rctrim psrr"`,
+  15 minutes of wall time,
+- beside it `make crossings CROSSINGS=ss_wcs_hot`, every bench, 25 minutes,
+- then `make crossings CROSSINGS="ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot" CROSSING_BENCHES=startup`,
+  STARTUP_TIME,
+- beside it the same four crossings with `CROSSING_BENCHES="edges comparator dac levelup"`, BLOCKS_TIME.
+
+Each make ends with a failure when a row is missed, after every bench has run. The results table
+was written by `scripts/sweep_tables.py corners` from the tables of all these runs. The drift
+table comes from `signoff sim signoff/nosdmtrim.toml rctrim --corner tt --at temp=-40` and
+`--at temp=105`, with `--schematic` for the schematic columns, on the same netlists. The rppd
+figures come from operating points of single segments at the three temperatures. The runs of the
+crossings before this one, on the integ1 without plate shields and the unscaled R_in2 and R_dac2,
+are replaced by these.
