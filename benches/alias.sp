@@ -10,9 +10,17 @@ nosdmtrim modulator, supply tone at the clock frequency
 * at every rising edge, with 0 a rising zero crossing and 90 the crest
 vdda vdda 0 sin({vdd} {tone} 1meg 0 0 {phase + 180})
 vddd vddd 0 {vddd}
-vrefp vrefp 0 {vrefp}
-vrefn vrefn 0 {vrefn}
+vrefp refp_buffer 0 {vrefp}
+vrefn refn_buffer 0 {vrefn}
 ibias vdda ibias 5u
+
+* references through the chip's reference buffer: 1 kohm of output resistance, 20 pF at each pin
+.param rref=1k
+.param cref=20p
+rrefp refp_buffer vrefp {rref}
+crefp vrefp 0 {cref}
+rrefn refn_buffer vrefn {rref}
+crefn vrefn 0 {cref}
 .include sdm_drive.inc
 
 .ic v(xdut.x1p)=1.65 v(xdut.x1n)=1.65 v(xdut.x2p)=1.65 v(xdut.x2n)=1.65

@@ -6,9 +6,17 @@ nosdmtrim modulator, dc input
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vrefp vrefp 0 {vrefp}
-vrefn vrefn 0 {vrefn}
+vrefp refp_buffer 0 {vrefp}
+vrefn refn_buffer 0 {vrefn}
 ibias vdda ibias 5u
+
+* references through the chip's reference buffer: 1 kohm of output resistance, 20 pF at each pin
+.param rref=1k
+.param cref=20p
+rrefp refp_buffer vrefp {rref}
+crefp vrefp 0 {cref}
+rrefn refn_buffer vrefn {rref}
+crefn vrefn 0 {cref}
 .include sdm_drive.inc
 
 * zero state: integrator outputs and summing nodes at vcm, so no integrating capacitor holds charge

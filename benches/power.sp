@@ -6,9 +6,20 @@ nosdmtrim power, modulator running
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vrefp vrefp 0 {vrefp}
-vrefn vrefn 0 {vrefn}
+vrefp refp_buffer 0 {vrefp}
+vrefn refn_buffer 0 {vrefn}
 ibias vdda ibias 5u
+
+* references through the chip's reference buffer: 1 kohm of output resistance, 20 pF at each pin,
+* and a zero-volt source at each pin for the current that the macro draws
+.param rref=1k
+.param cref=20p
+rrefp refp_buffer refp_decoupled {rref}
+crefp refp_decoupled 0 {cref}
+vrefp_pin refp_decoupled vrefp 0
+rrefn refn_buffer refn_decoupled {rref}
+crefn refn_decoupled 0 {cref}
+vrefn_pin refn_decoupled vrefn 0
 .include sdm_drive.inc
 
 .ic v(xdut.x1p)=1.65 v(xdut.x1n)=1.65 v(xdut.x2p)=1.65 v(xdut.x2n)=1.65
@@ -20,11 +31,12 @@ ibias vdda ibias 5u
 .tran 250n 24.5u 0 5n
 
 .control
-save i(vdda) i(vrefp) i(vrefn) i(vddd) v(vdda) v(vrefp) v(vrefn) v(vddd)
+save i(vdda) i(vrefp) i(vrefn) i(vddd) v(vdda) v(refp_buffer) v(refn_buffer) v(vddd)
+save i(vrefp_pin) i(vrefn_pin) v(xdut.qr)
 run
 let vdda_draw = -v(vdda) * i(vdda)
-let vrefp_draw = -v(vrefp) * i(vrefp)
-let vrefn_draw = -v(vrefn) * i(vrefn)
+let vrefp_draw = -v(refp_buffer) * i(vrefp)
+let vrefn_draw = -v(refn_buffer) * i(vrefn)
 let vddd_draw = -v(vddd) * i(vddd)
 meas tran vdda_power avg vdda_draw from=8.5u to=24.5u
 meas tran vrefp_power avg vrefp_draw from=8.5u to=24.5u
@@ -36,5 +48,6 @@ let vdda_ua = 1e6 * vdda_power / vdda_level
 let references_uw = 1e6 * (vrefp_power + vrefn_power)
 let vddd_uw = 1e6 * vddd_power
 print power_mw vdda_ua references_uw vddd_uw
+wrdata references.txt i(vrefp_pin) i(vrefn_pin) v(xdut.qr)
 .endc
 .end

@@ -7,10 +7,18 @@ nosdmtrim start-up from a supply ramp
 
 * vdda and the references ramp together, the core supply and clock run from the start
 vdda vdda 0 pwl(0 0 {ramp} {vdd})
-vrefp vrefp 0 pwl(0 0 {ramp} {vrefp})
-vrefn vrefn 0 pwl(0 0 {ramp} {vrefn})
+vrefp refp_buffer 0 pwl(0 0 {ramp} {vrefp})
+vrefn refn_buffer 0 pwl(0 0 {ramp} {vrefn})
 vddd vddd 0 {vddd}
 ibias vdda ibias 5u
+
+* references through the chip's reference buffer: 1 kohm of output resistance, 20 pF at each pin
+.param rref=1k
+.param cref=20p
+rrefp refp_buffer vrefp {rref}
+crefp vrefp 0 {cref}
+rrefn refn_buffer vrefn {rref}
+crefn vrefn 0 {cref}
 .include sdm_drive.inc
 
 * 140 cycles, the last bit sampled at 140.75 us

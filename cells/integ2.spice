@@ -61,11 +61,11 @@ xrbr6 rbr_6 rbr_7 vssa rppd w=0.5u l=61.2u b=0
 xrbr7 rbr_7 midn vssa rppd w=0.5u l=61.2u b=0
 
 * direct dac branch, k0 = 0.219 scaled by 0.5
-* The series resistor spreads the c_k charge over 44 ns so that ota2 can follow it, instead of c2
-* passing the step to the outputs. The charge is settled to 1e-5 at the next decision.
-xrkp dackp kp vssa rppd w=0.5u l=196.5u b=0  ; 100k, one segment, tau 44 ns with c_k
+* The series resistor holds the c_k current to 5 uA, within the 7 uA that ota2 sources a side,
+* so the outputs never slew. The charge is 99.7% delivered at the next decision.
+xrkp dackp kp vssa rppd w=0.5u l=393.5u b=0  ; 200k, one segment, tau 88 ns with c_k
 xckp kp sn cap_cmim w=17.13u l=17.13u  ; 0.44p = 0.11 x c2
-xrkn dackn kn vssa rppd w=0.5u l=196.5u b=0
+xrkn dackn kn vssa rppd w=0.5u l=393.5u b=0
 xckn kn sp cap_cmim w=17.13u l=17.13u
 
 * integrating capacitors, 4p at code 15

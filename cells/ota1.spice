@@ -1,9 +1,9 @@
 .subckt ota1 vdda vssa inp inn outp outn vcm vbp vbpc vbnc vbn
 
 * input pair and tail
-xin_p foldn inp tail tail sg13_hv_pmos w=288u l=0.9u ng=16 as=60.12p ad=54.72p ps=330.7u pd=294.1u  ; gate area for 1/f noise, gm/id about 16
+xin_p foldn inp tail tail sg13_hv_pmos w=288u l=0.9u ng=16 as=60.12p ad=54.72p ps=330.7u pd=294.1u  ; gate area for 1/f noise, gm/id about 14.5 at 48 ua
 xin_n foldp inn tail tail sg13_hv_pmos w=288u l=0.9u ng=16 as=60.12p ad=54.72p ps=330.7u pd=294.1u  ; same as xin_p
-xtail tail vbp vdda vdda sg13_hv_pmos w=304u l=2u ng=38 as=60.16p ad=57.76p ps=335u pd=318.4u  ; 38 source fingers
+xtail tail vbp vdda vdda sg13_hv_pmos w=304u l=2u ng=38 as=60.16p ad=57.76p ps=335u pd=318.4u  ; 38 source fingers, 96 ua
 
 * folding sinks
 xsink_p foldp vbn vssa vssa sg13_hv_nmos w=44u l=8u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  ; 22 sink fingers, long and low gm for 1/f noise
@@ -16,8 +16,8 @@ xpcas_p outp vbpc topp vdda sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41
 xpcas_n outn vbpc topn vdda sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; same as xpcas_p
 
 * top sources, fixed part and cmfb part
-xsource_p topp vbp vdda vdda sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 1 source finger
-xsource_n topn vbp vdda vdda sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 1 source finger
+xsource_p topp vbp vdda vdda sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 1 source finger, 2.5 ua
+xsource_n topn vbp vdda vdda sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 1 source finger, 2.5 ua
 xtrim_p topp cmfb vdda vdda sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; twice xcm_diode, +-5 ua of trim range
 xtrim_n topn cmfb vdda vdda sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; twice xcm_diode
 

@@ -1,9 +1,9 @@
 .subckt ota2 vdda vssa inp inn outp outn vcm vbp vbpc vbnc vbn
 
 * input pair and tail
-xin_p foldn inp tail tail sg13_hv_pmos w=192u l=0.5u ng=16 as=40.08p ad=36.48p ps=222.7u pd=198.1u  ; gm/id about 20 at 17 ua, short for a light summing node
+xin_p foldn inp tail tail sg13_hv_pmos w=192u l=0.5u ng=16 as=40.08p ad=36.48p ps=222.7u pd=198.1u  ; gm/id about 20 at 15 ua, short for a light summing node
 xin_n foldp inn tail tail sg13_hv_pmos w=192u l=0.5u ng=16 as=40.08p ad=36.48p ps=222.7u pd=198.1u  ; same as xin_p
-xtail tail vbp vdda vdda sg13_hv_pmos w=272u l=2u ng=34 as=54.08p ad=51.68p ps=301.5u pd=284.9u  ; 34 source fingers, 34 ua
+xtail tail vbp vdda vdda sg13_hv_pmos w=240u l=2u ng=30 as=48p ad=45.6p ps=268u pd=251.4u  ; 30 source fingers, 30 ua
 
 * folding sinks, fixed part and cmfb part
 xsink_p foldp vbn vssa vssa sg13_hv_nmos w=10u l=8u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u  ; 5 sink fingers, the fixed part of the sink
@@ -18,8 +18,8 @@ xpcas_p outp vbpc topp vdda sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41
 xpcas_n outn vbpc topn vdda sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; same as xpcas_p
 
 * top sources
-xsource_p topp vbp vdda vdda sg13_hv_pmos w=40u l=2u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u  ; 5 source fingers, 5 ua
-xsource_n topn vbp vdda vdda sg13_hv_pmos w=40u l=2u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u  ; same as xsource_p
+xsource_p topp vbp vdda vdda sg13_hv_pmos w=56u l=2u ng=7 as=11.84p ad=11.84p ps=66.96u pd=66.96u  ; 7 source fingers, 7 ua, above the 5 ua peak of the c_k branch
+xsource_n topn vbp vdda vdda sg13_hv_pmos w=56u l=2u ng=7 as=11.84p ad=11.84p ps=66.96u pd=66.96u  ; same as xsource_p
 
 * common-mode error amplifier
 * The cm loop acts on the sinks, which carry current anyway, so the cm gain costs no extra supply current.
