@@ -19,6 +19,7 @@ xs8 n7 b bn rppd w=0.5u l={l} b=0
 * supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
+* ideal references, the fixture of a block bench
 vrp vrefp 0 {vrefp}
 vrn vrefn 0 {vrefn}
 vcm vcm 0 1.65

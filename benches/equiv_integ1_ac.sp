@@ -7,6 +7,7 @@ nosdmtrim model equivalence, first integrator ac
 
 * supplies and references
 vdda vdda 0 dc {vdd} ac 0
+* ideal references, the fixture of a block bench
 vrefp vrefp 0 {vrefp}
 vrefn vrefn 0 {vrefn}
 ibias vdda ibias 5u

@@ -5,6 +5,7 @@ nosdmtrim integrator loop gains, dac pins at vcm
 .include ../cells/comparator.spice
 
 vdda vdda 0 {vdd}
+* ideal references, the fixture of a block bench
 vrefp vrefp 0 {vrefp}
 vrefn vrefn 0 {vrefn}
 ibias vdda ibias 5u

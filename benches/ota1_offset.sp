@@ -6,6 +6,7 @@ nosdmtrim ota1 input offset in its integrator
 
 * supplies and references
 vdda vdda 0 {vdd}
+* ideal references, the fixture of a block bench
 vrefp vrefp 0 {vrefp}
 vrefn vrefn 0 {vrefn}
 ibias vdda ibias 5u

@@ -70,11 +70,14 @@ def reference_figures(time, current, retimed, start=SPAN_START, stop=SPAN_STOP):
 
 
 def references(path):
-    time, columns = read_columns(path, ["vrefp", "vrefn", "qr"])
+    """Pin figures of both references, and the peak that reaches the buffer behind the decoupling."""
+    time, columns = read_columns(path, ["vrefp", "vrefn", "qr", "vrefp_buffer", "vrefn_buffer"])
     figures = {}
     for name in ("vrefp", "vrefn"):
         for key, value in reference_figures(time, columns[name], columns["qr"]).items():
             figures[key if key == "transitions" else f"{name}_{key}"] = value
+        buffer = reference_figures(time, columns[f"{name}_buffer"], columns["qr"])
+        figures[f"{name}_buffer_peak_ua"] = buffer["peak_ua"]
     return figures
 
 

@@ -48,6 +48,8 @@ let vdda_ua = 1e6 * vdda_power / vdda_level
 let references_uw = 1e6 * (vrefp_power + vrefn_power)
 let vddd_uw = 1e6 * vddd_power
 print power_mw vdda_ua references_uw vddd_uw
-wrdata references.txt i(vrefp_pin) i(vrefn_pin) v(xdut.qr)
+let vrefp_buffer = -i(vrefp)
+let vrefn_buffer = -i(vrefn)
+wrdata references.txt i(vrefp_pin) i(vrefn_pin) v(xdut.qr) vrefp_buffer vrefn_buffer
 .endc
 .end

@@ -4,6 +4,7 @@ nosdmtrim integrator path transfers at 100 kHz
 .include ../cells/bias.spice
 
 vdda vdda 0 {vdd}
+* ideal references, the fixture of a block bench
 vrefp vrefp 0 {vrefp}
 vrefn vrefn 0 {vrefn}
 ibias vdda ibias 5u

@@ -76,9 +76,23 @@ def test_a_record_short_of_the_span_fails():
 
 def test_garbled_data_file_fails(tmp_path):
     path = tmp_path / "references.txt"
-    path.write_text("0 1e-6 0 -1e-6 0 0\n1e-9 1e-6 1e-9 nan 1e-9 0\n")
+    path.write_text("0 1e-6 0 -1e-6 0 0 0 1e-6 0 -1e-6\n1e-9 1e-6 1e-9 nan 1e-9 0 1e-9 1e-6 1e-9 -1e-6\n")
     with pytest.raises(MeasurementError):
         power.references(path)
     path.write_text("0 1e-6 0 -1e-6\n")
     with pytest.raises(MeasurementError):
         power.references(path)
+
+
+def test_data_file_gives_pin_and_buffer_figures(tmp_path):
+    time, current, retimed = record(BITS)
+    buffer = np.convolve(current, np.full(20, 1 / 20))[:len(current)]
+    path = tmp_path / "references.txt"
+    columns = [current, -current, retimed, buffer, -buffer]
+    np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]), fmt="%.12e")
+    figures = power.references(path)
+    assert figures["vrefp_charge_pc"] == pytest.approx(0.44, rel=0.01)
+    assert figures["vrefn_charge_pc"] == pytest.approx(-0.44, rel=0.01)
+    assert figures["vrefp_peak_ua"] == pytest.approx(1e6 * (STATIC + CHARGE / TAU), rel=0.01)
+    assert figures["vrefp_buffer_peak_ua"] < 0.95 * figures["vrefp_peak_ua"]
+    assert figures["vrefn_buffer_peak_ua"] == pytest.approx(-figures["vrefp_buffer_peak_ua"])

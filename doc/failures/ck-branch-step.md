@@ -7,33 +7,58 @@ outputs. x2 moved by about 0.5 V in the wrong direction for a few nanoseconds an
 100 ns to reach its proper level, and OTA2's input pair was driven out of its linear range at
 every edge.
 
-A 100 kohm rppd is now placed in series with each C_k. The charge then arrives with a time constant
-of 44 ns, which OTA2 can follow, and it is settled to 1e-5 at the next decision 500 ns after the
-edge. The peak current of 10 uA is larger than OTA2's 5 uA top current, so the rising output
-slews for a few tens of nanoseconds, and the summing nodes move by about 60 mV. The resistor
-is 100 kohm in one segment, since rppd needs segments only above 200 kohm.
+A 100 kohm rppd was then placed in series with each C_k, which spread the charge over 44 ns. Its
+peak current of 10 uA was still twice the 5 uA that each OTA2 output could source, so after every
+DAC edge one n cascode cut off and that output slewed for about 30 ns.
 
-The ck_step bench drives integ2 from the dac cell with a bit pattern at 1 MHz, with integ1's outputs
-held at 1.65 V and the comparator in reset as the load. It prints the largest excursion of x2
-within 30 ns of a DAC edge against its value just before the edge.
+## Present netlist
 
-| Figure (ck_step, schematic) | ss_cold, bare | ss_cold, 100 kohm | tt, bare | tt, 100 kohm | ff_hot, bare | ff_hot, 100 kohm |
-|---|---|---|---|---|---|---|
-| x2 excursion within 30 ns of an edge | 586 mV | 32 mV | 554 mV | 38 mV | 514 mV | 47 mV |
-| output common-mode kick within 100 ns | 102 mV | 27 mV | 59 mV | 30 mV | 55 mV | 32 mV |
-| output common mode 300 ns after the edge | 2.8 mV | 0.5 mV | 3.9 mV | 1.0 mV | 4.5 mV | 1.5 mV |
+Each series resistor is now 200 kohm (one rppd segment of 393.5 um, tau 88 ns with C_k), which
+holds the peak to 5 uA. OTA2's top sources are 7 uA a side instead of 5 uA, and its tail is 30 uA
+instead of 34 uA, so the supply current stays at 48 uA with the CMFB (operating point at tt,
+schematic). The sinks still carry 22 uA a side, so the CMFB settles at the same control current.
+The input pair runs at 15 uA a side with gm/Id of 20.
 
-"Bare" is the netlist before the change (bare C_k, OTA2 as a scaled copy of OTA1) and "100 kohm"
-the present one. Each column is one `signoff sim` run of the bench. At tt the summing nodes moved by 554 mV
-differential with the bare C_k and by 62 mV with the resistor (waveforms of the same runs).
+An output can source no more than its top current, at which its n cascode cuts off. It can sink
+no more than its sinks less the top current, at which the input device on its side cuts off. The
+ck_step bench reads the drain currents of OTA2's devices and prints, over 300 ns after each of
+four DAC edges, the largest current either output sourced and sank, beside the least top current
+and sink room in the same spans.
 
-The settled k0 step itself is 0.22 V differential. From 100 ns after the edge on, x2 follows the
-same course in both netlists, within the 10 mV by which the two runs already differ before the
-edge, so the decision sees the same state. The rctrim bench prints C_k/C2 as k0_ratio. It is 0.1108 at tt, 0.133 at ss_cold and 0.0885 at ff_hot
-against 0.111, 0.1333 and 0.0886 before (schematic, one `signoff sim` run at each corner for each
-netlist). A bench-only copy of the present netlist without the two resistors gives 0.1109 at tt, so the
-resistor and the new OTA2 each move the ratio by about 0.1%.
+| ck_step, schematic | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| peak sourced current (ota2_source_peak_ua) | 4.77 uA | 5.06 uA | 5.31 uA |
+| top current, the source limit (ota2_source_limit_ua) | 6.95 uA | 7.00 uA | 7.06 uA |
+| peak sunk current (ota2_sink_peak_ua) | 4.56 uA | 4.79 uA | 4.99 uA |
+| sink room, the sink limit (ota2_sink_limit_ua) | 14.59 uA | 14.75 uA | 14.92 uA |
+| x2 excursion within 30 ns of an edge (x2_step_mv) | 19.6 mV | 20.6 mV | 26.0 mV |
+| output common-mode kick within 100 ns (cm_kick_mv) | 4.0 mV | 5.0 mV | 6.2 mV |
+| comparator kickback on each x2 output (kickback_x2_mv) | 11.3 mV | 12.9 mV | 15.2 mV |
 
-One modulator run with the present netlist at tt and xin = 0.5 (320 cycles, schematic) gave a swing
-margin of 1.133 V, with x2 peaking at 0.575 V differential, and a density error of 0.00097. The
-other inputs and corners of the modulator were not rerun.
+With the 100 kohm resistor and the former OTA2, the same probes at tt (a copy of the bench, with
+the comparator held in reset) gave 5.03 uA sourced against a top current of 4.99 uA, an n cascode
+current of zero after every other edge, and 9.4 uA sunk. The ck_step bench of that netlist gave
+an x2 excursion of 31.5, 38.2 and 46.7 mV and a common-mode kick of 26.8, 29.9 and 32.3 mV at
+ss_cold, tt and ff_hot. With the present netlist and the comparator still in reset, the kick fell
+to 0.4, 0.7 and 1.0 mV, and the x2 excursion to 19.8, 20.4 and 25.8 mV.
+
+The bench now clocks the comparator on x2, with its clock falling 4 ns ahead of each DAC edge as
+the retimer does, so the comparator's own kickback is in the figures of the table. The kickback
+is taken at each rising clock edge, half way between DAC edges, as the largest excursion of each
+output from its level at the edge within 100 ns. The kick of the falling edge lands on the DAC
+step and is inside x2_step_mv. The architecture allows 20 mV of kickback on the integrator 2
+outputs. The comparator bench still measures its resolution time on a 20 kohm and 1 pF source,
+since only a source can hold an input of exactly 1 mV or 10 uV, and its kickback_mv figure is
+that source's.
+
+## Charge at the decision
+
+With tau = 88 ns, e^(-500/88) = 0.34% of the C_k charge is still to arrive at the next decision,
+500 ns after the edge, which is 0.7 mV of the 0.22 V differential k0 step on x2. The block runs
+fit the branch's lag (lag_k0_ns) and the model carries it. The rctrim bench gives k0_ratio = 0.1105
+at tt (code 14) against 0.1108 with the 100 kohm resistor.
+
+One modulator run at tt and xin = 0.5 with the present netlist and the references fed through
+the impedance of the note Reference inputs (321 cycles, schematic, trim code 14) gave a swing
+margin of 1.305 V, x2 peaking at 0.666 V differential, a density error of 0.00055 and a model
+agreement of 0.0014. The other inputs and corners of the modulator were not rerun.
