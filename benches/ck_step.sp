@@ -26,7 +26,7 @@ vx1 x1s 0 1.65
 rx1p x1s x1p 1k
 rx1n x1s x1n 1k
 
-* code 15, the comparator clocked on its outputs, falling 4 ns ahead of each dac edge as the retimer does
+* code 15, the comparator clocked on the outputs, its clock falling just ahead of each dac edge as in the loop
 vclk clks 0 pulse(0 {vdd} 1u 1n 1n 494n 1u)
 rclk clks clk 1k
 xi2 vdda 0 x1p x1n dac2p dac2n dac2p dac2n x2p x2n vcm vbp2 vbpc2 vbnc2 vbn2 vdda vdda vdda vdda 0 integ2

@@ -42,8 +42,9 @@ an x2 excursion of 31.5, 38.2 and 46.7 mV and a common-mode kick of 26.8, 29.9 a
 ss_cold, tt and ff_hot. With the present netlist and the comparator still in reset, the kick fell
 to 0.4, 0.7 and 1.0 mV, and the x2 excursion to 19.8, 20.4 and 25.8 mV.
 
-The bench now clocks the comparator on x2, with its clock falling 4 ns ahead of each DAC edge as
-the retimer does, so the comparator's own kickback is in the figures of the table. The kickback
+The bench now clocks the comparator on x2, with its clock falling 4 ns ahead of each DAC edge (the
+loop's clock-to-DAC delay is 1.4 to 2.6 ns), so the comparator's own kickback is in the figures of
+the table. The kickback
 is taken at each rising clock edge, half way between DAC edges, as the largest excursion of each
 output from its level at the edge within 100 ns. The kick of the falling edge lands on the DAC
 step and is inside x2_step_mv. The architecture allows 20 mV of kickback on the integrator 2

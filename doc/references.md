@@ -1,0 +1,51 @@
+# Reference inputs
+
+The DAC drivers switch each DAC output between vrefp (2.15 V) and vrefn (1.15 V), and the bias
+cell takes vcm from a 2 Mohm divider between them. The references are driven by the chip's
+reference buffer. Exactly one output of each driver pair sits at vrefp at any time, so the current
+through the DAC resistors does not depend on the bit. The current that does depend on the data
+flows at each DAC transition, when the drivers' own capacitance and both C_k branches are charged
+from one reference and discharged into the other.
+
+## Current
+
+| Figure | vrefp | vrefn |
+|---|---|---|
+| static current, from the DAC resistors and the vcm divider | 3.0 uA into the macro | 3.0 uA out of the macro |
+| charge of one DAC transition | 0.66 pC into the macro | 0.66 pC out of the macro |
+| mean current, 0.5 transitions a cycle | 3.31 uA | 3.30 uA |
+| mean current, one transition every cycle (estimate) | 3.64 uA | 3.64 uA |
+| peak current at the pin, within about 2 ns of an edge | 2.09 mA | 1.80 mA |
+| peak current through the buffer's 1 kohm | 11.7 uA | 11.7 uA |
+
+The figures are from one run of the power bench at tt (schematic, trim code 14, xin = 0), over
+its 16 averaged cycles. The static current splits into 1 uA through R_dac1, 1.5 uA through the
+bridged T of R_dac2 and 0.5 uA through the vcm divider. Of the charge of a transition, 0.44 pC
+is C_k's and flows over about 500 ns (tau 88 ns), and the other 0.22 pC flows within a few
+nanoseconds of the edge, while the driver inverters cross over. That fast part sets the pin peak
+and must come from the decoupling capacitance. The mean at one transition a cycle is the static
+current plus one charge a cycle, and was not simulated.
+
+## Source impedance
+
+The rows hold with each reference fed through 1 kohm and decoupled by 20 pF at its pin. The
+resistance stands for the reference buffer's output resistance near the clock frequency, and
+the capacitance for MIM decoupling placed beside the macro (about 0.013 mm² each). The whole-macro
+benches (modulator, startup, power and alias) drive both references that way, and the power bench
+reads the pin currents through a zero-volt source at each pin. The block benches (ck_step,
+loopgain, rctrim, psrr, dac, edges and the offset and equivalence decks) keep ideal reference
+sources, which stand for their test fixture.
+
+| Bench at tt, xin = 0.5, 321 cycles, schematic, trim code 14 | Figure | Limit |
+|---|---|---|
+| density error (row function) | 0.00055 | at most 0.015 |
+| least integrator output distance from a rail (row swing) | 1.305 V | at least 0.5 V |
+| farthest inner net beyond a rail (row node_range) | 0.368 V | at most 0.5 V |
+| model against transistors (row model_agreement) | 0.0014 | at most 0.01 |
+| shortest accepted time step (row step_floor) | 2.51 ps | at least 0.001 ps |
+
+The mean current drops about 3.3 mV across 1 kohm on each reference, so the full scale is about
+0.66% smaller than 1.0 V, a gain error that the rows do not see. A change of 0.5 in the
+transitions a cycle moves each mean current by 0.33 uA, which moves each reference by 0.33 mV
+across 1 kohm. The model and the SNDR rows do not include the reference impedance. The other
+inputs and corners of the modulator, and the startup and alias benches, were not run with it.
