@@ -44,8 +44,12 @@ sources, which stand for their test fixture.
 | model against transistors (row model_agreement) | 0.0014 | at most 0.01 |
 | shortest accepted time step (row step_floor) | 2.51 ps | at least 0.001 ps |
 
+The startup bench at tt, which ramps both buffer sources with vdda, settled in 1 cycle against the
+64 that the startup row allows (schematic, code 15).
+
 The mean current drops about 3.3 mV across 1 kohm on each reference, so the full scale is about
 0.66% smaller than 1.0 V, a gain error that the rows do not see. A change of 0.5 in the
 transitions a cycle moves each mean current by 0.33 uA, which moves each reference by 0.33 mV
 across 1 kohm. The model and the SNDR rows do not include the reference impedance. The other
-inputs and corners of the modulator, and the startup and alias benches, were not run with it.
+inputs and corners of the modulator, the startup bench at the other corners and the alias bench
+were not run with it.
