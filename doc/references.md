@@ -9,22 +9,26 @@ from one reference and discharged into the other.
 
 ## Current
 
-| Figure | vrefp | vrefn |
-|---|---|---|
-| static current, from the DAC resistors and the vcm divider | 3.0 uA into the macro | 3.0 uA out of the macro |
-| charge of one DAC transition | 0.66 pC into the macro | 0.66 pC out of the macro |
-| mean current, 0.5 transitions a cycle | 3.31 uA | 3.30 uA |
-| mean current, one transition every cycle (estimate) | 3.64 uA | 3.64 uA |
-| peak current at the pin, within about 2 ns of an edge | 2.09 mA | 1.80 mA |
-| peak current through the buffer's 1 kohm | 11.7 uA | 11.7 uA |
+Current at vrefp flows into the macro and current at vrefn flows out of it. The two figures of a
+cell are vrefp's and vrefn's.
 
-The figures are from one run of the power bench at tt (schematic, trim code 14, xin = 0), over
-its 16 averaged cycles. The static current splits into 1 uA through R_dac1, 1.5 uA through the
-bridged T of R_dac2 and 0.5 uA through the vcm divider. Of the charge of a transition, 0.44 pC
-is C_k's and flows over about 500 ns (tau 88 ns), and the other 0.22 pC flows within a few
-nanoseconds of the edge, while the driver inverters cross over. That fast part sets the pin peak
-and must come from the decoupling capacitance. The mean at one transition a cycle is the static
-current plus one charge a cycle, and was not simulated.
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| mean current | 3.31, 3.30 uA | 3.22, 3.21 uA | 3.57, 3.56 uA |
+| charge of one DAC transition | 0.661, 0.661 pC | 0.695, 0.694 pC | 0.624, 0.624 pC |
+| peak current at the pin, within a few ns of an edge | 2.09, 1.80 mA | 2.10, 1.26 mA | 1.95, 2.17 mA |
+| peak current through the buffer's 1 kohm | 11.7, 11.7 uA | 11.1, 11.1 uA | 12.3, 12.3 uA |
+| DAC transitions in the 16 averaged cycles | 8 | 11 | 8 |
+| trim code | 14 | 6 | 25 |
+
+The figures are from one run of the power bench at each corner (schematic, xin = 0, the
+production trim's code), over its 16 averaged cycles from 8.5 to 24.5 us. At tt, 3.0 uA of the mean
+does not depend on the data. It splits into 1 uA through R_dac1, 1.5 uA through the bridged T of
+R_dac2 and 0.5 uA through the vcm divider. Of the charge of a transition, 0.44 pC is C_k's and
+flows over about 500 ns (tau 88 ns), and the rest flows within a few nanoseconds of the edge,
+while the driver inverters cross over. That fast part sets the pin peak and must come from the
+decoupling capacitance. At one transition every cycle the mean would rise by the charge of one
+transition a cycle, to about 3.7 uA at tt, which was not simulated.
 
 ## Source impedance
 
@@ -48,7 +52,8 @@ The startup bench at tt, which ramps both buffer sources with vdda, settled in 1
 64 that the startup row allows (schematic, code 15).
 
 The mean current drops about 3.3 mV across 1 kohm on each reference, so the full scale is about
-0.66% smaller than 1.0 V, a gain error that the rows do not see. A change of 0.5 in the
+0.66% smaller than 1.0 V. At xin = 0.5 that is about 0.0017 of density, well inside the 0.015
+of the function row. A change of 0.5 in the
 transitions a cycle moves each mean current by 0.33 uA, which moves each reference by 0.33 mV
 across 1 kohm. The model and the SNDR rows do not include the reference impedance. The other
 inputs and corners of the modulator, the startup bench at the other corners and the alias bench
