@@ -1,4 +1,4 @@
-nosdmtrim integrator 2 step at the dac edges
+nosdmtrim integrator 2 step at the dac edges and comparator kickback
 .include ../cells/integ2.spice
 .include ../cells/dac.spice
 .include ../cells/bias.spice
@@ -123,8 +123,8 @@ foreach edge 2.5u 4.5u 6.5u 7.5u
   let cm_late_worst = (cm_late_worst + rest + abs(cm_late_worst - rest)) / 2
 end
 
-* kickback: each output against its own level at a rising clock edge, within 100 ns,
-* half way between dac edges; the falling edge's kick is inside the dac steps above
+* kickback: each output within 100 ns of a rising clock edge, against its level at the edge
+* The falling edge's kick lands on a dac step and is counted in x2_step_mv.
 let kick_worst = 0
 foreach rise 3u 4u 5u 6u 7u
   let stop = $rise + 100n
