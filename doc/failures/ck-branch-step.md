@@ -19,6 +19,19 @@ instead of 34 uA, so the supply current stays at 48 uA with the CMFB (operating 
 schematic). The sinks still carry 22 uA a side, so the CMFB settles at the same control current.
 The input pair runs at 15 uA a side with gm/Id of 20.
 
+The smaller tail costs OTA2 about 8% of its unity-gain frequency in the integrator (loopgain
+bench, schematic, one run at each corner, the former figures from the failure note OTA2 bandwidth below its budget).
+
+| loopgain, schematic | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| unity-gain frequency, before | 64.6 MHz | 51.1 MHz | 38.5 MHz |
+| unity-gain frequency, present | 60.0 MHz | 46.9 MHz | 35.3 MHz |
+| differential phase margin, present | 95.5 deg | 99.0 deg | 100.2 deg |
+| common-mode phase margin, present | 92.7 deg | 92.8 deg | 94.2 deg |
+
+At the ff_hot_low crossing the unity-gain frequency is 34.9 MHz, against the 25 MHz budget. The
+block runs at tt give OTA2 a gain of 51.6 dB, against the 40 dB budget.
+
 An output can source no more than its top current, at which its n cascode cuts off. It can sink
 no more than its sinks less the top current, at which the input device on its side cuts off. The
 ck_step bench reads the drain currents of OTA2's devices and prints, over 300 ns after each of
