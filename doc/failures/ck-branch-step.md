@@ -68,9 +68,13 @@ that source's.
 ## Charge at the decision
 
 With tau = 88 ns, e^(-500/88) = 0.34% of the C_k charge is still to arrive at the next decision,
-500 ns after the edge, which is 0.7 mV of the 0.22 V differential k0 step on x2. The block runs
-fit the branch's lag (lag_k0_ns) and the model carries it. The rctrim bench gives k0_ratio = 0.1105
-at tt (code 14) against 0.1108 with the 100 kohm resistor.
+500 ns after the edge, which is 0.7 mV of the 0.22 V differential k0 step on x2. The rctrim
+bench gives k0_ratio = 0.1105 at tt (code 14) against 0.1108 with the 100 kohm resistor. The block
+runs fit the branch's lag (lag_k0_ns, 104 ns at tt) and the model carries it, so the nominal trim
+table was built again from the block runs at tt. With that table the production trim
+(`make trim`) picks code 14 at tt, 6 with the ss process and 25 with the ff process. The
+RC-nearest codes are 14, 5 and 25, so trim_proof is 1 with the ss process, against 0 before and
+a limit of 1.
 
 One modulator run at tt and xin = 0.5 with the present netlist and the references fed through
 the impedance of the note Reference inputs (321 cycles, schematic, trim code 14) gave a swing
