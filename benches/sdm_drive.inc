@@ -21,7 +21,11 @@ rc2 c2s code2 {rsrc}
 rc3 c3s code3 {rsrc}
 rc4 c4s code4 {rsrc}
 
-xdut vdda vddd 0 clk inp inn vrefp vrefn ibias code0 code1 code2 code3 code4 bs sdm
+* power-down held low
+vpd pds 0 0
+rpd pds pd {rsrc}
+
+xdut vdda vddd 0 clk pd inp inn vrefp vrefn ibias code0 code1 code2 code3 code4 bs sdm
 
 * the register has its own supply so that the macro's vddd current stands apart
 vreg vreg 0 {vddd}
