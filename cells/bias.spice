@@ -17,8 +17,8 @@ xsupply_n2 vbn2 vbp2 vdda vdda sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=
 xcopy_n2 vbn2 vbnc2 foot2 vssa sg13_hv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 1 cascode finger
 xdiode_n2 foot2 vbn2 vssa vssa sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 1 sink finger
 
-* The foot nodes float for a moment when power-down pulls vbnc and vbn to vssa, and the cascode's
-* gate charge then drove them 0.4 V below vssa. A local capacitor takes that charge.
+* The foot nodes float for a moment when power-down pulls vbnc and vbn to vssa, and coupling from
+* the falling gates drove foot1 0.4 V below vssa at tt. A local capacitor takes that charge.
 xfoot1 foot1 vssa cap_cmim w=11.5u l=11.5u  ; 0.2 pf
 xfoot2 foot2 vssa cap_cmim w=11.5u l=11.5u  ; 0.2 pf
 
