@@ -98,6 +98,9 @@ def crossings(text, names):
             continue
         figures = []
         for place, cell in zip(places, cells[2:]):
+            if cell in ("not measured", "not run"):
+                figures.append((None, cell, place))
+                continue
             match = CELL.match(cell)
             if not match:
                 raise SystemExit(f"no figure in the crossings cell {cell!r}")
@@ -109,12 +112,19 @@ def crossings(text, names):
 
 
 def at_crossings(figures, way):
-    """The worst figure of a row over the crossings, as text."""
+    """The worst figure of a row over the crossings, as text, naming any crossing that gave none."""
     if not figures:
         return "not run"
+    measured = [figure for figure in figures if figure[0] is not None]
+    gaps = "; ".join(f"{why} at {', '.join(place for value, reason, place in figures if value is None and reason == why)}"
+                     for why in ("not measured", "not run")
+                     if any(value is None and reason == why for value, reason, place in figures))
+    if not measured:
+        return gaps
     pick = min if way == "min" else max
-    value, unit, place = pick(figures, key=lambda figure: figure[0])
-    return f"{value:.4g} {unit}, {place}".replace(" ,", ",")
+    value, unit, place = pick(measured, key=lambda figure: figure[0])
+    worst = f"{value:.4g} {unit}, {place}".replace(" ,", ",")
+    return f"{worst}; {gaps}" if gaps else worst
 
 
 def rows(values, crossing_figures):

@@ -97,8 +97,22 @@ def test_the_table_puts_the_crossing_beside_the_row():
     assert line.endswith("| 2.088 % | ff_hot | schematic | 4.631 %, ff_wcs_hot |")
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_crossing_without_a_figure_is_named_beside_the_worst(order):
+    found = crossings(NOTE.replace("| 1.731 %, met on the schematic |", "| not measured |"), NAMES)
+    assert found["rc_trim"] == [(None, "not measured", "ss_cold"), (4.631, "%", "ff_wcs_hot")]
+    assert at_crossings(found["rc_trim"][::order], "max") == "4.631 %, ff_wcs_hot; not measured at ss_cold"
+    assert at_crossings([(None, "not measured", "ss_cold")], "min") == "not measured at ss_cold"
+
+
+def test_a_bench_left_out_at_crossings_is_named():
+    found = crossings(NOTE.replace("| 2, met on the schematic | 1, met on the schematic |", "| not run | not run |"), NAMES)
+    assert at_crossings(found["startup"], "max") == "not run at ss_cold, ff_wcs_hot"
+
+
 @pytest.mark.parametrize("text", [
     "no table here",
+    NOTE.replace("4.631 %, met", "not measured, met"),
     NOTE.replace("4.631 %, met", "high, met"),
     NOTE.replace("| 4.631 %, met on the schematic |", "|"),
     NOTE.replace("| Row | Limit | ss_cold | ff_wcs_hot |", "| Row | Limit |"),
