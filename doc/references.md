@@ -40,13 +40,13 @@ reads the pin currents through a zero-volt source at each pin. The block benches
 loopgain, rctrim, psrr, dac, edges and the offset and equivalence decks) keep ideal reference
 sources, which stand for their test fixture.
 
-| Bench at tt, xin = 0.5, 321 cycles, schematic, trim code 14 | Figure | Limit |
-|---|---|---|
-| density error (row function) | 0.00055 | at most 0.015 |
-| least integrator output distance from a rail (row swing) | 1.305 V | at least 0.5 V |
-| farthest inner net beyond a rail (row node_range) | 0.368 V | at most 0.5 V |
-| model against transistors (row model_agreement) | 0.0014 | at most 0.01 |
-| shortest accepted time step (row step_floor) | 2.51 ps | at least 0.001 ps |
+| Modulator bench, xin = 0.5, 321 cycles, schematic | tt, code 14 | ss_cold, code 6 | Limit |
+|---|---|---|---|
+| density error (row function) | 0.00055 | 0.00061 | at most 0.015 |
+| least integrator output distance from a rail (row swing) | 1.305 V | 1.025 V | at least 0.5 V |
+| farthest inner net beyond a rail (row node_range) | 0.368 V | 0.322 V | at most 0.5 V |
+| model against transistors (row model_agreement) | 0.0014 | 0.0013 | at most 0.01 |
+| shortest accepted time step (row step_floor) | 2.51 ps | 2.52 ps | at least 0.001 ps |
 
 The startup bench at tt, which ramps both buffer sources with vdda, settled in 1 cycle against the
 64 that the startup row allows (schematic, code 15).
@@ -56,5 +56,5 @@ The mean current drops about 3.3 mV across 1 kohm on each reference, so the full
 of the function row. A change of 0.5 in the
 transitions a cycle moves each mean current by 0.33 uA, which moves each reference by 0.33 mV
 across 1 kohm. The model and the SNDR rows do not include the reference impedance. The other
-inputs and corners of the modulator, the startup bench at the other corners and the alias bench
-were not run with it.
+inputs of the modulator, its run at ff_hot, the startup bench at the other corners and the alias
+bench were not run with it.

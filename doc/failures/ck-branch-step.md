@@ -79,4 +79,5 @@ a limit of 1.
 One modulator run at tt and xin = 0.5 with the present netlist and the references fed through
 the impedance of the note Reference inputs (321 cycles, schematic, trim code 14) gave a swing
 margin of 1.305 V, x2 peaking at 0.666 V differential, a density error of 0.00055 and a model
-agreement of 0.0014. The other inputs and corners of the modulator were not rerun.
+agreement of 0.0014. The same run at ss_cold (trim code 6) gave 1.025 V, 0.621 V, 0.00061 and
+0.0013. The other inputs and ff_hot were not rerun.
