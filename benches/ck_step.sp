@@ -155,7 +155,10 @@ let ota2_source_limit_ua = 1e6 * source_limit
 let ota2_sink_peak_ua = 1e6 * sink_peak
 let ota2_sink_limit_ua = 1e6 * sink_limit
 print x2_step_mv cm_kick_mv cm_after_300ns_mv kickback_x2_mv
+let ota2_source_share = source_peak / source_limit
+let ota2_sink_share = sink_peak / sink_limit
 print ota2_source_peak_ua ota2_source_limit_ua ota2_sink_peak_ua ota2_sink_limit_ua
+print ota2_source_share ota2_sink_share
 if failed = 1
   quit 1
 end

@@ -26,6 +26,7 @@ DC_PATHS = (("lop1p", "x1n", "xi1.sp"), ("lop1n", "x1p", "xi1.sn"), ("lop2p", "x
 # from the operating point at zero out to either end, where a start deep in the limit fails to converge
 LIMIT_SWEEPS = ("dc vinp 0 0.15 0.005", "dc vinp 0 -0.15 -0.005")
 SHARED_NETS = ("x1p", "x1n", "x2p", "x2n", "vcm", "ibias")
+LIMIT_START = ("x1p", "x1n", "x2p", "x2n", "xi1.sp", "xi1.sn", "xi2.sp", "xi2.sn")
 # the runs of measure(); integrators covers the transfers and the loop gains, whose fits need each other
 RUNS = ("integrators", "limits", "edges", "comparator", "noise")
 
@@ -207,7 +208,10 @@ def limits(folder, header, cells, vdd):
         if old not in lines:
             raise MeasurementError(f"the transfer circuit has no line '{old}'")
         lines[lines.index(old)] = new
-    lines += ["vmid mid 0 1.65", ".control", *rctrim.code_lines(vdd, REFERENCE_CODE)]
+    # Each integrator starts at vcm. Closed only by 10 Mohm, both loops otherwise leave gmin and
+    # source stepping without a solution on the extracted integ1, and a transient op stands in.
+    start = " ".join(f"v({node})=1.65" for node in LIMIT_START)
+    lines += ["vmid mid 0 1.65", f".nodeset {start}", ".control", *rctrim.code_lines(vdd, REFERENCE_CODE)]
     for index, sweep in enumerate(LIMIT_SWEEPS):
         lines += [sweep, "let x1 = v(x1p) - v(x1n)", "let x2 = v(x2p) - v(x2n)", f"wrdata limits{index}.txt x1 x2"]
     spice.run("\n".join(["block output limits", *lines, ".endc", ".end", ""]), folder, "limits")
