@@ -73,8 +73,7 @@ specification's device set (sg13_hv MOS, rppd and cap_cmim) offers nothing else 
 
 Figures from the runs listed under Runs: integ1 from its drawn and extracted layout (reduced as
 in sign-off), the other cells from their schematics. The tool's "on the schematic" names the
-netlist of each row's own cell. A "not run" cell is a bench that this run left out at that
-crossing (section Runs).
+netlist of each row's own cell.
 
 | Row | Limit | ss_cold | ff_hot_low | ss_bcs_cold | ff_wcs_hot | ss_wcs_hot |
 |---|---|---|---|---|---|---|
@@ -87,16 +86,16 @@ crossing (section Runs).
 | Largest RC.fs error of either integrator, code chosen at 27 C and 3.3 V, then held | at most 5 | 0.865 %, met on the schematic | 1.897 %, met on the schematic | 1.343 %, met on the schematic | 3.925 %, met on the schematic | 3.998 %, met on the schematic |
 | Largest RC.fs error at the mid code, before trim (printed only) | no limit | 22.514 %, measured on the schematic (stretch) | 14.939 %, measured on the schematic (stretch) | 17.512 %, measured on the schematic (stretch) | 26.194 %, measured on the schematic (stretch) | 26.281 %, measured on the schematic (stretch) |
 | Largest RC.fs error of the four paths at the code chosen at 27 C and 3.3 V and one step either side, then held | at most 5 | 3.22 %, met on the schematic | 3.566 %, met on the schematic | 2.962 %, met on the schematic | 6.401 %, missed on the schematic | 6.476 %, missed on the schematic |
-| Input-referred supply rejection of the first integrator, DC to 1 kHz, fixed-seed mismatch samples | at least 60 | 96.227 dB, met on the schematic | not measured | 96.299 dB, met on the schematic | 99.52 dB, met on the schematic | 97.017 dB, met on the schematic |
-| Comparator decision on 1 mV, from the rising clock edge, before the falling one | at most 500 | not run | not run | not run | not run | 1.394 ns, met on the schematic |
-| Kickback on the integrator 2 stand-in, peak to peak | at most 20 | not run | not run | not run | not run | 6.127 mV, met on the schematic |
-| Spread of the four integrator 1 DAC edge delays, ideal qr and qrb, no mismatch | at most 100 | not run | not run | not run | not run | 74 ps, met on the schematic |
-| Spread of the four integrator 2 DAC edge delays, ideal qr and qrb, no mismatch | at most 100 | not run | not run | not run | not run | 64 ps, met on the schematic |
-| Clock shifter rise minus fall delay into the clock load | no limit | not run | not run | not run | not run | 0.186 ns, measured on the schematic (stretch) |
-| Largest difference between the 0-to-1 and 1-to-0 bit delays of any DAC output, fixed-seed mismatch samples | at most 100 | not run | not run | not run | not run | 80 ps, met on the schematic |
-| Mean delay from the falling clock pin to the DAC outputs | no limit | not run | not run | not run | not run | 2.6662 ns, measured on the schematic (stretch) |
-| Delay from the falling clock pin to a rising bs | no limit | not run | not run | not run | not run | 3.154 ns, measured on the schematic (stretch) |
-| Clock cycles from the supply ramp's end until the modulator runs at its operating point | at most 64 | not run | not run | not run | not run | 2, met on the schematic |
+| Input-referred supply rejection of the first integrator, DC to 1 kHz, fixed-seed mismatch samples | at least 60 | 96.227 dB, met on the schematic | 98.449 dB, failed on the schematic: sample 1 found no operating point, samples 2 to 5 gave 98.449 to 113.531 dB | 96.299 dB, met on the schematic | 99.52 dB, met on the schematic | 97.017 dB, met on the schematic |
+| Comparator decision on 1 mV, from the rising clock edge, before the falling one | at most 500 | 0.914 ns, met on the schematic | 1.116 ns, met on the schematic | 0.916 ns, met on the schematic | 1.071 ns, met on the schematic | 1.394 ns, met on the schematic |
+| Kickback on the integrator 2 stand-in, peak to peak | at most 20 | 5.985 mV, met on the schematic | 7.728 mV, met on the schematic | 7.093 mV, met on the schematic | 7.005 mV, met on the schematic | 6.127 mV, met on the schematic |
+| Spread of the four integrator 1 DAC edge delays, ideal qr and qrb, no mismatch | at most 100 | 20 ps, met on the schematic | 47 ps, met on the schematic | 20 ps, met on the schematic | 10 ps, met on the schematic | 74 ps, met on the schematic |
+| Spread of the four integrator 2 DAC edge delays, ideal qr and qrb, no mismatch | at most 100 | 10 ps, met on the schematic | 33 ps, met on the schematic | 11 ps, met on the schematic | 13 ps, met on the schematic | 64 ps, met on the schematic |
+| Clock shifter rise minus fall delay into the clock load | no limit | -0.257 ns, measured on the schematic (stretch) | 0.35 ns, measured on the schematic (stretch) | -0.257 ns, measured on the schematic (stretch) | 0.357 ns, measured on the schematic (stretch) | 0.186 ns, measured on the schematic (stretch) |
+| Largest difference between the 0-to-1 and 1-to-0 bit delays of any DAC output, fixed-seed mismatch samples | at most 100 | 38 ps, met on the schematic | 66 ps, met on the schematic | 38 ps, met on the schematic | 10 ps, met on the schematic | 80 ps, met on the schematic |
+| Mean delay from the falling clock pin to the DAC outputs | no limit | 2.5968 ns, measured on the schematic (stretch) | 1.8522 ns, measured on the schematic (stretch) | 2.597 ns, measured on the schematic (stretch) | 1.4424 ns, measured on the schematic (stretch) | 2.6662 ns, measured on the schematic (stretch) |
+| Delay from the falling clock pin to a rising bs | no limit | 3.298 ns, measured on the schematic (stretch) | 2.133 ns, measured on the schematic (stretch) | 3.298 ns, measured on the schematic (stretch) | 1.622 ns, measured on the schematic (stretch) | 3.154 ns, measured on the schematic (stretch) |
+| Clock cycles from the supply ramp's end until the modulator runs at its operating point | at most 64 | 2, met on the schematic | 1, met on the schematic | 3, met on the schematic | 1, met on the schematic | 2, met on the schematic |
 
 ## Findings
 
@@ -112,10 +111,13 @@ crossings with wcs passives, and psrr at ff_hot_low, where one sample gave no va
   Drift from the production test) would bring code 7 to about 4.9%.
 - rc_trim at ff_wcs_hot fell from 4.63 to 3.93%, since the paths no longer spread by 2% at one
   code. The worst path at every crossing is now one of integrator 2's, by at most 0.3%.
-- psrr at ff_hot_low is not measured: sample 1 stopped because its DC servo did not settle (gmin
-  stepping failed, and source stepping ended with x1's common mode at 0.06 V). The bench refuses
-  such a point, so the row fails there. The other four samples printed 98.4 to 113.5 dB in their
-  logs, and the cause of sample 1's point was not separated further.
+- psrr at ff_hot_low fails: sample 1 stopped because its DC servo did not settle (gmin stepping
+  failed, and source stepping ended with x1's common mode at 0.06 V). The bench refuses such a
+  point, so the run gave no figure, and the cell above was written from the sample logs. The
+  other four samples gave 98.4 to 113.5 dB. The same bench on the previous integ1 and integ2
+  (main line before these changes, drawn and extracted again) settled all five samples at 97.5 to
+  99.7 dB, so the new netlists moved sample 1's operating point search. The cause was not
+  separated further, and the row stands as failed at this crossing.
 - OTA1's differential margin is 68.8 to 70.0 degrees (66.3 to 67.7 before), and its unity-gain
   frequency 35.2 to 49.7 MHz (41.5 to 57.2 MHz before), above the 25 MHz budget. The shield lines
   of the trim bank load the switched plates, and through each set bit OTA1's output.
@@ -132,11 +134,12 @@ time, each make with `SWEEP_JOBS=1`:
   15 minutes of wall time,
 - beside it `make crossings CROSSINGS=ss_wcs_hot`, every bench, 25 minutes,
 - then `make crossings CROSSINGS="ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot" CROSSING_BENCHES=startup`,
-  STARTUP_TIME,
-- beside it the same four crossings with `CROSSING_BENCHES="edges comparator dac levelup"`, BLOCKS_TIME.
+  47 minutes,
+- beside it the same four crossings with `CROSSING_BENCHES="edges comparator dac levelup"`, 42 minutes.
 
 Each make ends with a failure when a row is missed, after every bench has run. The results table
-was written by `scripts/sweep_tables.py corners` from the tables of all these runs. The drift
+was written by `scripts/sweep_tables.py corners` from the tables of all these runs, except the
+psrr cell at ff_hot_low, where the run printed no figure. The drift
 table comes from `signoff sim signoff/nosdmtrim.toml rctrim --corner tt --at temp=-40` and
 `--at temp=105`, with `--schematic` for the schematic columns, on the same netlists. The rppd
 figures come from operating points of single segments at the three temperatures. The runs of the
