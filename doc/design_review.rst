@@ -374,25 +374,47 @@ circuits.
        trim_proof allows that step. In1 sits 2.1 to 2.4% above in2 at every code, and the drawn
        bank's bit 0 steps alternate between 0.0197 and 0.0135 C_nom.
      - high
-     - Not built yet: matched paths, a binary drawn bank and a composite resistor.
-     - Nothing yet, since the fix is not built.
+     - integ1's switched plate trunks are shielded by vssa lines, so the drawn bank steps 1.91 to
+       2.18% of C at tt (1.30 to 2.85% before). R_in2 and R_dac2 are scaled to 494.7 kohm and
+       0.991 Mohm and integrator 2's bank carries one 74 fF plate for the fixed wiring of the drawn
+       integ1, so the four paths match within 0.21% at tt and 0.38% at ff_hot on the drawn integ1.
+       The composite resistor is not built, since rhigh lies outside the specification's devices,
+       so RC still drifts +1.77% (in1) and +1.95% (in2) from 27 C to 105 C.
+     - rc_trim_one_step in the rctrim bench, a row at every locked corner (2.75% at tt, 3.22% at
+       ss_cold and 3.55% at ff_hot in single runs), with tests of both orders, a doubled step, a
+       swapped sign and garbled input. ``make crossings`` at commit b2915af: 2.96 to 3.57% at
+       three crossings, and 6.40% (ff_wcs_hot) and 6.48% (ss_wcs_hot) against 5%, listed in
+       ``signoff/pending``. Note Unequal steps of integ1's drawn trim bank.
    * - C2
      - Each C_k branch drives up to 10 uA into integrator 2, while OTA2 sources about 5 uA a side,
        so an output slews for about 30 ns after each DAC edge.
      - medium
-     - Not built yet.
-     - Nothing yet, since the fix is not built.
+     - Each C_k series resistor is 200 kohm, and OTA2's top sources carry 7 uA a side (tail
+       30 uA, supply current 48.2 uA against 50 uA), so the peak C_k current of about 5 uA stays
+       within each output's current and 99.7% of the charge has arrived at the next decision.
+     - The ck_step bench reads OTA2's device currents and prints each output's peak against its
+       limit (sourced 4.77 of 6.95 uA at ss_cold and 5.31 of 7.06 uA at ff_hot in single runs),
+       held as rows ck_source_share and ck_sink_share at every corner; k0_ratio at tt 0.1105
+       against 0.1108 before. Note Integrator 2 step through C_k.
    * - C3
      - The comparator's kickback is measured on a 20 kohm and 1 pF stand-in, not on integ2.
      - low
-     - Not built yet.
-     - Nothing yet, since the fix is not built.
+     - The comparator is clocked on integ2's own outputs in the ck_step bench. The comparator
+       bench keeps its 20 kohm and 1 pF stand-in for the resolution time, whose 1 mV input needs
+       an exact source.
+     - kickback_x2 in ck_step, a row at every corner (11.3 mV at ss_cold, 12.9 mV at tt and
+       15.2 mV at ff_hot in single runs, against 20 mV).
    * - C4
      - Every bench drives the references from ideal sources, so their data-dependent current is
        never seen or specified.
      - medium
-     - Not built yet.
-     - Nothing yet, since the fix is not built.
+     - The whole-macro benches (modulator, startup, power, alias and power-down) feed each
+       reference through 1 kohm with 20 pF at its pin, and the block benches keep ideal sources
+       as their test fixture. The power bench prints the pin and buffer currents and the charge
+       of a transition.
+     - The power bench at three corners and the modulator at tt and ss_cold (xin = 0.5) under the
+       impedance, in the note Reference inputs, and the datasheet's section Reference inputs. The
+       modulator's other inputs and corners run under it in CI.
 
 Review of the plan beyond the specification
 -------------------------------------------
@@ -414,8 +436,14 @@ figures were computed in Python. No circuit was run.
      - With pd high the bench current keeps flowing from vdda, or drives ibias above vdda, and
        references switched off would forward-bias the DAC's PMOS wells from the input.
      - high
-     - Not built yet.
-     - Nothing yet, since the fix is not built.
+     - The pd pin is level-shifted like the code pins. With pd high the clock is gated on the
+       vddd side, every bias line is switched to its off rail, and ibias is clamped to vssa, while
+       the chip's bias generator gates the bench current. The references stay on and the DAC is
+       not parked, so they carry the vcm divider and the DAC paths, about 2.2 to 2.6 uA.
+     - The power-down bench at every corner (rows pd_current at tt, pd_wake, pd_short_pulse and
+       pd_node_range, and the printed pd_leakage, pd_vrefp and pd_vrefn), from a transient, and
+       the planted fault of a bias line left without its switch, caught by pd_current. Note
+       Power-down.
    * - P2
      - A frozen bitstream of ones maps to +2^23 and wraps, and the compensating FIR overshoots a
        full-scale step by up to 13%.
@@ -443,8 +471,9 @@ figures were computed in Python. No circuit was run.
    * - P4
      - The trim-margin fixes still leave about 5.4% on in1 at ff_wcs_hot one step off.
      - high
-     - Not built yet.
-     - Nothing yet, since the fix is not built.
+     - Matched paths and a binary drawn bank are built. The drift is not cut (see C1).
+     - rc_trim_one_step at every crossing, as for C1. It misses at the two hot crossings with
+       wcs passives, and stays in ``signoff/pending`` with its figures.
    * - P5
      - A frozen bitstream sets the sticky overload flag 25 cycles into every power-down, and the
        decimator's words are wrong for about 4.7 ms after pd falls or a trim write.
