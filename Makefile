@@ -26,7 +26,7 @@ MODEL := build/model/sdm_model
 SIM_INPUTS := $(MODEL) build/extracted/integ1_reduced.spice
 PARAMS ?=
 
-.PHONY: limited-models model-equivalence stress logic flow layout extract sim production-blocks trim trim-nominal datasheet comparator loopgain rctrim psrr power startup dac levelup ck_step edges offsets crossings alias untrimmed swing-sweep settings-check model sndr test signoff pending clean
+.PHONY: limited-models model-equivalence stress logic flow layout extract sim production-blocks trim trim-nominal datasheet comparator loopgain rctrim psrr power powerdown startup dac levelup ck_step edges offsets crossings alias untrimmed swing-sweep settings-check model sndr test signoff pending clean
 
 PYTHON_EXE ?= python3
 LOGIC_MODEL ?= $(MODEL_SOURCES)
@@ -85,7 +85,7 @@ trim-nominal: $(SIM_INPUTS)
 comparator: $(SIM_INPUTS)
 	signoff sim $(CONFIG) comparator --corner $(call corner_name,$(or $(filter-out tt,$(CORNER)),ss_cold)) --out build/comparator
 
-loopgain rctrim psrr power startup dac levelup ck_step edges: $(SIM_INPUTS)
+loopgain rctrim psrr power powerdown startup dac levelup ck_step edges: $(SIM_INPUTS)
 	signoff sim $(CONFIG) $@ --corner $(call corner_name,$(CORNER)) --out build/$@
 
 # code 15 at the extreme corners: the part as it comes up, before firmware writes its code

@@ -31,15 +31,24 @@ direct term k0 = 0.219.
 | vddd | supply | 1.08 to 1.32 V | core supply of the digital pins |
 | vssa | supply | 0 V | ground |
 | clk | input | vddd | 1 MHz clock; the comparator decides on the rising edge, bs changes after the falling edge |
+| pd | input | vddd | power-down, asserted high; the chip gates the bench current with it |
 | inp, inn | input | 1.65 V ± 0.5 V | differential input, full scale ±1.0 V |
-| vrefp, vrefn | input | 2.15 V, 1.15 V | DAC references; vcm is taken from their midpoint |
+| vrefp, vrefn | input | 2.15 V, 1.15 V | DAC references from the chip's buffer, decoupled at the pins; vcm is taken from their midpoint |
 | ibias | input | about 1.0 V | 5 µA bias current into the pin |
 | code0 to code4 | input | vddd | RC trim code, code0 the least significant bit, static during operation |
 | bs | output | vddd | bitstream, to be sampled on the rising edge of clk |
 
 The digital pins are level-shifted inside the macro. The trim code is written by the companion
 logic `sdm_ctrl` (note sdm_ctrl), which resets it to code 15, and is found once at production test
-by the procedure of the note Production trim.
+by the procedure of the note Production trim. sdm_ctrl also drives pd, which it sets at reset.
+
+With pd high the clock is stopped on the vddd side before its shifter, every bias line of both
+OTAs is switched to its off rail and ibias is clamped to vssa, so that the macro draws a few nA
+from vdda at tt. The references stay loaded by the vcm divider and the DAC paths (2.2 to 2.6 uA),
+and the trim code is held, so the loop meets the start-up criterion 3 cycles after pd falls. The
+circuit, the bench and its figures are in the note Power-down. The references are specified
+through the source impedance of the chip's buffer, 1 kohm with 20 pF at each pin, under which every
+whole-macro bench runs (note Reference inputs).
 
 ## Results
 
@@ -100,11 +109,12 @@ Block benches outside the locked rows, each from one `signoff sim` run on the sc
 |---|---|---|---|
 | `make comparator` | ss_cold | resolution time, 1 mV input | 0.91 ns |
 | `make comparator` | ss_cold | resolution time, 10 uV input | 1.24 ns |
-| `make comparator` | ss_cold | kickback on the inputs, peak to peak | 6.0 mV |
+| `make comparator` | ss_cold | kickback on the 20 kohm and 1 pF stand-in, peak to peak | 6.0 mV |
 | `make dac` | ss_cold | worst difference of the DAC edge delays | 20 ps |
 | `make levelup` | ss_cold | clock rise minus fall delay | -0.26 ns |
-| `make ck_step` | tt | x2 excursion within 30 ns of a DAC edge | 38 mV |
-| `make ck_step` | tt | output common-mode kick at a DAC edge | 30 mV |
+| `make ck_step` | tt | x2 excursion within 30 ns of a DAC edge | 20.6 mV |
+| `make ck_step` | tt | output common-mode kick at a DAC edge | 5.0 mV |
+| `make ck_step` | tt | comparator kickback on x2, integ2 as the load (row kickback_x2) | 12.9 mV |
 | `make edges` | ss_cold, 10 samples | worst DAC edge-delay difference (row dac_edge_skew) | 38 ps |
 | `make edges` | ss_cold, no mismatch | clk falling to bs, the later bit direction (clk_to_bs_ns) | 3.30 ns |
 
@@ -127,7 +137,7 @@ Every target that simulates integ1 draws it first when `build/layout` holds no l
 | Command | What it does |
 |---|---|
 | `make layout extract` | Draws integ1 into `build/layout`, runs the kit's KLayout DRC on one thread, redraws `doc/figures/integ1_layout.png`, runs LVS and C-only extraction through `signoff extract`, and reduces the extraction for the transient benches (`layout/reduce.py`). |
-| `make loopgain CORNER=ff` | One bench at one corner, and likewise `rctrim`, `psrr`, `power`, `startup` and the block benches `dac`, `edges`, `levelup` and `ck_step`. `make comparator` runs the comparator's resolution bench at ss_cold. |
+| `make loopgain CORNER=ff` | One bench at one corner, and likewise `rctrim`, `psrr`, `power`, `startup`, `powerdown` and the block benches `dac`, `edges`, `levelup` and `ck_step`. `make comparator` runs the comparator's resolution bench at ss_cold. |
 | `make trim CORNER=ff` | The production trim on the model at 27 C and 3.3 V with the corner's process: block parameter runs, then the procedure, printing the chosen code beside the RC-nearest one. `make trim-nominal` writes its nominal table from the block runs at tt, and `PARAMS=FILE` gives either of them a parameter file instead. |
 | `make untrimmed` | The modulator at code 15, an untrimmed part, at ss_cold and ff_hot (xin = 0.5). |
 | `make swing-sweep` | The modulator at 0.6, 0.8 and 0.9 of full scale at tt and ff_hot, trimmed. |
@@ -209,9 +219,11 @@ each end. The CMFB sense strings stand in blocks of p n n p on both sides of tha
 with dummies. The two trim banks share one array of 12 columns by 11 units. Its columns run
 p n n p three times, so the k-th column of each bank sits beside the k-th column of the other and
 both are filled in the same order. The summing nodes are the units' top plates, joined in
-TopMetal1. The cell is 249.6 um by 568.3 um (0.142 mm²), against the 0.06 to 0.08 mm² that the
-architecture estimated, mostly because of the routing channels, the guard ring round each device
-and the 14 um pitch of the MIM units.
+TopMetal1. Each switched plate's trunk and track run between vssa shield lines, so that every
+unit carries the same wiring capacitance and the bank stays binary (note Unequal steps of integ1's
+drawn trim bank). The cell is 260.8 um by 607.9 um (0.159 mm²), against the 0.06 to 0.08 mm² that
+the architecture estimated, mostly because of the routing channels, the guard ring round each
+device, the shields and the 14 um pitch of the MIM units.
 
 ![integ1 as drawn, from make layout](doc/figures/integ1_layout.png)
 

@@ -58,3 +58,12 @@ transitions a cycle moves each mean current by 0.33 uA, which moves each referen
 across 1 kohm. The model and the SNDR rows do not include the reference impedance. The other
 inputs of the modulator, its run at ff_hot, the startup bench at the other corners and the alias
 bench were not run with it.
+
+## Runs
+
+The figures above come from single `signoff sim signoff/nosdmtrim.toml` runs of the power bench
+at each locked corner, of the modulator bench at tt and ss_cold and of the startup bench at tt, on
+the schematic with integ1 from its reduced extraction. They were made on the commits from ad89284
+to dfc6a96, before the power-down switches and the matched integrator paths joined the netlists.
+CI repeats the power, startup and modulator benches under the same impedance on the present
+netlists, and its figures are in the README's results table.
