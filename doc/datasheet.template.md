@@ -14,8 +14,9 @@ time constants of both integrators are set by a 5-bit code that is chosen once a
 | vddd | supply | 1.08 to 1.32 V | core supply of the digital pins |
 | vssa | supply | 0 V | ground |
 | clk | input | vddd | 1 MHz clock; the comparator decides on the rising edge, bs changes after the falling edge |
+| pd | input | vddd | power-down, asserted high |
 | inp, inn | input | 1.65 V ± 0.5 V | differential input, full scale ±1.0 V |
-| vrefp, vrefn | input | 2.15 V, 1.15 V | DAC references; vcm is taken from their midpoint |
+| vrefp, vrefn | input | 2.15 V, 1.15 V | DAC references; vcm is taken from their midpoint (section Reference inputs) |
 | ibias | input | about 1.0 V | 5 µA bias current into the pin |
 | code0 to code4 | input | vddd | RC trim code, code0 the least significant bit, static during operation |
 | bs | output | vddd | bitstream, to be sampled on the rising edge of clk |
@@ -29,6 +30,8 @@ time constants of both integrators are set by a 5-bit code that is chosen once a
 | Temperature | -40 to 105 C |
 | Clock | 1 MHz, high time 500 ns ± 3 ns, edges of 1 ns through 1 kohm in every bench |
 | Load on bs | one flip-flop of the kit's standard cells on vddd and 20 fF of wire |
+| References | 1 kohm source resistance and 20 pF to ground at each pin |
+| Bench current | 5 µA into ibias while pd is low, gated off by the chip while pd is high |
 
 The clock's high time sets the delay from the comparator's decision to the DAC edge, and so the
 loop delay. The production trim reads a loop delay error as an RC error, about 10% of RC for a
@@ -76,6 +79,40 @@ The input offsets of OTA1 and the comparator, and the difference between the DAC
 1-to-0 delays, are given over fixed-seed mismatch samples in the note Mismatch spread. The block
 benches at the crossings of process, supply, temperature and passives are in the note Block benches
 at the crossings.
+
+## Power-down
+
+With pd high the clock is stopped before its level shifter, every bias line of both OTAs is
+switched to its off rail and ibias is clamped to vssa. The chip's bias generator must gate the
+bench current with pd. The trim code must stay static, and the references stay connected, so that
+the loop does not wait for the reference buffer when pd falls. The DAC keeps its last bit, so each
+reference carries the vcm divider (0.5 µA) and the DAC paths, about 2.2 to 2.6 µA in all. The
+current from vdda and from each reference in power-down, the cycles from the fall of pd until the
+modulator runs at its operating point (the start-up row's criterion), and the recovery after a pd
+pulse shorter than a clock period are rows of the results table above (pd_current, pd_leakage,
+pd_vrefp, pd_vrefn, pd_wake and pd_short_pulse), from the power-down bench of the same run. sdm_ctrl
+ignores the bitstream while pd is high and for 64 cycles after it falls.
+
+## Reference inputs
+
+Exactly one output of each DAC driver pair sits at vrefp, so the current through the DAC
+resistors does not depend on the data. The part that does flows at each DAC transition, when the
+drivers and both C_k branches are charged from one reference and discharged into the other. The
+rows of this datasheet hold with each reference fed through 1 kohm and decoupled by 20 pF at its
+pin. The figures below come from single runs of the power bench at xin = 0 (schematic, integ1
+extracted) before the power-down switches and the matched paths joined the netlists (note
+Reference inputs). vrefn sinks what vrefp sources.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| mean current of vrefp | 3.31 µA | 3.22 µA | 3.57 µA |
+| charge of one DAC transition | 0.661 pC | 0.695 pC | 0.624 pC |
+| peak current at either pin, within a few ns of an edge | 2.09 mA | 2.10 mA | 2.17 mA |
+| peak current through the 1 kohm | 11.7 µA | 11.1 µA | 12.3 µA |
+
+About 3.0 µA of the mean at tt does not depend on the data. The pin peak must come from the
+decoupling capacitance. The mean current drops about 3.3 mV across 1 kohm, which makes full scale
+about 0.66% smaller than 1.0 V.
 
 ## Companion logic
 
