@@ -6,8 +6,16 @@ nosdmtrim power-down and wake-up
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vrefp vrefp 0 {vrefp}
-vrefn vrefn 0 {vrefn}
+vrefp refp_buffer 0 {vrefp}
+vrefn refn_buffer 0 {vrefn}
+
+* references through the chip's reference buffer, as in the modulator bench
+.param rref=1k
+.param cref=20p
+rrefp refp_buffer vrefp {rref}
+crefp vrefp 0 {cref}
+rrefn refn_buffer vrefn {rref}
+crefn vrefn 0 {cref}
 .include sdm_drive.inc
 
 * the bench current has its own supply, so that i(vdda) is the macro's alone

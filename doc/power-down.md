@@ -115,7 +115,8 @@ of the macro over the whole run.
 ## Runs
 
 The figures come from `signoff sim signoff/nosdmtrim.toml powerdown --corner CORNER` at commit
-088d2cf, on the schematic with integ1 from its reduced extraction, each with the production trim of
+088d2cf, with ideal reference sources (the bench has since fed them through the buffer impedance
+of the note Reference inputs, and CI's run of it is in the README's results table), on the schematic with integ1 from its reduced extraction, each with the production trim of
 its corner inside the bench. At most two runs shared the machine at a time, with other work beside
 them.
 

@@ -35,7 +35,7 @@ transition a cycle, to about 3.7 uA at tt, which was not simulated.
 The rows hold with each reference fed through 1 kohm and decoupled by 20 pF at its pin. The
 resistance stands for the reference buffer's output resistance near the clock frequency, and
 the capacitance for MIM decoupling placed beside the macro (about 0.013 mm² each). The whole-macro
-benches (modulator, startup, power and alias) drive both references that way, and the power bench
+benches (modulator, startup, power, power-down and alias) drive both references that way, and the power bench
 reads the pin currents through a zero-volt source at each pin. The block benches (ck_step,
 loopgain, rctrim, psrr, dac, edges and the offset and equivalence decks) keep ideal reference
 sources, which stand for their test fixture.
