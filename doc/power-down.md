@@ -142,3 +142,9 @@ to the vdda rails only.
 `tests/faults/vbp2_switch_left_out.patch` removes xoff_vbp2. The line vbp2 then rises towards
 vdda only through the bias diode's subthreshold current, so OTA2's tail and its CMFB, which turns
 the sinks back on, keep drawing current in power-down.
+
+The bench at tt on a copy of commit 088d2cf with the patch applied (`signoff sim
+signoff/nosdmtrim.toml powerdown --corner tt`) gave 108.98 nA from vdda in power-down, against
+1.05 nA without it, so pd_current failed. Every other row of the bench held. The margin is small
+(9% over the limit), and it shrinks with a longer power-down, because the line's subthreshold
+current falls as the line creeps towards vdda. The run took 1629 s of CPU.
