@@ -145,6 +145,6 @@ the sinks back on, keep drawing current in power-down.
 
 The bench at tt on a copy of commit 088d2cf with the patch applied (`signoff sim
 signoff/nosdmtrim.toml powerdown --corner tt`) gave 108.98 nA from vdda in power-down, against
-1.05 nA without it, so pd_current failed. Every other row of the bench held. The margin is small
-(9% over the limit), and it shrinks with a longer power-down, because the line's subthreshold
-current falls as the line creeps towards vdda. The run took 1629 s of CPU.
+1.05 nA without it, so pd_current failed. Every other row of the bench held. The fault is caught
+by a small margin (9% over the limit), and a later or longer averaging window was not tried with
+it. The run took 1904 s of CPU.
