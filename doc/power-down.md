@@ -143,3 +143,9 @@ to the vdda rails only.
 `tests/faults/vbp2_switch_left_out.patch` removes xoff_vbp2. The line vbp2 then rises towards
 vdda only through the bias diode's subthreshold current, so OTA2's tail and its CMFB, which turns
 the sinks back on, keep drawing current in power-down.
+
+The bench at tt on a copy of commit 088d2cf with the patch applied (`signoff sim
+signoff/nosdmtrim.toml powerdown --corner tt`) gave 108.98 nA from vdda in power-down, against
+1.05 nA without it, so pd_current failed. Every other row of the bench held. The fault is caught
+by a small margin (9% over the limit), and a later or longer averaging window was not tried with
+it. The run took 1904 s of CPU.
