@@ -1,11 +1,10 @@
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from nosdm import alias, spice, trimmed
 from nosdm.netlist import inner_nets
 from nosdm.trimcode import production_code
-from nosdm.waves import MeasurementError
+from nosdm.waves import command
 
 DECK = "benches/alias.sp"
 
@@ -44,7 +43,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"alias: {error}")
+    command("alias", main)

@@ -1,7 +1,7 @@
 import sys
 
 from nosdm import blocks, model, spice, trimrun
-from nosdm.waves import MeasurementError
+from nosdm.waves import MeasurementError, command
 
 
 def main(argv):
@@ -18,7 +18,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasurementError as error:
-        sys.exit(f"blocks: {error}")
+    command("blocks", main, sys.argv[1:])

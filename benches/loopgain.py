@@ -1,10 +1,8 @@
-import sys
-
 import numpy as np
 
 from nosdm import loopgain, spice
 from nosdm.loop import phase_margin
-from nosdm.waves import MeasurementError
+from nosdm.waves import command
 
 
 def main():
@@ -21,7 +19,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"loopgain: {error}")
+    command("loopgain", main)

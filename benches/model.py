@@ -1,11 +1,10 @@
 import os
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from nosdm import blocks, model, overload, spectrum, spice, trimrun
-from nosdm.waves import MeasurementError
+from nosdm.waves import command
 
 # dBFS of the amplitude sweep, each a coherent tone over 2^16 cycles
 SWEEP_DBFS = (-80, -60, -40, -20, -12, -6, -3, -1)
@@ -74,7 +73,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"model: {error}")
+    command("model", main)

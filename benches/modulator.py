@@ -1,11 +1,10 @@
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from nosdm import blocks, density, model, spice, trimmed, trimrun
 from nosdm.netlist import inner_nets
 from nosdm.trimcode import production_code
-from nosdm.waves import MeasurementError
+from nosdm.waves import command
 
 DECK = "benches/modulator.sp"
 
@@ -50,7 +49,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"modulator: {error}")
+    command("modulator", main)

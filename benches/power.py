@@ -1,11 +1,10 @@
 import resource
-import sys
 
 import numpy as np
 
 from nosdm import spice, trimmed
 from nosdm.trimcode import production_code
-from nosdm.waves import MeasurementError, logic_levels, read_columns
+from nosdm.waves import MeasurementError, command, logic_levels, read_columns
 
 DECK = "benches/power.sp"
 # the averaging span of the deck, whole clock cycles
@@ -99,7 +98,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"power: {error}")
+    command("power", main)

@@ -1,10 +1,9 @@
-import sys
 from pathlib import Path
 
 from nosdm import spice, trimmed, wake
 from nosdm.netlist import inner_nets
 from nosdm.trimcode import production_code
-from nosdm.waves import MeasurementError, read_columns
+from nosdm.waves import MeasurementError, command, read_columns
 
 DECK = "benches/powerdown.sp"
 
@@ -79,7 +78,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"powerdown: {error}")
+    command("powerdown", main)

@@ -1,8 +1,7 @@
 import math
-import sys
 
 from nosdm import rctrim, spice, trimrun
-from nosdm.waves import MeasurementError
+from nosdm.waves import MeasurementError, command
 
 
 def main():
@@ -41,7 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"rctrim: {error}")
+    command("rctrim", main)

@@ -1,7 +1,5 @@
-import sys
-
 from nosdm import settle, spice, trimmed
-from nosdm.waves import MeasurementError
+from nosdm.waves import command
 
 DECK = "benches/startup.sp"
 
@@ -19,7 +17,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"startup: {error}")
+    command("startup", main)

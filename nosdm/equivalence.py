@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import limited, spice
-from .waves import MeasurementError, read_columns
+from .waves import MeasurementError, command, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = ("kit", "limited")
@@ -253,7 +253,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except MeasurementError as error:
-        sys.exit(f"equivalence: {error}")
+    command("equivalence", main, sys.argv[1:])

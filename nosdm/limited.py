@@ -13,7 +13,7 @@ import numpy as np
 from . import spice
 from .netlist import inner_nets
 from .trimmed import build, modulator, step_floor
-from .waves import MeasurementError, read_columns
+from .waves import MeasurementError, command, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
@@ -234,7 +234,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except MeasurementError as error:
-        sys.exit(f"limited: {error}")
+    command("limited", main, sys.argv[1:])

@@ -1,6 +1,5 @@
 import math
 import re
-import sys
 import time
 from pathlib import Path
 
@@ -9,7 +8,7 @@ from scipy.optimize import nnls
 
 from . import rctrim, spice
 from .loopgain import bias_nets
-from .waves import MeasurementError, read_columns
+from .waves import MeasurementError, command, read_columns
 
 SWEEP = "dec 20 1 100k"
 BAND = (10.0, 1e3)
@@ -218,7 +217,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"noise: {error}")
+    command("noise", main)

@@ -28,13 +28,18 @@ def settle_cycles(common_error, bits, first):
     raise MeasurementError(f"the modulator did not settle within {len(bits)} cycles")
 
 
-def startup_cycles(path):
+def cycle_record(path, cycles):
+    """The larger common-mode error of the two integrators late in each cycle, and the registered bits."""
     time, columns = read_columns(path, ["register", "x1p", "x1n", "x2p", "x2n", "vcm"])
-    at = FIRST_EDGE + PERIOD * (np.arange(CYCLES) + 0.75)
+    at = FIRST_EDGE + PERIOD * (np.arange(cycles) + 0.75)
     values = {name: sample(time, column, at) for name, column in columns.items() if name != "register"}
     common = np.maximum(np.abs((values["x1p"] + values["x1n"]) / 2 - values["vcm"]),
                         np.abs((values["x2p"] + values["x2n"]) / 2 - values["vcm"]))
-    bits = register_bits(time, columns["register"], CYCLES)
+    return common, register_bits(time, columns["register"], cycles)
+
+
+def startup_cycles(path):
+    common, bits = cycle_record(path, CYCLES)
     first = int(np.ceil((0.9 * RAMP_END - FIRST_EDGE) / PERIOD))
     return settle_cycles(common, bits, first)
 

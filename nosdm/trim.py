@@ -8,7 +8,6 @@ import csv
 import importlib
 import math
 import os
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from .overload import longest_run
-from .waves import MeasurementError
+from .waves import MeasurementError, command
 
 FS = 1e6
 WINDOW = (20e3, 100e3)
@@ -332,7 +331,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"trim: {error}")
+    command("trim", main)

@@ -1,8 +1,8 @@
 import numpy as np
 
-from .density import FIRST_EDGE, PERIOD, register_bits
-from .settle import settle_cycles
-from .waves import MeasurementError, read_columns, sample
+from .density import FIRST_EDGE, PERIOD
+from .settle import cycle_record, settle_cycles
+from .waves import MeasurementError
 
 
 def first_cycle_after(time):
@@ -30,12 +30,7 @@ def wake_cycles(path, stretches, cycles):
     Each stretch runs from a fall of pd to the next rise or the record's end, and is judged alone,
     so a common mode that strays in one stretch does not hold back the count of another.
     """
-    time, columns = read_columns(path, ["register", "x1p", "x1n", "x2p", "x2n", "vcm"])
-    at = FIRST_EDGE + PERIOD * (np.arange(cycles) + 0.75)
-    values = {name: sample(time, column, at) for name, column in columns.items() if name != "register"}
-    common = np.maximum(np.abs((values["x1p"] + values["x1n"]) / 2 - values["vcm"]),
-                        np.abs((values["x2p"] + values["x2n"]) / 2 - values["vcm"]))
-    bits = register_bits(time, columns["register"], cycles)
+    common, bits = cycle_record(path, cycles)
     counts = []
     for fall, end in stretches:
         first, last = first_cycle_after(fall), cycles if end is None else first_cycle_after(end)

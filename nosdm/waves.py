@@ -1,10 +1,20 @@
 import math
+import sys
 
 import numpy as np
 
 
 class MeasurementError(Exception):
     pass
+
+
+def command(name, main, *args):
+    """Run a bench or tool's main and leave with its status, or with the measurement error as the message."""
+    try:
+        status = main(*args)
+    except MeasurementError as error:
+        sys.exit(f"{name}: {error}")
+    sys.exit(status)
 
 
 def read_columns(path, names):

@@ -3,11 +3,10 @@
 import argparse
 import math
 import shlex
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from nosdm import trim
-from nosdm.waves import MeasurementError
+from nosdm.waves import command
 
 
 def nominal_row(capture, code, cycles):
@@ -50,7 +49,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"trim_nominal: {error}")
+    command("trim_nominal", main)

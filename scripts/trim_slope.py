@@ -3,12 +3,11 @@
 import argparse
 import math
 import os
-import sys
 
 import numpy as np
 
 from nosdm import model, trim
-from nosdm.waves import MeasurementError
+from nosdm.waves import MeasurementError, command
 
 
 def figures(part, code, cycles, windows):
@@ -62,7 +61,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"trim_slope: {error}")
+    command("trim_slope", main)

@@ -118,6 +118,13 @@ module sdm_ctrl_tb;
     trim_data = ~value;
   endtask
 
+  // the flag just after the next rising edge
+  task automatic flag_at_edge(input logic value, input string what);
+    @(posedge clk);
+    #2ns;
+    check(overload === value, what);
+  endtask
+
   task automatic write_pd(input logic value);
     @(negedge clk);
     pd_we = 1'b1;
@@ -191,14 +198,10 @@ module sdm_ctrl_tb;
       drive_bits(~level[0], 2);
       drive_bits(level[0], RUN_LENGTH - 1);
       drive_bits(~level[0], 1);
-      @(posedge clk);
-      #2ns;
-      check(overload === 1'b0, $sformatf("overload after %0d equal bits of %0d", RUN_LENGTH - 1, level));
+      flag_at_edge(1'b0, $sformatf("overload after %0d equal bits of %0d", RUN_LENGTH - 1, level));
 
       drive_bits(level[0], RUN_LENGTH);
-      @(posedge clk);
-      #2ns;
-      check(overload === 1'b1, $sformatf("no overload after %0d equal bits of %0d", RUN_LENGTH, level));
+      flag_at_edge(1'b1, $sformatf("no overload after %0d equal bits of %0d", RUN_LENGTH, level));
 
       drive_bits(~level[0], 3);
       idle(2);
@@ -230,9 +233,7 @@ module sdm_ctrl_tb;
 
     // a flag set before pd holds through it
     drive_bits(1'b1, RUN_LENGTH);
-    @(posedge clk);
-    #2ns;
-    check(overload === 1'b1, "no overload before power-down");
+    flag_at_edge(1'b1, "no overload before power-down");
     write_pd(1'b1);
     #1ns;
     check(pd === 1'b1, "pd low after writing 1");
@@ -250,17 +251,11 @@ module sdm_ctrl_tb;
     // the wake-up window, then the flag works again
     write_pd(1'b0);
     drive_bits(1'b1, WAKE_CYCLES - 2);
-    @(posedge clk);
-    #2ns;
-    check(overload === 1'b0, "overload set while the loop wakes");
+    flag_at_edge(1'b0, "overload set while the loop wakes");
     drive_bits(1'b1, RUN_LENGTH);
-    @(posedge clk);
-    #2ns;
-    check(overload === 1'b0, "overload set by bits of the wake-up window");
+    flag_at_edge(1'b0, "overload set by bits of the wake-up window");
     drive_bits(1'b1, 1);
-    @(posedge clk);
-    #2ns;
-    check(overload === 1'b1, "no overload after the wake-up window");
+    flag_at_edge(1'b1, "no overload after the wake-up window");
 
     // a flag held through a pulse of one cycle and its wake-up window
     @(negedge clk);
@@ -276,9 +271,7 @@ module sdm_ctrl_tb;
     #2ns;
     check(overload === 1'b0, "overload not cleared after a short power-down");
     drive_bits(1'b0, RUN_LENGTH + 8);
-    @(posedge clk);
-    #2ns;
-    check(overload === 1'b1, "no overload after a short power-down");
+    flag_at_edge(1'b1, "no overload after a short power-down");
     drive_bits(1'b1, 1);
     write_trim(code);
     #2ns;

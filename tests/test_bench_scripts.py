@@ -132,3 +132,20 @@ def test_flat_integrator_without_its_sense_gate_is_refused():
         break_loops(FLAT.replace("xota_cms xota_cmtail", "other xota_cmtail"))
     with pytest.raises(MeasurementError):
         break_loops(FLAT.replace(" sp xota_tail", " spx xota_tail"))
+
+
+def test_command_leaves_with_the_error_or_the_status():
+    from nosdm.waves import MeasurementError, command
+
+    def fails():
+        raise MeasurementError("no data")
+
+    with pytest.raises(SystemExit) as stop:
+        command("bench", fails)
+    assert stop.value.code == "bench: no data"
+    with pytest.raises(SystemExit) as stop:
+        command("tool", lambda value: value, 3)
+    assert stop.value.code == 3
+    with pytest.raises(SystemExit) as stop:
+        command("bench", lambda: None)
+    assert stop.value.code is None
