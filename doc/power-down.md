@@ -138,14 +138,17 @@ The bench does not cover a pd pulse of a few ns, which would leave a runt pulse 
 edges at other clock phases. node_range holds the vddd nets of the clock gate and the pd shifter
 to the vdda rails only.
 
-## Planted fault
+## Planted faults
 
-`tests/faults/vbp2_switch_left_out.patch` removes xoff_vbp2. The line vbp2 then rises towards
-vdda only through the bias diode's subthreshold current, so OTA2's tail and its CMFB, which turns
-the sinks back on, keep drawing current in power-down.
+`tests/faults/vbp2_switch_left_out.patch` removes xoff_vbp2, and
+`tests/faults/vbn2_switch_left_out.patch` removes xoff_vbn2. Each must fail pd_current.
 
-The bench at tt on a copy of commit 088d2cf with the patch applied (`signoff sim
-signoff/nosdmtrim.toml powerdown --corner tt`) gave 108.98 nA from vdda in power-down, against
-1.05 nA without it, so pd_current failed. Every other row of the bench held. The fault is caught
-by a small margin (9% over the limit), and a later or longer averaging window was not tried with
-it. The run took 1904 s of CPU.
+On a copy of commit 088d2cf the vbp2 fault drew 108.98 nA from vdda in power-down at tt (`signoff
+sim signoff/nosdmtrim.toml powerdown --corner tt`), against 1.05 nA without it, so pd_current
+failed. Once OTA2's top sources and tail were resized (note Integrator 2 step through C_k), the
+same run on the merged netlists drew 98.6 nA, just under the 100 nA limit, so the row no longer
+catches it. It stays planted, and it is listed in `signoff/pending` as a miss. The vbn2 fault was
+added beside it. A run of the bench's deck cut short after its first power-down (24.2 us, the same
+average from 16.2 to 24.2 us) on the merged netlists drew 644 nA with it, against 1.04 nA without
+a fault and 98.6 nA with the vbp2 fault. The same short run with xoff_vbp1, xoff_vbpc2 or xclamp
+left out drew 11.4, 1.04 and 1.66 nA, and with both OTA2 pmos switches left out 137 nA.
