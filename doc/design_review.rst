@@ -442,8 +442,9 @@ figures were computed in Python. No circuit was run.
        not parked, so they carry the vcm divider and the DAC paths, about 2.2 to 2.6 uA.
      - The power-down bench at every corner (rows pd_current at tt, pd_wake, pd_short_pulse and
        pd_node_range, and the printed pd_leakage, pd_vrefp and pd_vrefn), from a transient, and
-       the planted fault of a bias line left without its switch, caught by pd_current. Note
-       Power-down.
+       the planted faults of a bias line left without its switch: vbn2's must fail pd_current,
+       and vbp2's, at 98.6 nA against 100 nA once OTA2 was resized, is a listed miss in
+       ``signoff/pending``. Note Power-down.
    * - P2
      - A frozen bitstream of ones maps to +2^23 and wraps, and the compensating FIR overshoots a
        full-scale step by up to 13%.
