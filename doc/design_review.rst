@@ -467,8 +467,8 @@ figures were computed in Python. No circuit was run.
        none stopped) in the failure note Step collapse at clock edges. trim_proof at three corners and the C_k fault in the note
        Production trim. The comparison of loose and tight settings at three corners with the
        limited models is not built, since the sign-off runs cannot use them. CI's CPU and wall time
-       on 8 cores in the README; the run on 2 cores was not made. run_cost stays in
-       ``signoff/pending``.
+       on 8 cores (58.9 minutes, 424.2 CPU minutes, commit 6b28552) and on 2 (220.9 minutes,
+       436.1 CPU minutes, commit 4b98b2f) in the README. run_cost stays in ``signoff/pending``.
    * - P4
      - The trim-margin fixes still leave about 5.4% on in1 at ff_wcs_hot one step off.
      - high

@@ -192,11 +192,14 @@ first module of its name.
 | ss_cold alias runs, the same way | 4.86 to 5.18 s a cycle |
 | the nine modulator runs of the clean-clone `.ci/run` of commit 6b28552, twelve runs sharing 8 CPUs | 8.10 to 8.58 s a cycle of wall time |
 | that `.ci/run`, 8 CPUs, empty HOME | 58.9 minutes of wall time, 424.2 CPU minutes |
-| `.ci/run` on 2 CPUs | not run; by the CPU a cycle of a run alone, about 175 to 205 minutes |
+| the clean-clone `.ci/run` of commit 4b98b2f under `taskset -c 0,1`, empty HOME, 2 CPUs | 220.9 minutes of wall time, 436.1 CPU minutes |
+| its nine modulator runs, three sharing the 2 CPUs with the other jobs | 7.47 to 10.11 s a cycle of wall time |
 
 The CPU that CI may use is budgeted at 180 minutes, with at most 110 minutes of wall time on 2
-cores and 30 on 8. The budget is not met, since the transient runs alone cost more than it allows, and run_cost stays
-in `signoff/pending` with its figures.
+cores and 30 on 8. The budget is not met, since the transient runs alone cost more than it allows,
+and CI on 2 cores runs past the 120 minutes at which it is stopped, so run_cost stays in
+`signoff/pending` with its figures. The power-down bench has since added three transient runs of
+288 cycles and a planted fault that reruns one of them.
 The attempts are in the failure note Cost of the CI run.
 
 ## Drawn first integrator

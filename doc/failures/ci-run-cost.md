@@ -47,7 +47,9 @@ minutes of wall time and 424.2 CPU minutes on 8 CPUs, against the aim of 30 minu
 of 180 CPU minutes, and within 2% of the 430 CPU minutes of the rerun of 11c8429. Its nine
 modulator runs cost 8.1 to 8.6 s a cycle of wall time, with twelve runs sharing the CPUs, and
 `make model-equivalence` ran for 853 s beside them. The run's CPU was not broken down by part, so
-it is not measured where the CPU saved on the trim and on the start-up and power runs went. A run on 2 CPUs was not made. By the CPU a
-cycle of a run alone it would take about 175 to 205 minutes, beyond the 120 minutes at which CI is
-stopped. The transient runs alone need more than the budget while the sign-off keeps the kit's
+it is not measured where the CPU saved on the trim and on the start-up and power runs went. The clean-clone `.ci/run` of commit 4b98b2f
+under `taskset -c 0,1`, with an empty HOME, took 220.9 minutes of wall time and 436.1 CPU minutes
+on 2 CPUs, within 3% of the 8-CPU run's CPU, and passed both configurations. Its nine modulator runs
+cost 7.5 to 10.1 s a cycle of wall time, three at a time beside the other jobs, and the work on the machine's
+other six CPUs shared no core with it. That is beyond the 120 minutes at which CI is stopped. The transient runs alone need more than the budget while the sign-off keeps the kit's
 device models at reltol 1e-4 with a 5 ns limit, so run_cost stays in signoff/pending.
