@@ -145,3 +145,8 @@ table comes from `signoff sim signoff/nosdmtrim.toml rctrim --corner tt --at tem
 figures come from operating points of single segments at the three temperatures. The runs of the
 crossings before this one, on the integ1 without plate shields and the unscaled R_in2 and R_dac2,
 are replaced by these.
+
+These runs predate three later changes to the netlists: OTA2's resized top sources and tail with a
+200 kohm R_k (note Integrator 2 step through C_k), the power-down gate and switches (note
+Power-down), and the references fed through the buffer's impedance (note Reference inputs). The
+crossings were not run again on them.
