@@ -461,8 +461,10 @@ figures were computed in Python. No circuit was run.
        benches keep the kit's models at reltol 1e-4 with a 5 ns limit. The trim's fine pass runs
        three codes at 2^18 cycles on the integrator and DAC edge block runs alone, the start-up
        record is 140 cycles and the power average 16, and CI's job counts follow its CPUs.
-     - ``make model-equivalence`` in CI (52 of 55 comparisons met, integ1's AC comparison a
-       listed miss at about 4e-9 relative). The traced and shuffled-order runs at reltol 1e-3 with
+     - ``make model-equivalence`` in CI (52 of 55 comparisons met at commit 6b28552, integ1's AC
+       comparison a listed miss at about 4e-9 relative; on the netlists with power-down the
+       modulator comparison is a listed miss too, since the two runs start from opposite DAC
+       states). The traced and shuffled-order runs at reltol 1e-3 with
        a 50 ns limit (24 traced and shuffled-order runs, then all 63 runs of ``make stress``,
        none stopped) in the failure note Step collapse at clock edges. trim_proof at three corners and the C_k fault in the note
        Production trim. The comparison of loose and tight settings at three corners with the

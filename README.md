@@ -146,7 +146,7 @@ Every target that simulates integ1 draws it first when `build/layout` holds no l
 | `make crossings` | The block benches at the crossings of the specification's ranges beyond the locked corners. |
 | `make model` | Builds the real-number model of the loop with Verilator into `build/model`. |
 | `make limited-models` | Builds the kit's PSP 103.6 and r3_cmc from their Verilog-A sources under PDK_ROOT with the Newton limiting of `devices/*.patch` into `build/devices`, with trace wrappers. They serve the two targets below and never a sign-off run. |
-| `make model-equivalence` | Compares the limited models with the kit's: DC sweeps of the hv MOS and rppd at three corners, integ1's AC response, and 21 modulator cycles at reltol 1e-4 with a 2 ns limit. CI runs it. |
+| `make model-equivalence` | Compares the limited models with the kit's: DC sweeps of the hv MOS and rppd at three corners, integ1's AC response, and 21 modulator cycles at reltol 1e-4 with a 2 ns limit. CI runs it. On the present netlists the modulator comparison is a listed miss (`signoff/pending`). |
 | `make stress` | 63 whole-modulator runs of 60 cycles with the limited models at reltol 1e-3 and a 50 ns limit, over three corners, inputs from -0.9 to 0.9 of full scale and three netlist orders, with a record of stops. |
 | `make sndr CORNER=ss CODE=auto` | Runs the model bench at the corner: its block parameters, the production trim's code (or a held one with `CODE=12`), and a 2^20-cycle spectrum of a -6 dBFS tone, printing SNDR, SNR and in-band noise, a .noise estimate. `make sndr CODE=15 PARAMS=FILE` runs the model alone on a parameter file. |
 | `make datasheet` | Writes `doc/datasheet.md` and its plots from the last sign-off runs of both configurations and the crossings note (`scripts/datasheet.py`, template `doc/datasheet.template.md`). |
