@@ -1,8 +1,6 @@
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from nosdm import alias, spice, trimmed
-from nosdm.netlist import inner_nets
 from nosdm.trimcode import production_code
 from nosdm.waves import command
 
@@ -22,10 +20,9 @@ def one_run(folder, header, cells, watch, vdd, code, tone_v, phase):
 
 def main():
     folder, header, cells = spice.bench_files()
-    (folder / "cells.spice").write_text(cells)
     vdd = float(spice.environment("SIGNOFF_VDD"))
     code, _ = production_code(folder, header, cells)
-    watch = inner_nets(cells + Path("cells/sdm.spice").read_text(), "sdm", "xdut.")
+    watch = trimmed.macro_nets(cells)
 
     with ThreadPoolExecutor(len(alias.RUNS)) as pool:
         futures = {label: pool.submit(one_run, folder / f"run_{label}", header, cells, watch, vdd, code, tone_v, phase)

@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from nosdm import blocks, model, overload, spectrum, spice, trimrun
+from nosdm import blocks, model, overload, spice, trimrun
 from nosdm.waves import command
 
 # dBFS of the amplitude sweep, each a coherent tone over 2^16 cycles

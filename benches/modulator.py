@@ -1,8 +1,6 @@
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from nosdm import blocks, density, model, spice, trimmed, trimrun
-from nosdm.netlist import inner_nets
 from nosdm.trimcode import production_code
 from nosdm.waves import command
 
@@ -22,12 +20,11 @@ def model_density(folder, header, cells, vdd, temp, code, xin, result):
 
 def main():
     folder, header, cells = spice.bench_files()
-    (folder / "cells.spice").write_text(cells)
     vdd = float(spice.environment("SIGNOFF_VDD"))
     temp = float(spice.environment("SIGNOFF_TEMP"))
     xin = float(spice.environment("SIGNOFF_XIN"))
     code, result = production_code(folder, header, cells)
-    watch = inner_nets(cells + Path("cells/sdm.spice").read_text(), "sdm", "xdut.")
+    watch = trimmed.macro_nets(cells)
 
     # the model's own block runs go beside the transistor run, which takes far longer
     with ThreadPoolExecutor(max_workers=1) as pool:

@@ -82,7 +82,6 @@ def references(path):
 
 def main():
     folder, header, cells = spice.bench_files()
-    (folder / "cells.spice").write_text(cells)
     before = cpu_seconds()
     code, result = production_code(folder, header, cells)
     trim_cpu = cpu_seconds() - before

@@ -1,7 +1,4 @@
-from pathlib import Path
-
 from nosdm import spice, trimmed, wake
-from nosdm.netlist import inner_nets
 from nosdm.trimcode import production_code
 from nosdm.waves import MeasurementError, command, read_columns
 
@@ -54,10 +51,9 @@ def idle_currents(path):
 
 def main():
     folder, header, cells = spice.bench_files()
-    (folder / "cells.spice").write_text(cells)
     vdd = float(spice.environment("SIGNOFF_VDD"))
     code, result = production_code(folder, header, cells)
-    watch = inner_nets(cells + Path("cells/sdm.spice").read_text(), "sdm", "xdut.")
+    watch = trimmed.macro_nets(cells)
 
     deck = trimmed.build(DECK, header, cells, {"code": code}, watch)
     deck = replace_once(deck, "\nvpd pds 0 0\n", f"\n{pd_source()}\n")

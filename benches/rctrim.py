@@ -6,7 +6,6 @@ from nosdm.waves import MeasurementError, command
 
 def main():
     folder, header, cells = spice.bench_files()
-    (folder / "cells.spice").write_text(cells)
     vdd = float(spice.environment("SIGNOFF_VDD"))
 
     # the code that the production trim picks on the model at 27 C and 3.3 V, then held at the corner

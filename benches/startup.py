@@ -6,7 +6,6 @@ DECK = "benches/startup.sp"
 
 def main():
     folder, header, cells = spice.bench_files()
-    (folder / "cells.spice").write_text(cells)
     code = trimmed.RESET_CODE
     figures = spice.run(trimmed.build(DECK, header, cells, {"code": code}), folder, "startup")
 

@@ -8,11 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 from . import spice
-from .netlist import inner_nets
-from .trimmed import build, modulator, step_floor
+from .trimmed import build, macro_nets, modulator, step_floor
 from .waves import MeasurementError, command, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -151,7 +148,7 @@ def modulator_deck(folder, corner, xin, code, cycles, reltol, maxstep, order=Non
     (folder / "sdm_drive.inc").write_text((ROOT / "benches/sdm_drive.inc").read_text())
     cells = cell_netlist(order)
     (folder / "cells.spice").write_text(cells)
-    watch = inner_nets(cells + (ROOT / "cells/sdm.spice").read_text(), "sdm", "xdut.")
+    watch = macro_nets(cells)
     deck = build(folder / "modulator.sp", header(corner, reltol), cells, {"xin": xin, "code": code}, watch)
     power = [f"save i({name}) v({name})" for name in SUPPLIES] + ["run"]
     first = FIRST_CYCLE if cycles > 2 * FIRST_CYCLE else 0

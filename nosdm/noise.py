@@ -201,7 +201,6 @@ def main():
     vdd = float(spice.environment("SIGNOFF_VDD"))
     start = time.perf_counter()
 
-    (folder / "cells.spice").write_text(cells)
     ratios = check_devices(folder, header)
     measured = spectra(folder, header, cells, rctrim.MID_CODE, vdd)
     values = parameters(measured)

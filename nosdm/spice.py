@@ -22,9 +22,12 @@ def environment(name):
 
 
 def bench_files():
-    """The run folder, corner header and cell netlist that signoff hands a command bench."""
+    """The run folder, corner header and cell netlist that signoff hands a command bench, the netlist also written
+    into the folder as cells.spice for the decks that include it."""
     folder = Path(environment("SIGNOFF_DIR"))
-    return folder, Path(environment("SIGNOFF_HEADER")).read_text(), Path(environment("SIGNOFF_NETLIST")).read_text()
+    cells = Path(environment("SIGNOFF_NETLIST")).read_text()
+    (folder / "cells.spice").write_text(cells)
+    return folder, Path(environment("SIGNOFF_HEADER")).read_text(), cells
 
 
 def header_at(header, temp=None, vdd=None, **params):

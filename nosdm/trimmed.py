@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import density, spice
+from .netlist import inner_nets
 from .waves import MeasurementError, read_columns
 
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -162,3 +163,8 @@ def seconds_per_cycle(log):
     if not seconds:
         raise MeasurementError("ngspice printed no transient analysis time")
     return float(seconds[1]) / CYCLES_RUN
+
+
+def macro_nets(cells):
+    """Every inner net of the macro in a whole-macro deck, below its instance xdut."""
+    return inner_nets(cells + (Path(__file__).resolve().parents[1] / "cells/sdm.spice").read_text(), "sdm", "xdut.")
