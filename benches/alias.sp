@@ -23,9 +23,7 @@ rrefn refn_buffer vrefn {rref}
 crefn vrefn 0 {cref}
 .include sdm_drive.inc
 
-.ic v(xdut.x1p)=1.65 v(xdut.x1n)=1.65 v(xdut.x2p)=1.65 v(xdut.x2n)=1.65
-.ic v(xdut.xi1.sp)=1.65 v(xdut.xi1.sn)=1.65 v(xdut.xi2.sp)=1.65 v(xdut.xi2.sn)=1.65
-.ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.qr)=0 v(xdut.qrb)={vdd}
+.include zero_state.inc
 
 .tran 250n 321u 0 5n
 

@@ -1,4 +1,5 @@
 nosdmtrim dac edge delays through the clock shifter, comparator and retimer
+.include ../cells/clockgate.spice
 .include ../cells/levelup.spice
 .include ../cells/leveldown.spice
 .include ../cells/comparator.spice
@@ -27,7 +28,9 @@ vcm vcm 0 1.65
 * core-level clock, rising at 0.1, 1.1 and 2.1 us
 vclk clks 0 pulse(0 {vddd} 0.1u 1n 1n 499n 1u)
 rclk clks clkd 1k
-xlclk vdda vddd 0 clkd clk levelup
+xgate vddd 0 clkd 0 clkg clockgate
+cw_clkg clkg 0 5f
+xlclk vdda vddd 0 clkg clk levelup
 cw_clk clk 0 20f
 
 * integrator 2 stand-in whose sign flips every cycle, so the bit alternates
@@ -72,6 +75,7 @@ rv2p sum2p vcm 1k
 rv2n sum2n vcm 1k
 
 .ic v(q)=0 v(qb)={vdd} v(qr)=0 v(qrb)={vdd}
+.ic v(xret.master_in)=0 v(xret.master_out)={vdd} v(xret.master_fb)=0 v(xret.slave)=0 v(xret.slave_b)={vdd}
 .csparam supply={vdd} core={vddd} refhi={vrefp} reflo={vrefn}
 
 .control

@@ -85,8 +85,12 @@ def main():
     before = cpu_seconds()
     code, result = production_code(folder, header, cells)
     trim_cpu = cpu_seconds() - before
-    figures = spice.run(trimmed.build(DECK, header, cells, {"code": code}), folder, "power")
+    vdd = float(spice.environment("SIGNOFF_VDD"))
+    figures = spice.run(trimmed.build(DECK, header, cells, {"code": code}, trimmed.macro_nets(cells)), folder, "power")
     figures.update(references(folder / "references.txt"))
+    watched = trimmed.physical(folder, "power", vdd, "references.txt")
+    figures["junction_excursion_v"] = watched["junction_excursion_v"]
+    figures["min_step_ps"] = watched["min_step_ps"]
 
     print(f"trim_code = {code}")
     if result is not None:

@@ -22,9 +22,7 @@ crefn refn_decoupled 0 {cref}
 vrefn_pin refn_decoupled vrefn 0
 .include sdm_drive.inc
 
-.ic v(xdut.x1p)=1.65 v(xdut.x1n)=1.65 v(xdut.x2p)=1.65 v(xdut.x2n)=1.65
-.ic v(xdut.xi1.sp)=1.65 v(xdut.xi1.sn)=1.65 v(xdut.xi2.sp)=1.65 v(xdut.xi2.sn)=1.65
-.ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.qr)=0 v(xdut.qrb)={vdd}
+.include zero_state.inc
 
 * 8 cycles to settle from the operating point, four times the worst start-up from a supply ramp,
 * then 16 whole cycles averaged, which gave the power of 80 within 6 nW at tt

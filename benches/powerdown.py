@@ -15,7 +15,7 @@ CURRENT_RAMP = 10e-9
 BENCH_CURRENT = 5e-6
 
 # idle currents over the last 8 us of the long power-down
-WINDOW = (16.2e-6, 24.2e-6)
+WINDOW = (PD_FALL - 8e-6, PD_FALL)
 
 # each wake-up gets 64 cycles, its 64-bit window and 3 cycles more, as the start-up record does
 CYCLES = 288
@@ -68,8 +68,9 @@ def main():
     wake_count, pulse_count = wake.wake_cycles(folder / "wake.txt", [(PD_FALL, PULSE_RISE), (PULSE_FALL, None)], CYCLES)
     print(f"wake_cycles = {wake_count}")
     print(f"pulse_recovery_cycles = {pulse_count}")
-    watched = trimmed.node_range((folder / "powerdown.log").read_text(), vdd)
+    watched = trimmed.physical(folder, "powerdown", vdd, "supplies.txt")
     print(f"junction_excursion_v = {watched['junction_excursion_v']:.6g}")
+    print(f"min_step_ps = {watched['min_step_ps']:.6g}")
     print(f"lowest node {watched['lowest_node']}, highest node {watched['highest_node']}")
 
 

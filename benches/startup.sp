@@ -10,7 +10,10 @@ vdda vdda 0 pwl(0 0 {ramp} {vdd})
 vrefp refp_buffer 0 pwl(0 0 {ramp} {vrefp})
 vrefn refn_buffer 0 pwl(0 0 {ramp} {vrefn})
 vddd vddd 0 {vddd}
-ibias vdda ibias 5u
+
+* The chip's bias generator runs from vdda, so its current ramps with it. A full 5 uA at a supply
+* near zero would lift ibias a volt above vdda, and the timestep collapsed at that node.
+ibias vdda ibias pwl(0 0 {ramp} 5u)
 
 * references through the chip's reference buffer: 1 kohm of output resistance, 20 pF at each pin
 .param rref=1k
@@ -27,6 +30,7 @@ crefn vrefn 0 {cref}
 .control
 save v(ffq) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
 run
+wrdata startup_steps.txt v(xdut.vcm)
 linearize v(ffq) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
 wrdata startup.txt v(ffq) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
 .endc

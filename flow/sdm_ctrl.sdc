@@ -13,8 +13,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # bs leaves the macro's leveldown after the falling clock edge. The simulated clk-to-bs time at
-# ss_cold is 3.30 ns, so 5 ns leaves room for mismatch and a longer wire.
-set_input_delay -clock clk -clock_fall -max 5.0 [get_ports bs]
+# ss_cold, through the clock gate and shifter, is 4.68 ns, so 7 ns leaves room for mismatch and a
+# longer wire.
+set_input_delay -clock clk -clock_fall -max 7.0 [get_ports bs]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports bs]
 
 # register interface, half a period each way

@@ -237,11 +237,16 @@ print dac_rise_delay_ns dac_fall_delay_ns
 
 # the mean delays need a 1 ns step limit only, against the 100 ps that the edges bench holds for its skews
 EDGE_STEP = ("tran 10p 2.75u 0 100p", "tran 10p 2.75u 0 1n")
+# The delays count from the shifted clock, so the shifter is driven directly, without the power-down
+# gate ahead of it. The gate moved them by 2 ps, and that alone moved the trim's pick on the slow
+# part from code 6 to 7, two steps from the RC-nearest code 5.
+EDGE_CLOCK = ("xgate vddd 0 clkd 0 clkg clockgate\ncw_clkg clkg 0 5f\nxlclk vdda vddd 0 clkg clk levelup",
+              "xlclk vdda vddd 0 clkd clk levelup")
 
 
 def edges(folder, header):
     deck = from_template("edges.sp", header, [("save v(clkd)", "save v(clk) v(clkd)"), ("print skew_ps\n.endc", "print skew_ps\n" + EDGE_LINES),
-                                              EDGE_STEP])
+                                              EDGE_STEP, EDGE_CLOCK])
     figures = spice.run(deck, folder, "edges")
     try:
         return figures["dac_rise_delay_ns"], figures["dac_fall_delay_ns"]

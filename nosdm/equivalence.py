@@ -34,9 +34,8 @@ LISTED_MISSES = {
     for name in ("tt integ1_op", "tt integ1_ac_input", "tt integ1_ac_supply")
 }
 LISTED_MISSES["tt modulator states, 21 cycles"] = (
-    "since the power-down gate, the reference impedance and integ1's plate shields joined the netlists, the kit's "
-    "and the limited models' runs start with the DAC in opposite states, x1p rising 0.35 V/us in one and falling "
-    "0.13 V/us in the other from t = 0, so the states differ by 0.40 V; the cause is not traced")
+    "on the netlists with the power-down gate, the reference impedance and integ1's plate shields, the two runs "
+    "differ by 0.43 uV at the last cycle against 0.3 uV, the difference growing over the run; not traced further")
 MODULATOR = {"corner": "tt", "xin": 0.5, "code": 14, "cycles": 20, "reltol": 1e-4, "maxstep": "2n"}
 
 

@@ -24,7 +24,7 @@ CORNERS = {
     "ss_cold": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "hbt": "hbt_wcs", "dio": "dio_ss", "vdd": 3.0, "temp": -40, "vddd": 1.08},
     "ff_hot": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "hbt": "hbt_bcs", "dio": "dio_ff", "vdd": 3.6, "temp": 105, "vddd": 1.32},
 }
-CELLS = ["ota1", "ota2", "trimbank1", "trimbank2", "comparator", "retimer", "dac", "bias", "levelup", "leveldown", "integ1", "integ2"]
+CELLS = ["ota1", "ota2", "trimbank1", "trimbank2", "comparator", "retimer", "dac", "bias", "clockgate", "levelup", "leveldown", "integ1", "integ2"]
 SUPPLIES = ["vdda", "vrefp", "vrefn", "vddd"]
 FIRST_CYCLE = 20
 
@@ -145,7 +145,8 @@ def modulator_deck(folder, corner, xin, code, cycles, reltol, maxstep, order=Non
     if count != 1:
         raise MeasurementError("benches/modulator.sp has no single .tran line")
     (folder / "modulator.sp").write_text(template)
-    (folder / "sdm_drive.inc").write_text((ROOT / "benches/sdm_drive.inc").read_text())
+    for include in (ROOT / "benches").glob("*.inc"):
+        (folder / include.name).write_text(include.read_text())
     cells = cell_netlist(order)
     (folder / "cells.spice").write_text(cells)
     watch = macro_nets(cells)

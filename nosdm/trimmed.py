@@ -81,6 +81,13 @@ def build(template, header, cells, settings, watch=()):
     rows = [f"+ {time:.6e} {'{vddd}' if level else 0}" for time, level in points]
     drive = drive.replace(pulse[0], f"vclk {pulse[1]} {pulse[2]} pwl(\n" + "\n".join(rows) + "\n+ )")
     body = body.replace(".include sdm_drive.inc", drive)
+    # the decks run in their own folders, so the benches' other includes are written in whole
+    for name in re.findall(r"(?m)^\.include (\w+\.inc)$", body):
+        try:
+            included = Path(template).with_name(name).read_text()
+        except OSError as error:
+            raise MeasurementError(f"{template} includes {name}: {error.strerror}") from None
+        body = body.replace(f".include {name}", included.rstrip())
     step = os.environ.get("NOSDM_MAXSTEP")
     if step:
         body, count = re.subn(r"(?m)^(\.tran \S+ \S+ \S+) \S+$", rf"\1 {step}", body)
@@ -135,6 +142,22 @@ def node_range(log, vdd):
     if not isinstance(vdd, (int, float)) or not math.isfinite(vdd) or vdd <= 0:
         raise MeasurementError(f"the rail {vdd!r} V is not a positive number")
     return {"junction_excursion_v": max(0.0, -low, high - vdd), "lowest_node": found["lowest"], "highest_node": found["highest"]}
+
+
+def physical(folder, name, vdd, record):
+    """How far a whole-macro run went beyond its rails, from the node watch in its log, and its shortest accepted
+    step, from a record written on the simulator's own time points."""
+    folder = Path(folder)
+    try:
+        log = (folder / f"{name}.log").read_text()
+    except OSError as error:
+        raise MeasurementError(f"no ngspice log of {name}: {error.strerror}") from None
+    try:
+        time = np.loadtxt(folder / record, ndmin=2)[:, 0]
+    except (OSError, ValueError, IndexError) as error:
+        raise MeasurementError(f"{record}: {error}") from None
+    watched = node_range(log, vdd)
+    return {**watched, "min_step_ps": 1e12 * step_floor(time)}
 
 
 def modulator(folder, name, vdd, xin):

@@ -1,10 +1,11 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from nosdm.netlist import inner_nets, subcircuits
-from nosdm.trimmed import build, clock_pwl, node_range, node_watch, set_param, settled_peak, step_floor
+from nosdm.trimmed import build, clock_pwl, node_range, node_watch, physical, set_param, settled_peak, step_floor
 from nosdm.waves import MeasurementError
 
 CELLS = """.subckt inner a b vdd
@@ -104,6 +105,36 @@ def test_build_refuses_a_clock_it_cannot_read(tmp_path, monkeypatch):
         build(str(benches / "modulator.sp"), "", "", {})
 
 
+def bench_with_zero_state(tmp_path, monkeypatch, zero_state):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "sdm_drive.inc").write_text("vclk clks 0 pulse(0 {vddd} 0.5u 1n 1n 499n 1u)\n")
+    if zero_state is not None:
+        (benches / "zero_state.inc").write_text(zero_state)
+    (benches / "modulator.sp").write_text("title\n.include ../cells/sdm.spice\n.include sdm_drive.inc\n"
+                                          ".include zero_state.inc\n.tran 250n 3u 0 5n\nrun\n")
+    (tmp_path / "cells").mkdir()
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return str(benches / "modulator.sp")
+
+
+def test_build_writes_the_zero_state_into_the_deck(tmp_path, monkeypatch):
+    deck = build(bench_with_zero_state(tmp_path, monkeypatch, ".ic v(xdut.xret.slave)=0\n"), "", "", {})
+    assert ".ic v(xdut.xret.slave)=0" in deck and ".include zero_state.inc" not in deck
+
+
+def test_build_refuses_a_missing_include(tmp_path, monkeypatch):
+    with pytest.raises(MeasurementError):
+        build(bench_with_zero_state(tmp_path, monkeypatch, None), "", "", {})
+
+
+def test_every_zero_state_sets_both_retimer_latches():
+    text = (Path(__file__).resolve().parents[1] / "benches/zero_state.inc").read_text()
+    for node in ("xret.master_in", "xret.master_out", "xret.master_fb", "xret.slave", "xret.slave_b", "qr", "qrb"):
+        assert f"v(xdut.{node})=" in text
+
+
 def watch_log(low="-2.000000e-01", high="3.400000e+00", lowest="xdut.xi1.sp", highest="xdut.xi2.x2p"):
     return (f"No. of Data Rows : 232\nnode_low_v = {low}\nnode_high_v = {high}\n"
             f"lowest node {lowest}\nhighest node {highest}\nNote: Simulation executed from .control section\n")
@@ -140,3 +171,27 @@ def test_garbled_or_missing_node_watch_lines_are_refused(log):
 def test_node_range_needs_a_rail():
     with pytest.raises(MeasurementError):
         node_range(watch_log(), math.nan)
+
+
+def write_run(folder, log, times):
+    (folder / "run.log").write_text(log)
+    (folder / "steps.txt").write_text("".join(f"{time:.9e} 1.65\n" for time in times))
+
+
+@pytest.mark.parametrize("times", [[0.0, 2e-15, 1e-9, 2e-9], [0.0, 1e-9, 2e-9, 2e-9 + 2e-15]])
+def test_physical_gives_the_excursion_and_the_shortest_step_wherever_it_falls(tmp_path, times):
+    write_run(tmp_path, watch_log("-0.25", "3.35"), times)
+    result = physical(tmp_path, "run", 3.3, "steps.txt")
+    assert result["junction_excursion_v"] == pytest.approx(0.25)
+    assert result["min_step_ps"] == pytest.approx(0.002, rel=1e-3)
+
+
+def test_physical_refuses_a_garbled_record_or_a_missing_log(tmp_path):
+    write_run(tmp_path, watch_log(), [0.0, 2e-9, 1e-9])
+    with pytest.raises(MeasurementError):
+        physical(tmp_path, "run", 3.3, "steps.txt")
+    (tmp_path / "steps.txt").write_text("time value\nnot numbers\n")
+    with pytest.raises(MeasurementError):
+        physical(tmp_path, "run", 3.3, "steps.txt")
+    with pytest.raises(MeasurementError):
+        physical(tmp_path, "missing", 3.3, "steps.txt")

@@ -116,7 +116,7 @@ Block benches outside the locked rows, each from one `signoff sim` run on the sc
 | `make ck_step` | tt | output common-mode kick at a DAC edge | 5.0 mV |
 | `make ck_step` | tt | comparator kickback on x2, integ2 as the load (row kickback_x2) | 12.9 mV |
 | `make edges` | ss_cold, 10 samples | worst DAC edge-delay difference (row dac_edge_skew) | 38 ps |
-| `make edges` | ss_cold, no mismatch | clk falling to bs, the later bit direction (clk_to_bs_ns) | 3.30 ns |
+| `make edges` | ss_cold, no mismatch | clk falling to bs through the clock gate, the later bit direction (clk_to_bs_ns) | 4.68 ns |
 
 The mismatch spread of OTA1's and the comparator's offsets (`make offsets`) is in the note
 Mismatch spread, the block benches at the crossings of the specification's ranges

@@ -86,7 +86,7 @@ netlist of each row's own cell.
 | Largest RC.fs error of either integrator, code chosen at 27 C and 3.3 V, then held | at most 5 | 0.865 %, met on the schematic | 1.897 %, met on the schematic | 1.343 %, met on the schematic | 3.925 %, met on the schematic | 3.998 %, met on the schematic |
 | Largest RC.fs error at the mid code, before trim (printed only) | no limit | 22.514 %, measured on the schematic (stretch) | 14.939 %, measured on the schematic (stretch) | 17.512 %, measured on the schematic (stretch) | 26.194 %, measured on the schematic (stretch) | 26.281 %, measured on the schematic (stretch) |
 | Largest RC.fs error of the four paths at the code chosen at 27 C and 3.3 V and one step either side, then held | at most 5 | 3.22 %, met on the schematic | 3.566 %, met on the schematic | 2.962 %, met on the schematic | 6.401 %, missed on the schematic | 6.476 %, missed on the schematic |
-| Input-referred supply rejection of the first integrator, DC to 1 kHz, fixed-seed mismatch samples | at least 60 | 96.227 dB, met on the schematic | 98.449 dB, failed on the schematic: sample 1 found no operating point, samples 2 to 5 gave 98.449 to 113.531 dB | 96.299 dB, met on the schematic | 99.52 dB, met on the schematic | 97.017 dB, met on the schematic |
+| Input-referred supply rejection of the first integrator, DC to 1 kHz, fixed-seed mismatch samples | at least 60 | 96.227 dB, met on the schematic | 102.585 dB, met on the schematic | 96.299 dB, met on the schematic | 99.52 dB, met on the schematic | 97.017 dB, met on the schematic |
 | Comparator decision on 1 mV, from the rising clock edge, before the falling one | at most 500 | 0.914 ns, met on the schematic | 1.116 ns, met on the schematic | 0.916 ns, met on the schematic | 1.071 ns, met on the schematic | 1.394 ns, met on the schematic |
 | Kickback on the integrator 2 stand-in, peak to peak | at most 20 | 5.985 mV, met on the schematic | 7.728 mV, met on the schematic | 7.093 mV, met on the schematic | 7.005 mV, met on the schematic | 6.127 mV, met on the schematic |
 | Spread of the four integrator 1 DAC edge delays, ideal qr and qrb, no mismatch | at most 100 | 20 ps, met on the schematic | 47 ps, met on the schematic | 20 ps, met on the schematic | 10 ps, met on the schematic | 74 ps, met on the schematic |
@@ -100,7 +100,7 @@ netlist of each row's own cell.
 ## Findings
 
 Every row of the sign-off is met at every crossing except rc_trim_one_step at the two hot
-crossings with wcs passives, and psrr at ff_hot_low, where one sample gave no value.
+crossings with wcs passives.
 
 - rc_trim_one_step is 6.40% at ff_wcs_hot and 6.48% at ss_wcs_hot, against 5%, and 2.96 to 3.57%
   at the other crossings. At both wcs corners the trim picks code 6 where the RC-nearest code at
@@ -111,13 +111,11 @@ crossings with wcs passives, and psrr at ff_hot_low, where one sample gave no va
   Drift from the production test) would bring code 7 to about 4.9%.
 - rc_trim at ff_wcs_hot fell from 4.63 to 3.93%, since the paths no longer spread by 2% at one
   code. The worst path at every crossing is now one of integrator 2's, by at most 0.3%.
-- psrr at ff_hot_low fails: sample 1 stopped because its DC servo did not settle (gmin stepping
-  failed, and source stepping ended with x1's common mode at 0.06 V). The bench refuses such a
-  point, so the run gave no figure, and the cell above was written from the sample logs. The
-  other four samples gave 98.4 to 113.5 dB. The same bench on the previous integ1 and integ2
-  (main line before these changes, drawn and extracted again) settled all five samples at 97.5 to
-  99.7 dB, so the new netlists moved sample 1's operating point search. The cause was not
-  separated further, and the row stands as failed at this crossing.
+- psrr at ff_hot_low first failed in the run below: sample 1 found no operating point, since its
+  DC servo did not settle, and the other four samples gave 98.4 to 113.5 dB. Run again on the
+  present netlists (`signoff sim sweeps/crossings.toml psrr --corner ff_hot_low`, after the bias
+  cell gained its power-down foot capacitors), all five samples settled, at 102.6 to 111.6 dB, and
+  the cell above holds that run's worst. What made sample 1's search fail was not separated.
 - OTA1's differential margin is 68.8 to 70.0 degrees (66.3 to 67.7 before), and its unity-gain
   frequency 35.2 to 49.7 MHz (41.5 to 57.2 MHz before), above the 25 MHz budget. The shield lines
   of the trim bank load the switched plates, and through each set bit OTA1's output.
@@ -139,7 +137,7 @@ time, each make with `SWEEP_JOBS=1`:
 
 Each make ends with a failure when a row is missed, after every bench has run. The results table
 was written by `scripts/sweep_tables.py corners` from the tables of all these runs, except the
-psrr cell at ff_hot_low, where the run printed no figure. The drift
+psrr cell at ff_hot_low, which is from the later run named under Findings. The drift
 table comes from `signoff sim signoff/nosdmtrim.toml rctrim --corner tt --at temp=-40` and
 `--at temp=105`, with `--schematic` for the schematic columns, on the same netlists. The rppd
 figures come from operating points of single segments at the three temperatures. The runs of the

@@ -9,7 +9,7 @@ held.
 
 ## Circuit
 
-All power-down devices are placed in the top level `sdm`, apart from two capacitors in `bias`.
+The clock gate is the cell `clockgate`. The other power-down devices are placed in the top level `sdm`, apart from two capacitors in `bias`.
 No device is added inside integ1 or integ2, since every path through an OTA contains a device
 whose gate is a bias line.
 
@@ -24,9 +24,8 @@ The clock gate is a NAND of clk and pd_b followed by an inverter, built from sg1
 vddd like the input inverter of `levelup`. Its output drives the clock shifter, so that with pd
 high the shifter does not toggle and clkh stays low. The StrongARM then rests in reset with its
 tail off, the retimer's slave stays transparent and holds the last bit, and the RS latch keeps its
-state. clk drives the upper nmos of the NAND, next to the output. The gate adds two vddd gate
-delays to both edges of clkh, which the `edges` and `levelup` benches do not include because they
-drive the shifter directly.
+state. clk drives the upper nmos of the NAND, next to the output. The gate adds about 1.4 ns to both edges of clkh at ss_cold. The `edges` bench drives the clock
+through it, so clk_to_bs includes it, and the `levelup` bench drives the shifter alone.
 
 | Device | Net | Off rail | Gate | Turns off |
 |---|---|---|---|---|

@@ -157,15 +157,17 @@ DRC markers (violations).
 
 The clock period is 1000 ns with 0.1 ns of uncertainty, and cell and net delays are derated by
 5% early and late. The register interface is given half a period on either side. bs is timed
-from the falling clock edge with an input delay of 5 ns. The edges testbench measures the delay
-from clk falling at the macro pin to bs crossing half of vddd (clk_to_bs_ns, the later of the two
-bit directions). One run on the schematic at ss_cold without mismatch
-(`signoff sim signoff/nosdmtrim.toml edges --corner ss_cold --samples 0`) gave 3.30 ns for a
-rising bs and 2.48 ns for a falling one. The margin of 1.7 ns covers mismatch and a longer wire
-to sdm_ctrl than the 20 fF that the testbench puts on bs.
+from the falling clock edge with an input delay of 7 ns. The edges testbench measures the delay
+from clk falling at the macro pin, through the power-down clock gate and the clock shifter, to bs
+crossing half of vddd (clk_to_bs_ns, the later of the two bit directions). One run on the
+schematic at ss_cold without mismatch (`signoff sim signoff/nosdmtrim.toml edges --corner ss_cold
+--samples 0`) gave 4.68 ns for a rising bs and 3.86 ns for a falling one, of which the gate adds
+about 1.4 ns. The margin of 2.3 ns covers mismatch and a longer wire to sdm_ctrl than the 20 fF
+that the testbench puts on bs.
 
-The figures below come from `make flow` on the RTL with the power-down register (commit
-0ef779f), counted from the flow's logs and its final DEF.
+The figures below come from `make flow` on the RTL with the power-down register and an input
+delay of 5 ns (commit 0ef779f), counted from the flow's logs and its final DEF. CI runs the flow
+again with 7 ns.
 
 | Figure | Value |
 |---|---|

@@ -163,6 +163,15 @@ trim's own block parameters (model figures).
 | ff process, C_k at half its size | 31 | 25 | 6 | +8.75% | 90.27 dB |
 | tt process, RC 1.21 at code 15 | 6 | 6 | 0 | | |
 
+On the present netlists the slow part sits close to a tie. In the rctrim bench at ss_cold of the
+clean-clone CI run of commit c94ed2c the fine pass put codes 6, 5 and 7 at 0.147, 0.166 and
+0.253 dB from the nominal, and the RC-nearest code is 5, so trim_proof is 1 there. When the power-down
+gate was first placed ahead of the clock shifter in the edges deck, the model's DAC delays moved by
+2 ps, the seeded captures changed with them, and the same bench at the ss_wcs_hot crossing picked
+code 7 (trim_proof 2, and rc_trim 6.7% at 105 C). The block runs therefore drive the shifter
+directly, as the model's delays count from the shifted clock. The margin of the pick on the slow
+part is not widened yet.
+
 The RC-nearest code follows the worse of the two integrators' paths (integ1 extracted, integ2
 schematic), and the procedure follows the loop's noise shape, which both integrators set.
 
