@@ -369,6 +369,12 @@ circuits.
      - ``tests/test_results_table.py``: the crossings table is read by row, its worst is taken in
        both orders, and a garbled table fails. The README and the datasheet, whose tables name
        their run.
+   * - V8
+     - Documents showed the slow part at its RC-nearest code, hid that rctrim omits integ2's
+       comparator load, and omitted the input source resistance.
+     - low
+     - Each stated as measured.
+     - The datasheet, README and notes Production trim and Block benches at the crossings.
    * - C1
      - At ff_wcs_hot rc_trim is 4.63% at code 6, and one step off in1 reaches about 6.3% while
        trim_proof allows that step. In1 sits 2.1 to 2.4% above in2 at every code, and the drawn

@@ -123,7 +123,7 @@ def rc_plot(records, out):
     axis.bar(place + 0.2, after, 0.4, label="trimmed")
     axis.axhline(5, color="grey", linewidth=0.5)
     axis.set_xticks(place, CORNERS)
-    finish(figure, axis, "corner", "worst RC·fs error (%)", "transistors, integ1 extracted, code chosen at 27 C and 3.3 V", out)
+    finish(figure, axis, "corner", "worst RC·fs error (%)", "transistors, integ1 extracted, integ2 without the comparator load,\ncode chosen at 27 C and 3.3 V", out)
 
 
 def revision():

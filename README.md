@@ -91,6 +91,11 @@ as a schematic, and signoff labels those runs schematic. The psrr row of integ1'
 (integ1 alone, extracted) is labelled layout. The crossings were run outside CI, with the netlists
 and trim of their own run (note Block benches at the crossings, section Runs).
 
+The rctrim bench, which gives rc_trim, rc_trim_one_step and rc_before_trim, loads integ2's outputs
+with 20 fF of wire alone. In the macro they also drive the comparator's input filter (10 kohm and
+0.5 pF on each side), so the figures of integ2's two paths read low in those rows. The worst path
+at every crossing is one of integ2's.
+
 The whole-modulator benches (modulator, startup, power) run the part as it leaves production
 test. The modulator, power and rctrim benches first run the production trim on the model of the
 corner's process at 27 C and 3.3 V with the committed nominal table, inside each bench, and then

@@ -37,6 +37,12 @@ crossing.
 | ff_wcs_hot | 6 | 5 | 3.93% | 6.40% | dac2 at 7 | +1.75%, +1.91% |
 | ss_wcs_hot | 6 | 5 | 4.00% | 6.48% | dac2 at 7 | +1.77%, +1.93% |
 
+The bench loads integrator 2's outputs with 20 fF of wire alone, while in the macro they also
+drive the comparator's input filter (10 kohm and 0.5 pF on each side). The figures of in2 and dac2
+therefore read low, and with them rc_trim and rc_trim_one_step at every crossing, since one of
+integrator 2's paths is the worst at each. The 1.0% that ss_wcs_hot appears to leave below the 5%
+limit at code 6 is smaller in the macro.
+
 The four paths now lie within 0.29% of each other at every code that the crossings swept (n and
 its neighbours), against 2.1 to 2.4% between in1 and in2 before (failure note Unequal steps of
 integ1's drawn trim bank).

@@ -31,11 +31,17 @@ time constants of both integrators are set by a 5-bit code that is chosen once a
 | Clock | 1 MHz, high time 500 ns ± 3 ns, edges of 1 ns through 1 kohm in every bench |
 | Load on bs | one flip-flop of the kit's standard cells on vddd and 20 fF of wire |
 | References | 1 kohm source resistance and 20 pF to ground at each pin |
+| Input source | 1 kohm at each of inp and inn in every whole-macro bench |
 | Bench current | 5 µA into ibias while pd is low, gated off by the chip while pd is high |
 
 The clock's high time sets the delay from the comparator's decision to the DAC edge, and so the
 loop delay. The production trim reads a loop delay error as an RC error, about 10% of RC for a
 45% duty clock, so the high time must stay within 3 ns of 500 ns during trim and in use.
+
+Each input drives R_in1 (500 kohm) into the virtual ground of OTA1, so a source resistance R at
+inp and inn lowers the gain by R/500 kohm. At 0.5 of full scale this adds R/2 Mohm to the density
+error, 0.0005 for the 1 kohm of the benches against the function row's 0.015. A source of
+30 kohm would use the whole limit.
 
 ## Trim
 
@@ -51,6 +57,9 @@ the code whose RC lies nearest design, from {RUN}.
 
 {PICKS}
 
+The procedure may land one step from the RC-nearest code (trim_proof), and at the low end of the
+bank, where the slow part with high passives is trimmed, one step is 2.4% of C.
+
 ![Shape distance against code](figures/trim_search.png)
 
 ![RC error before and after trim](figures/rc_trim.png)
@@ -64,6 +73,10 @@ crossings. Model rows come from the real-number model on block parameters measur
 corner, and their noise is an estimate from .noise densities. Transistor rows name the netlist
 that was simulated. The first integrator is drawn and simulated
 from its extracted netlist, and the other blocks are schematics with estimated wire loads.
+The rctrim bench, which gives rc_trim, rc_trim_one_step and rc_before_trim, loads integrator 2's
+outputs with 20 fF of wire alone. In the macro they also drive the comparator's input filter
+(10 kohm and 0.5 pF on each side), so the figures of integrator 2's two paths read low in those
+rows. The worst path at every crossing is one of integrator 2's (note Block benches at the crossings).
 
 {RESULTS}
 
