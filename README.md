@@ -54,34 +54,50 @@ whole-macro bench runs (note Reference inputs).
 
 <!-- results table: written by scripts/results_table.py -->
 
-Each row at its worst corner of the clean-clone .ci/run of commit 6b28552 (models configuration and integ1's own configuration), the worst of both configurations, and beside it the worst figure at any crossing of the specification's ranges (note Block benches at the crossings, schematic with integ1 extracted).
+Each row at its worst corner of the clean-clone .ci/run of commit 9fdea1b (models configuration and integ1's own configuration), the worst of both configurations, and beside it the worst figure at any crossing of the specification's ranges (note Block benches at the crossings, schematic with integ1 extracted).
 
 | Row | Figure | Limit | Worst | Where | Source | Worst at a crossing |
 |---|---|---|---|---|---|---|
-| function | density error, xin = -0.5, 0, +0.5 | at most 0.015 | 0.001151  | ff_hot xin=-0.5 | schematic | not run |
-| swing | least integrator output distance from a rail | at least 0.5 V | 1.008 V | ss_cold xin=0.5 | schematic | not run |
-| node_range | farthest inner net beyond a rail | at most 0.5 V | 0.3815 V | ff_hot xin=-0.5 | schematic | not run |
-| step_floor | shortest accepted time step | at least 0.001 ps | 0.03 ps | ff_hot xin=0.0 | schematic | not run |
+| function | density error, xin = -0.5, 0, +0.5 | at most 0.015 | 0.0006056  | tt xin=-0.5 | schematic | not run |
+| swing | least integrator output distance from a rail | at least 0.5 V | 1.03 V | ss_cold xin=-0.5 | schematic | not run |
+| node_range | farthest inner net beyond a rail | at most 0.5 V | 0.4003 V | ff_hot xin=-0.5 | schematic | not run |
+| step_floor | shortest accepted time step | at least 0.001 ps | 1.566 ps | ss_cold xin=-0.5 | schematic | not run |
 | startup | cycles to settle after the vdda ramp | at most 64 | 2  | ss_cold | schematic | 3, ss_bcs_cold |
-| pm_dm_ota1 | OTA1 differential phase margin | at least 55 deg | 66.27 deg | ss_cold | schematic | 66.27 deg, ss_cold |
-| pm_dm_ota2 | OTA2 differential phase margin | at least 55 deg | 92.42 deg | ss_cold | schematic | 92.42 deg, ss_cold |
-| pm_cm_ota1 | OTA1 common-mode phase margin | at least 45 deg | 106.2 deg | ss_cold | schematic | 106.2 deg, ss_cold |
-| pm_cm_ota2 | OTA2 common-mode phase margin | at least 45 deg | 94.75 deg | ss_cold | schematic | 94.38 deg, ss_bcs_cold |
-| psrr | input-referred supply rejection, 5 mismatch samples | at least 60 dB | 86.17 dB | ss_cold sample 4 | layout | 89.46 dB, ss_cold |
-| rc_trim | RC·fs error at the code chosen at 27 C, 3.3 V | at most 5 % | 2.088 % | ff_hot | schematic | 4.631 %, ff_wcs_hot |
-| rc_before_trim | RC·fs error at code 15 | printed | 22.7 % | ss_cold | schematic | 26.19 %, ff_wcs_hot |
-| dac_edge_skew | DAC edge-delay difference, mismatch samples | at most 100 ps | 38 ps | ss_cold sample 2 | schematic | 66 ps, ff_hot_low |
+| pm_dm_ota1 | OTA1 differential phase margin | at least 55 deg | 68.75 deg | ss_cold | schematic | 68.75 deg, ss_cold |
+| pm_dm_ota2 | OTA2 differential phase margin | at least 55 deg | 95.42 deg | ss_cold | schematic | 92.38 deg, ss_cold |
+| pm_cm_ota1 | OTA1 common-mode phase margin | at least 45 deg | 108.6 deg | ff_hot | schematic | 108.7 deg, ff_hot_low |
+| pm_cm_ota2 | OTA2 common-mode phase margin | at least 45 deg | 91.13 deg | ss_cold | schematic | 94.39 deg, ss_bcs_cold |
+| psrr | input-referred supply rejection, 5 mismatch samples | at least 60 dB | 99.83 dB | ss_cold sample 4 | schematic | 96.23 dB, ss_cold |
+| rc_trim | RC·fs error at the code chosen at 27 C, 3.3 V | at most 5 % | 2.134 % | ff_hot | schematic | 3.998 %, ss_wcs_hot |
+| rc_trim_one_step | largest RC·fs error of the four paths at that code and one step either side | at most 5 % | 3.807 % | ff_hot | schematic | 6.476 %, ss_wcs_hot |
+| rc_before_trim | RC·fs error at code 15 | printed | 22.6 % | ss_cold | schematic | 26.28 %, ss_wcs_hot |
+| dac_edge_skew | DAC edge-delay difference, mismatch samples | at most 100 ps | 38 ps | ss_cold sample 10 | schematic | 80 ps, ss_wcs_hot |
 | power | power from vdda, vrefp, vrefn and vddd, tt | at most 0.9 mW | 0.6222 mW | tt | schematic | not run |
-| model_sndr | model SNDR at -6 dBFS after trim, noise from .noise | at least 84 dB | 90.35 dB | ff_hot | model | not run |
-| model_sndr_90 | the same, stretch | at least 90 dB | 90.35 dB | ff_hot | model | not run |
-| trim_proof | steps from the trim's code to the RC-nearest code | at most 1 | 0  | tt | model | not run |
-| model_agreement | weighted DC density, model against transistors | at most 0.01 | 0.0001817  | tt xin=0.5 | schematic | not run |
+| ck_source_share | peak OTA2 output current sourced after a DAC edge, share of its limit | at most 1 | 0.7514  | ff_hot | schematic | not run |
+| ck_sink_share | peak OTA2 output current sunk after a DAC edge, share of its limit | at most 1 | 0.3332  | ff_hot | schematic | not run |
+| kickback_x2 | comparator kickback on integ2's outputs | at most 20 mV | 15.08 mV | ff_hot | schematic | not run |
+| pd_current | current from vdda in power-down, bench current off, tt | at most 100 nA | 1.035 nA | tt | schematic | not run |
+| pd_leakage | the same at ss_cold and ff_hot | printed | 18.44 nA | ff_hot | schematic | not run |
+| pd_vrefp | current from vrefp in power-down | printed | 2.643 uA | ff_hot | schematic | not run |
+| pd_vrefn | current from vrefn in power-down, negative when sunk | printed | -2.639 uA | ff_hot | schematic | not run |
+| pd_wake | cycles from the fall of pd until the start-up criterion holds | at most 64 | 3  | tt | schematic | not run |
+| pd_short_pulse | cycles to recover after a pd pulse shorter than a clock period | at most 64 | 2  | tt | schematic | not run |
+| pd_node_range | farthest inner net beyond a rail across the pd edges | at most 0.5 V | 0.4014 V | ff_hot | schematic | not run |
+| pd_step_floor | shortest accepted time step of the power-down run | at least 0.001 ps | 1.41 ps | ss_cold | schematic | not run |
+| startup_node_range | farthest inner net beyond a rail in the start-up run | at most 0.5 V | 0.4003 V | ff_hot | schematic | not run |
+| startup_step_floor | shortest accepted time step of the start-up run | at least 0.001 ps | 1.544 ps | ss_cold | schematic | not run |
+| power_node_range | farthest inner net beyond a rail in the power run | at most 0.5 V | 0.4003 V | ff_hot | schematic | not run |
+| power_step_floor | shortest accepted time step of the power run | at least 0.001 ps | 1.566 ps | ss_cold | schematic | not run |
+| model_sndr | model SNDR at -6 dBFS after trim, noise from .noise | at least 84 dB | 90.31 dB | ff_hot | model | not run |
+| model_sndr_90 | the same, stretch | at least 90 dB | 90.31 dB | ff_hot | model | not run |
+| trim_proof | steps from the trim's code to the RC-nearest code | at most 1 | 1  | ss_cold | model | not run |
+| model_agreement | weighted DC density, model against transistors | at most 0.01 | 0.001575  | ff_hot xin=0.5 | schematic | not run |
 | overload_clear_at_08 | longest run of equal bits at ±0.8 of full scale, trimmed model | at most 24 | 15  | tt | model | not run |
-| overload_set_at_09 | longest run of equal bits at ±0.9 of full scale, trimmed model | at least 25 | 25  | tt | model | not run |
+| overload_set_at_09 | longest run of equal bits at ±0.9 of full scale, trimmed model | at least 25 | 24  | ff_hot | model | not run |
 | logic_bench | failures of the logic testbench around the model | 0 | 0  | tt | RTL | not run |
 | logic_reset | outputs unknown after reset | 0 | 0  | tt | RTL | not run |
-| flow_setup | sdm_ctrl setup slack, slow and fast corners | at least 0 ns | 494.3 ns | tt | flow | not run |
-| flow_hold | sdm_ctrl hold slack, slow and fast corners | at least 0 ns | 0.104 ns | tt | flow | not run |
+| flow_setup | sdm_ctrl setup slack, slow and fast corners | at least 0 ns | 492.3 ns | tt | flow | not run |
+| flow_hold | sdm_ctrl hold slack, slow and fast corners | at least 0 ns | 0.091 ns | tt | flow | not run |
 | flow_routing | sdm_ctrl routing violations | 0 | 0  | tt | flow | not run |
 
 <!-- end of results table -->
@@ -95,6 +111,9 @@ The rctrim bench, which gives rc_trim, rc_trim_one_step and rc_before_trim, load
 with 20 fF of wire alone. In the macro they also drive the comparator's input filter (10 kohm and
 0.5 pF on each side), so the figures of integ2's two paths read low in those rows. The worst path
 at every crossing is one of integ2's.
+
+Two rows of the table are unmet and stand in `signoff/pending` with their reasons:
+overload_set_at_09 at ff_hot, and rc_trim_one_step at the two hot crossings with wcs passives.
 
 The whole-modulator benches (modulator, startup, power) run the part as it leaves production
 test. The modulator, power and rctrim benches first run the production trim on the model of the
@@ -199,6 +218,7 @@ first module of its name.
 | that `.ci/run`, 8 CPUs, empty HOME | 58.9 minutes of wall time, 424.2 CPU minutes |
 | the clean-clone `.ci/run` of commit 4b98b2f under `taskset -c 0,1`, empty HOME, 2 CPUs | 220.9 minutes of wall time, 436.1 CPU minutes |
 | its nine modulator runs, three sharing the 2 CPUs with the other jobs | 7.47 to 10.11 s a cycle of wall time |
+| the clean-clone `.ci/run` of commit 9fdea1b, 8 CPUs, empty HOME, with the power-down bench and its planted faults | 167.1 minutes of wall time, 885.6 CPU minutes |
 
 The CPU that CI may use is budgeted at 180 minutes, with at most 110 minutes of wall time on 2
 cores and 30 on 8. The budget is not met, since the transient runs alone cost more than it allows,

@@ -15,8 +15,9 @@ time constants of both integrators are set by a 5-bit code that is chosen once a
 | vddd | supply | 1.08 to 1.32 V | core supply of the digital pins |
 | vssa | supply | 0 V | ground |
 | clk | input | vddd | 1 MHz clock; the comparator decides on the rising edge, bs changes after the falling edge |
+| pd | input | vddd | power-down, asserted high |
 | inp, inn | input | 1.65 V ± 0.5 V | differential input, full scale ±1.0 V |
-| vrefp, vrefn | input | 2.15 V, 1.15 V | DAC references; vcm is taken from their midpoint |
+| vrefp, vrefn | input | 2.15 V, 1.15 V | DAC references; vcm is taken from their midpoint (section Reference inputs) |
 | ibias | input | about 1.0 V | 5 µA bias current into the pin |
 | code0 to code4 | input | vddd | RC trim code, code0 the least significant bit, static during operation |
 | bs | output | vddd | bitstream, to be sampled on the rising edge of clk |
@@ -30,10 +31,18 @@ time constants of both integrators are set by a 5-bit code that is chosen once a
 | Temperature | -40 to 105 C |
 | Clock | 1 MHz, high time 500 ns ± 3 ns, edges of 1 ns through 1 kohm in every bench |
 | Load on bs | one flip-flop of the kit's standard cells on vddd and 20 fF of wire |
+| References | 1 kohm source resistance and 20 pF to ground at each pin |
+| Input source | 1 kohm at each of inp and inn in every whole-macro bench |
+| Bench current | 5 µA into ibias while pd is low, gated off by the chip while pd is high |
 
 The clock's high time sets the delay from the comparator's decision to the DAC edge, and so the
 loop delay. The production trim reads a loop delay error as an RC error, about 10% of RC for a
 45% duty clock, so the high time must stay within 3 ns of 500 ns during trim and in use.
+
+Each input drives R_in1 (500 kohm) into the virtual ground of OTA1, so a source resistance R at
+inp and inn lowers the gain by R/500 kohm. At 0.5 of full scale this adds R/2 Mohm to the density
+error, 0.0005 for the 1 kohm of the benches against the function row's 0.015. A source of
+30 kohm would use the whole limit.
 
 ## Trim
 
@@ -45,13 +54,17 @@ code and picks the code whose noise shape between 20 and 100 kHz lies nearest th
 nominal table.
 
 The table below gives the code that the procedure chose on the model of each corner's process, and
-the code whose RC lies nearest design, from the sign-off run in build/signoff/nosdmtrim of commit 6b28552.
+the code whose RC lies nearest design, from the models configuration's sign-off run in the clean-clone .ci/run of commit 9fdea1b.
 
 | Corner | Chosen code | RC-nearest code |
 |---|---|---|
 | tt | 14 | 14 |
-| ss_cold | 6 | 6 |
+| ss_cold | 6 | 5 |
 | ff_hot | 25 | 25 |
+
+The procedure may land one step from the RC-nearest code (row trim_proof). At the low end of the
+bank, where the slow part with high passives is trimmed, one step is 2.4% of C, and such a landing
+takes that much of the RC margin.
 
 ![Shape distance against code](figures/trim_search.png)
 
@@ -59,41 +72,64 @@ the code whose RC lies nearest design, from the sign-off run in build/signoff/no
 
 ## Performance
 
-Each row at its worst corner, from the sign-off run in build/signoff/nosdmtrim of commit 6b28552 and the same run of integ1's own configuration, which
+Each row at its worst corner, from the models configuration's sign-off run in the clean-clone .ci/run of commit 9fdea1b and the same run of integ1's own configuration, which
 simulates the extracted integ1 alone for the supply rejection. Beside each row stands its worst
 figure at the crossings of the specification's ranges, from the note Block benches at the
 crossings. Model rows come from the real-number model on block parameters measured at the same
 corner, and their noise is an estimate from .noise densities. Transistor rows name the netlist
 that was simulated. The first integrator is drawn and simulated
 from its extracted netlist, and the other blocks are schematics with estimated wire loads.
+The rctrim bench, which gives rc_trim, rc_trim_one_step and rc_before_trim, loads integrator 2's
+outputs with 20 fF of wire alone. In the macro they also drive the comparator's input filter
+(10 kohm and 0.5 pF on each side), so the figures of integrator 2's two paths read low in those
+rows. The worst path at every crossing is one of integrator 2's (note Block benches at the crossings).
 
 | Row | Figure | Limit | Worst | Where | Source | Worst at a crossing |
 |---|---|---|---|---|---|---|
-| function | density error, xin = -0.5, 0, +0.5 | at most 0.015 | 0.001151  | ff_hot xin=-0.5 | schematic | not run |
-| swing | least integrator output distance from a rail | at least 0.5 V | 1.008 V | ss_cold xin=0.5 | schematic | not run |
-| node_range | farthest inner net beyond a rail | at most 0.5 V | 0.3815 V | ff_hot xin=-0.5 | schematic | not run |
-| step_floor | shortest accepted time step | at least 0.001 ps | 0.03 ps | ff_hot xin=0.0 | schematic | not run |
+| function | density error, xin = -0.5, 0, +0.5 | at most 0.015 | 0.0006056  | tt xin=-0.5 | schematic | not run |
+| swing | least integrator output distance from a rail | at least 0.5 V | 1.03 V | ss_cold xin=-0.5 | schematic | not run |
+| node_range | farthest inner net beyond a rail | at most 0.5 V | 0.4003 V | ff_hot xin=-0.5 | schematic | not run |
+| step_floor | shortest accepted time step | at least 0.001 ps | 1.566 ps | ss_cold xin=-0.5 | schematic | not run |
 | startup | cycles to settle after the vdda ramp | at most 64 | 2  | ss_cold | schematic | 3, ss_bcs_cold |
-| pm_dm_ota1 | OTA1 differential phase margin | at least 55 deg | 66.27 deg | ss_cold | schematic | 66.27 deg, ss_cold |
-| pm_dm_ota2 | OTA2 differential phase margin | at least 55 deg | 92.42 deg | ss_cold | schematic | 92.42 deg, ss_cold |
-| pm_cm_ota1 | OTA1 common-mode phase margin | at least 45 deg | 106.2 deg | ss_cold | schematic | 106.2 deg, ss_cold |
-| pm_cm_ota2 | OTA2 common-mode phase margin | at least 45 deg | 94.75 deg | ss_cold | schematic | 94.38 deg, ss_bcs_cold |
-| psrr | input-referred supply rejection, 5 mismatch samples | at least 60 dB | 86.17 dB | ss_cold sample 4 | layout | 89.46 dB, ss_cold |
-| rc_trim | RC·fs error at the code chosen at 27 C, 3.3 V | at most 5 % | 2.088 % | ff_hot | schematic | 4.631 %, ff_wcs_hot |
-| rc_before_trim | RC·fs error at code 15 | printed | 22.7 % | ss_cold | schematic | 26.19 %, ff_wcs_hot |
-| dac_edge_skew | DAC edge-delay difference, mismatch samples | at most 100 ps | 38 ps | ss_cold sample 2 | schematic | 66 ps, ff_hot_low |
+| pm_dm_ota1 | OTA1 differential phase margin | at least 55 deg | 68.75 deg | ss_cold | schematic | 68.75 deg, ss_cold |
+| pm_dm_ota2 | OTA2 differential phase margin | at least 55 deg | 95.42 deg | ss_cold | schematic | 92.38 deg, ss_cold |
+| pm_cm_ota1 | OTA1 common-mode phase margin | at least 45 deg | 108.6 deg | ff_hot | schematic | 108.7 deg, ff_hot_low |
+| pm_cm_ota2 | OTA2 common-mode phase margin | at least 45 deg | 91.13 deg | ss_cold | schematic | 94.39 deg, ss_bcs_cold |
+| psrr | input-referred supply rejection, 5 mismatch samples | at least 60 dB | 99.83 dB | ss_cold sample 4 | schematic | 96.23 dB, ss_cold |
+| rc_trim | RC·fs error at the code chosen at 27 C, 3.3 V | at most 5 % | 2.134 % | ff_hot | schematic | 3.998 %, ss_wcs_hot |
+| rc_trim_one_step | largest RC·fs error of the four paths at that code and one step either side | at most 5 % | 3.807 % | ff_hot | schematic | 6.476 %, ss_wcs_hot |
+| rc_before_trim | RC·fs error at code 15 | printed | 22.6 % | ss_cold | schematic | 26.28 %, ss_wcs_hot |
+| dac_edge_skew | DAC edge-delay difference, mismatch samples | at most 100 ps | 38 ps | ss_cold sample 10 | schematic | 80 ps, ss_wcs_hot |
 | power | power from vdda, vrefp, vrefn and vddd, tt | at most 0.9 mW | 0.6222 mW | tt | schematic | not run |
-| model_sndr | model SNDR at -6 dBFS after trim, noise from .noise | at least 84 dB | 90.35 dB | ff_hot | model | not run |
-| model_sndr_90 | the same, stretch | at least 90 dB | 90.35 dB | ff_hot | model | not run |
-| trim_proof | steps from the trim's code to the RC-nearest code | at most 1 | 0  | tt | model | not run |
-| model_agreement | weighted DC density, model against transistors | at most 0.01 | 0.0001817  | tt xin=0.5 | schematic | not run |
+| ck_source_share | peak OTA2 output current sourced after a DAC edge, share of its limit | at most 1 | 0.7514  | ff_hot | schematic | not run |
+| ck_sink_share | peak OTA2 output current sunk after a DAC edge, share of its limit | at most 1 | 0.3332  | ff_hot | schematic | not run |
+| kickback_x2 | comparator kickback on integ2's outputs | at most 20 mV | 15.08 mV | ff_hot | schematic | not run |
+| pd_current | current from vdda in power-down, bench current off, tt | at most 100 nA | 1.035 nA | tt | schematic | not run |
+| pd_leakage | the same at ss_cold and ff_hot | printed | 18.44 nA | ff_hot | schematic | not run |
+| pd_vrefp | current from vrefp in power-down | printed | 2.643 uA | ff_hot | schematic | not run |
+| pd_vrefn | current from vrefn in power-down, negative when sunk | printed | -2.639 uA | ff_hot | schematic | not run |
+| pd_wake | cycles from the fall of pd until the start-up criterion holds | at most 64 | 3  | tt | schematic | not run |
+| pd_short_pulse | cycles to recover after a pd pulse shorter than a clock period | at most 64 | 2  | tt | schematic | not run |
+| pd_node_range | farthest inner net beyond a rail across the pd edges | at most 0.5 V | 0.4014 V | ff_hot | schematic | not run |
+| pd_step_floor | shortest accepted time step of the power-down run | at least 0.001 ps | 1.41 ps | ss_cold | schematic | not run |
+| startup_node_range | farthest inner net beyond a rail in the start-up run | at most 0.5 V | 0.4003 V | ff_hot | schematic | not run |
+| startup_step_floor | shortest accepted time step of the start-up run | at least 0.001 ps | 1.544 ps | ss_cold | schematic | not run |
+| power_node_range | farthest inner net beyond a rail in the power run | at most 0.5 V | 0.4003 V | ff_hot | schematic | not run |
+| power_step_floor | shortest accepted time step of the power run | at least 0.001 ps | 1.566 ps | ss_cold | schematic | not run |
+| model_sndr | model SNDR at -6 dBFS after trim, noise from .noise | at least 84 dB | 90.31 dB | ff_hot | model | not run |
+| model_sndr_90 | the same, stretch | at least 90 dB | 90.31 dB | ff_hot | model | not run |
+| trim_proof | steps from the trim's code to the RC-nearest code | at most 1 | 1  | ss_cold | model | not run |
+| model_agreement | weighted DC density, model against transistors | at most 0.01 | 0.001575  | ff_hot xin=0.5 | schematic | not run |
 | overload_clear_at_08 | longest run of equal bits at ±0.8 of full scale, trimmed model | at most 24 | 15  | tt | model | not run |
-| overload_set_at_09 | longest run of equal bits at ±0.9 of full scale, trimmed model | at least 25 | 25  | tt | model | not run |
+| overload_set_at_09 | longest run of equal bits at ±0.9 of full scale, trimmed model | at least 25 | 24  | ff_hot | model | not run |
 | logic_bench | failures of the logic testbench around the model | 0 | 0  | tt | RTL | not run |
 | logic_reset | outputs unknown after reset | 0 | 0  | tt | RTL | not run |
-| flow_setup | sdm_ctrl setup slack, slow and fast corners | at least 0 ns | 494.3 ns | tt | flow | not run |
-| flow_hold | sdm_ctrl hold slack, slow and fast corners | at least 0 ns | 0.104 ns | tt | flow | not run |
+| flow_setup | sdm_ctrl setup slack, slow and fast corners | at least 0 ns | 492.3 ns | tt | flow | not run |
+| flow_hold | sdm_ctrl hold slack, slow and fast corners | at least 0 ns | 0.091 ns | tt | flow | not run |
 | flow_routing | sdm_ctrl routing violations | 0 | 0  | tt | flow | not run |
+
+Two rows are unmet in that run: overload_set_at_09 at ff_hot, and rc_trim_one_step at the two hot
+crossings with wcs passives.
 
 The model's spectrum at the corner of the lowest SNDR (ff_hot):
 
@@ -108,10 +144,45 @@ The input offsets of OTA1 and the comparator, and the difference between the DAC
 benches at the crossings of process, supply, temperature and passives are in the note Block benches
 at the crossings.
 
+## Power-down
+
+With pd high the clock is stopped before its level shifter, every bias line of both OTAs is
+switched to its off rail and ibias is clamped to vssa. The chip's bias generator must gate the
+bench current with pd. The trim code must stay static, and the references stay connected, so that
+the loop does not wait for the reference buffer when pd falls. The DAC keeps its last bit, so each
+reference carries the vcm divider (0.5 µA) and the DAC paths, about 2.2 to 2.6 µA in all. The
+current from vdda and from each reference in power-down, the cycles from the fall of pd until the
+modulator runs at its operating point (the start-up row's criterion), and the recovery after a pd
+pulse shorter than a clock period are rows of the results table above (pd_current, pd_leakage,
+pd_vrefp, pd_vrefn, pd_wake and pd_short_pulse), from the power-down bench of the same run. sdm_ctrl
+ignores the bitstream while pd is high and for 64 cycles after it falls.
+
+## Reference inputs
+
+Exactly one output of each DAC driver pair sits at vrefp, so the current through the DAC
+resistors does not depend on the data. The part that does flows at each DAC transition, when the
+drivers and both C_k branches are charged from one reference and discharged into the other. The
+rows of this datasheet hold with each reference fed through 1 kohm and decoupled by 20 pF at its
+pin. The figures below come from single runs of the power bench at xin = 0 (schematic, integ1
+extracted) before the power-down switches and the matched paths joined the netlists (note
+Reference inputs). vrefn sinks what vrefp sources.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| mean current of vrefp | 3.31 µA | 3.22 µA | 3.57 µA |
+| charge of one DAC transition | 0.661 pC | 0.695 pC | 0.624 pC |
+| peak current at either pin, within a few ns of an edge | 2.09 mA | 2.10 mA | 2.17 mA |
+| peak current through the 1 kohm | 11.7 µA | 11.1 µA | 12.3 µA |
+
+About 3.0 µA of the mean at tt does not depend on the data. The pin peak must come from the
+decoupling capacitance. The mean current drops about 3.3 mV across 1 kohm, which makes full scale
+about 0.66% smaller than 1.0 V.
+
 ## Companion logic
 
-sdm_ctrl runs on vddd with the kit's 1.2 V standard cells. It holds the trim code, samples bs and
-flags overload. Its full description is in the note sdm_ctrl.
+sdm_ctrl runs on vddd with the kit's 1.2 V standard cells. It holds the trim code and the
+power-down bit, samples bs and flags overload. The macro comes out of reset powered down, and the
+flag ignores the frozen bitstream of a power-down and the 64 cycles after it. Its full description is in the note sdm_ctrl.
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
@@ -120,6 +191,9 @@ flags overload. Its full description is in the note sdm_ctrl.
 | trim_we | input | 1 | write strobe of the trim register |
 | trim_data | input | 5 | code written when trim_we is high |
 | code | output | 5 | trim register, to the macro's code0 to code4 |
+| pd_we | input | 1 | write strobe of the power-down register |
+| pd_data | input | 1 | value written when pd_we is high |
+| pd | output | 1 | power-down register, to the macro's pd pin |
 | bs | input | 1 | bitstream of the macro |
 | bit_out | output | 1 | bs sampled on the rising edge |
 | overload | output | 1 | sticky overload flag |
@@ -127,8 +201,9 @@ flags overload. Its full description is in the note sdm_ctrl.
 | Register | Access | Reset | Contents |
 |---|---|---|---|
 | TRIM | written through trim_we and trim_data, read on code | 15 | trim code of both capacitor banks |
+| PD | written through pd_we and pd_data, read on pd | 1 | macro powered down when set |
 | BIT | read on bit_out | 0 | latest bitstream sample |
-| OVERLOAD | read on overload, cleared by any TRIM write | 0 | set once bs has held 25 equal bits in a row |
+| OVERLOAD | read on overload, cleared by any TRIM write | 0 | set once bs has held 25 equal bits in a row, outside power-down and the 64 cycles after it |
 
 ## Layout
 

@@ -57,8 +57,9 @@ the code whose RC lies nearest design, from {RUN}.
 
 {PICKS}
 
-The procedure may land one step from the RC-nearest code (trim_proof), and at the low end of the
-bank, where the slow part with high passives is trimmed, one step is 2.4% of C.
+The procedure may land one step from the RC-nearest code (row trim_proof). At the low end of the
+bank, where the slow part with high passives is trimmed, one step is 2.4% of C, and such a landing
+takes that much of the RC margin.
 
 ![Shape distance against code](figures/trim_search.png)
 
@@ -79,6 +80,9 @@ outputs with 20 fF of wire alone. In the macro they also drive the comparator's 
 rows. The worst path at every crossing is one of integrator 2's (note Block benches at the crossings).
 
 {RESULTS}
+
+Two rows are unmet in that run: overload_set_at_09 at ff_hot, and rc_trim_one_step at the two hot
+crossings with wcs passives.
 
 The model's spectrum at the corner of the lowest SNDR ({WORST_CORNER}):
 

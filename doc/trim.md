@@ -143,34 +143,35 @@ transfers and loop gains and the DAC edges. The limits, the comparator and the n
 model's ideal values during the search, and a bench whose model needs them afterwards (the model
 bench, the modulator's model density) runs them after the trim.
 
-The figures below come from the model bench (`make sndr CORNER=CORNER CODE=auto`, run as `signoff
-sim signoff/nosdmtrim.toml model --corner CORNER`) on commit 1a054c9, with integ1 extracted and the
-other blocks as schematics, and the committed nominal table. The C_k rows are the same bench with
-the planted fault `tests/faults/ck_half_size.patch` applied, whose row trim_proof the sign-off
-expects to fail, and it fails at every corner. Under the fault overload_set_at_09 fails as well
-(22 to 24 equal bits at 0.9 of full scale). The RC 1.21 row is `make trim CORNER=tt
-PARAMS=FILE RC=1.21` on the tt bench's parameter file, the slow part on which the mean over the
-whole window has two roots. The RC error is that of the worst path at the chosen code, from the
-trim's own block parameters (model figures).
+The process rows below come from the model bench (`make sndr CORNER=CORNER CODE=auto`, run as
+`signoff sim signoff/nosdmtrim.toml model --corner CORNER`) of the clean-clone CI run of commit
+9fdea1b, with integ1 extracted, the other blocks as schematics, and the committed nominal table.
+The other rows are older, from commit 1a054c9, before the matched integrator paths, the
+power-down switches and OTA2's resize. The C_k rows are the same bench with the planted fault
+`tests/faults/ck_half_size.patch` applied, whose row trim_proof the sign-off expects to fail, and
+it failed at every corner. Under the fault overload_set_at_09 failed as well (22 to 24 equal bits
+at 0.9 of full scale). The RC 1.21 row is `make trim CORNER=tt PARAMS=FILE RC=1.21` on the tt
+bench's parameter file, the slow part on which the mean over the whole window has two roots. The
+RC error is that of the worst path at the chosen code, from the trim's own block parameters
+(model figures).
 
-| Part | Chosen code | RC-nearest code | trim_proof | Worst RC error at the chosen code | Model SNDR |
-|---|---|---|---|---|---|
-| tt process | 14 | 14 | 0 | +1.06% | 91.14 dB |
-| ss process | 6 | 6 | 0 | +2.37% | 92.00 dB |
-| ff process | 25 | 25 | 0 | -1.53% | 90.35 dB |
-| tt process, C_k at half its size | 31 | 14 | 17 | +33.90% | 91.06 dB |
-| ss process, C_k at half its size | 26 | 5 | 21 | +50.86% | 91.80 dB |
-| ff process, C_k at half its size | 31 | 25 | 6 | +8.75% | 90.27 dB |
-| tt process, RC 1.21 at code 15 | 6 | 6 | 0 | | |
+| Part | Chosen code | RC-nearest code | trim_proof | Worst RC error at the chosen code | Model SNDR | Run |
+|---|---|---|---|---|---|---|
+| tt process | 14 | 14 | 0 | +0.24% | 91.14 dB | 9fdea1b |
+| ss process | 6 | 5 | 1 | +1.53% | 91.99 dB | 9fdea1b |
+| ff process | 25 | 25 | 0 | -0.84% | 90.31 dB | 9fdea1b |
+| tt process, C_k at half its size | 31 | 14 | 17 | +33.90% | 91.06 dB | 1a054c9 |
+| ss process, C_k at half its size | 26 | 5 | 21 | +50.86% | 91.80 dB | 1a054c9 |
+| ff process, C_k at half its size | 31 | 25 | 6 | +8.75% | 90.27 dB | 1a054c9 |
+| tt process, RC 1.21 at code 15 | 6 | 6 | 0 | | | 1a054c9 |
 
-On the present netlists the slow part sits close to a tie. In the rctrim bench at ss_cold of the
-clean-clone CI run of commit c94ed2c the fine pass put codes 6, 5 and 7 at 0.147, 0.166 and
-0.253 dB from the nominal, and the RC-nearest code is 5, so trim_proof is 1 there. When the power-down
-gate was first placed ahead of the clock shifter in the edges deck, the model's DAC delays moved by
-2 ps, the seeded captures changed with them, and the same bench at the ss_wcs_hot crossing picked
-code 7 (trim_proof 2, and rc_trim 6.7% at 105 C). The block runs therefore drive the shifter
-directly, as the model's delays count from the shifted clock. The margin of the pick on the slow
-part is not widened yet.
+The slow part lands one step above its RC-nearest code, where one step is 2.4% of C. In the
+model bench and the rctrim bench at ss_cold of the 9fdea1b run the fine pass put codes 6, 5 and 7
+at 0.147, 0.166 and 0.253 dB from the nominal. When the power-down gate was first placed ahead of
+the clock shifter in the edges deck, the model's DAC delays moved by 2 ps, the seeded captures
+changed with them, and the same bench at the ss_wcs_hot crossing picked code 7 (trim_proof 2, and
+rc_trim 6.7% at 105 C). The block runs therefore drive the shifter directly, as the model's
+delays count from the shifted clock. The margin of the pick on the slow part is not widened yet.
 
 The RC-nearest code follows the worse of the two integrators' paths (integ1 extracted, integ2
 schematic), and the procedure follows the loop's noise shape, which both integrators set.
