@@ -131,10 +131,13 @@ def revision():
     return done.stdout.strip() if done.returncode == 0 else "an unknown commit"
 
 
-def results(records, crossings=None):
-    if crossings is None:
-        crossings = results_table.crossings(results_table.CROSSINGS.read_text(), results_table.abouts())
-    return results_table.rows(records, crossings)
+def results(records, failed, note=None):
+    """The results table and the paragraphs below it, with the crossings of the note given or the committed one."""
+    note = results_table.CROSSINGS.read_text() if note is None else note
+    names = results_table.abouts()
+    misses = results_table.crossing_misses(note, names)
+    return [*results_table.rows(records, results_table.crossings(note, names)), "",
+            *results_table.notes(records, failed, misses)]
 
 
 def write(run, template, name=None, others=()):
@@ -156,7 +159,7 @@ def write(run, template, name=None, others=()):
     text = template.read_text()
     substitutions = {
         "RUN": name or f"the sign-off run in {run} of commit {revision()}",
-        "RESULTS": "\n".join(results(every)),
+        "RESULTS": "\n".join(results(every, results_table.failed_rows([folder / "report.json" for folder in (run, *others)]))),
         "PICKS": "\n".join(["| Corner | Chosen code | RC-nearest code |", "|---|---|---|"]
                            + [f"| {corner} | {code} | {nearest} |" for corner, (code, nearest) in picks.items()]),
         "WORST_CORNER": worst_corner,

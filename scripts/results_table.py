@@ -3,6 +3,7 @@ and the committed table of the crossings."""
 
 import argparse
 import csv
+import json
 import re
 import tomllib
 from pathlib import Path
@@ -64,7 +65,13 @@ def source(row, record):
 CROSSINGS = Path("doc/crossings.md")
 # the configurations whose rows carry the about text that the crossings table prints
 ABOUTS = (Path("signoff/nosdmtrim.limits.toml"), Path("signoff/nosdmtrim.toml"))
-CELL = re.compile(r"^([-+0-9.eE]+)(?: (\S+))?, (?:met|measured|missed|failed) ")
+CELL = re.compile(r"^([-+0-9.eE]+)(?: (\S+))?, (met|measured|missed|failed) ")
+
+# the rctrim bench's fixture, which every rc row inherits
+RCTRIM_LOAD = ("The rctrim bench, which gives rc_trim, rc_trim_one_step and rc_before_trim, loads integ2's outputs "
+               "with 20 fF of wire alone. In the macro they also drive the comparator's input filter (10 kohm and "
+               "0.5 pF on each side), so the figures of integ2's two paths read low in those rows, and the worst path "
+               "at every crossing is one of integ2's.")
 
 BEGIN = "<!-- results table: written by scripts/results_table.py -->"
 END = "<!-- end of results table -->"
@@ -94,8 +101,9 @@ def abouts(paths=ABOUTS):
     return names
 
 
-def crossings(text, names):
-    """Each row's figures at the crossings, as (value, unit, crossing), from the crossings note's results table."""
+def crossing_cells(text, names):
+    """Each cell of the crossings note's results table that belongs to a row of the specification, as
+    (row, crossing, cell text)."""
     lines = [line for line in text.splitlines() if line.startswith("| ")]
     header = next((line for line in lines if line.startswith("| Row | Limit |")), None)
     if header is None:
@@ -103,28 +111,64 @@ def crossings(text, names):
     places = [cell.strip() for cell in header.strip("|").split("|")][2:]
     if not places:
         raise SystemExit("the crossings table names no crossing")
-    found = {}
+    found = []
     for line in lines[lines.index(header) + 1:]:
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if set(cells[0]) <= set("-"):
             continue
         if len(cells) != len(places) + 2:
             raise SystemExit(f"a crossings row has {len(cells)} cells, not {len(places) + 2}: {line}")
-        if cells[0] not in names:
-            continue
-        figures = []
-        for place, cell in zip(places, cells[2:]):
-            if cell in ("not measured", "not run"):
-                figures.append((None, cell, place))
-                continue
-            match = CELL.match(cell)
-            if not match:
-                raise SystemExit(f"no figure in the crossings cell {cell!r}")
-            figures.append((float(match[1]), match[2] or "", place))
-        found[names[cells[0]]] = figures
+        if cells[0] in names:
+            found += [(names[cells[0]], place, cell) for place, cell in zip(places, cells[2:])]
     if not found:
         raise SystemExit("no row of the crossings table is a row of the specification")
     return found
+
+
+def crossings(text, names):
+    """Each row's figures at the crossings, as (value, unit, crossing), from the crossings note's results table."""
+    found = {}
+    for row, place, cell in crossing_cells(text, names):
+        figures = found.setdefault(row, [])
+        if cell in ("not measured", "not run"):
+            figures.append((None, cell, place))
+            continue
+        match = CELL.match(cell)
+        if not match:
+            raise SystemExit(f"no figure in the crossings cell {cell!r}")
+        figures.append((float(match[1]), match[2] or "", place))
+    return found
+
+
+def crossing_misses(text, names):
+    """The crossings at which the note's own verdict is missed or failed, by row."""
+    misses = {}
+    for row, place, cell in crossing_cells(text, names):
+        match = CELL.match(cell)
+        if match and match[3] in ("missed", "failed"):
+            misses.setdefault(row, []).append(place)
+    return misses
+
+
+def failed_rows(reports):
+    """The rows that a sign-off run judged failed, from the spec check of each report.json."""
+    failed = set()
+    for path in reports:
+        try:
+            report = json.loads(Path(path).read_text())
+        except OSError as error:
+            raise SystemExit(f"{path}: {error.strerror}") from None
+        except json.JSONDecodeError as error:
+            raise SystemExit(f"{path}: not a sign-off report ({error.msg})") from None
+        items = report.get("checks", {}).get("spec", {}).get("items") if isinstance(report, dict) else None
+        if not items:
+            raise SystemExit(f"{path}: the report has no spec items")
+        for item in items:
+            if item.get("status") not in ("pass", "fail") or "name" not in item:
+                raise SystemExit(f"{path}: a spec item without a name or a pass or fail status: {item}")
+            if item["status"] == "fail":
+                failed.add(item["name"])
+    return failed
 
 
 def at_crossings(figures, way):
@@ -161,11 +205,31 @@ def rows(values, crossing_figures):
     return lines
 
 
-def table(values, run, crossing_figures):
+def notes(values, failed, misses):
+    """The paragraphs below the table: the rctrim bench's load, and the rows unmet in the runs and at the crossings."""
+    found = {}
+    for record in values:
+        found.setdefault(record["row"], []).append(record)
+    ways = {row: way for row, _, _, way in ROWS}
+    order = [row for row, *_ in ROWS] + sorted(set(failed) - set(ways))
+    in_runs = [f"{row} at {worst(found[row], ways[row])['where']}" if row in found and row in ways else row
+               for row in order if row in failed]
+    at_crossings = [f"{row} at {' and '.join(misses[row])}" for row in order if row in misses]
+    return [RCTRIM_LOAD, "",
+            f"Unmet in these runs: {', '.join(in_runs)}." if in_runs else "No row is unmet in these runs.",
+            f"Unmet at the crossings: {', '.join(at_crossings)}." if at_crossings else "No row is unmet at the crossings."]
+
+
+def table(values, run, crossing_figures, failed, misses):
     caption = (f"Each row at its worst corner of {run}, the worst of both configurations, and beside it the worst "
                "figure at any crossing of the specification's ranges (note Block benches at the crossings, "
                "schematic with integ1 extracted).")
-    return "\n".join([BEGIN, "", caption, "", *rows(values, crossing_figures), "", END])
+    return "\n".join([BEGIN, "", caption, "", *rows(values, crossing_figures), "", *notes(values, failed, misses), "", END])
+
+
+def report_of(values_path):
+    """The report.json of the sign-off run whose spec/values.csv this is."""
+    return Path(values_path).parent.parent / "report.json"
 
 
 def read(paths):
@@ -199,7 +263,9 @@ def main():
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
     if not pattern.search(text):
         raise SystemExit(f"{arguments.readme} has no results table markers")
-    new = table(read(arguments.values), arguments.run, crossings(arguments.crossings.read_text(), abouts()))
+    note, names = arguments.crossings.read_text(), abouts()
+    failed = failed_rows([report_of(path) for path in arguments.values])
+    new = table(read(arguments.values), arguments.run, crossings(note, names), failed, crossing_misses(note, names))
     arguments.readme.write_text(pattern.sub(lambda _: new, text))
 
 

@@ -29,7 +29,8 @@ def test_a_missing_bench_run_is_refused(tmp_path):
 def test_results_give_every_row_with_its_source():
     records = [{"row": "model_sndr", "where": "ff_hot", "value": "89.5", "unit": "dB", "netlist": "extracted"},
                {"row": "model_sndr", "where": "tt", "value": "91.1", "unit": "dB", "netlist": "extracted"}]
-    lines = datasheet.results(records)
+    lines = datasheet.results(records, {"model_sndr"})
     line = next(line for line in lines if line.startswith("| model_sndr |"))
     assert "89.5 dB" in line and "ff_hot" in line and "| model | not run |" in line
     assert any(line.startswith("| swing |") and "not measured" in line for line in lines)
+    assert "Unmet in these runs: model_sndr at ff_hot." in lines

@@ -1,6 +1,9 @@
 import pytest
 
-from scripts.results_table import abouts, at_crossings, crossings, read, table, worst
+import json
+
+from scripts.results_table import (abouts, at_crossings, crossing_misses, crossings, failed_rows, notes, read,
+                                  report_of, table, worst)
 
 
 def record(value, where):
@@ -21,7 +24,7 @@ def test_worst_refuses_an_unknown_direction():
 
 
 def test_table_names_the_corner_and_netlist():
-    text = table([record(0.6, "ff_hot xin=0.5"), record(1.1, "tt xin=0")], "a test run", {})
+    text = table([record(0.6, "ff_hot xin=0.5"), record(1.1, "tt xin=0")], "a test run", {}, set(), {})
     line = next(line for line in text.splitlines() if line.startswith("| swing |"))
     assert "0.6 V" in line and "ff_hot xin=0.5" in line and "schematic" in line
     assert "| psrr |" in text and "not measured" in text
@@ -92,7 +95,7 @@ def test_the_worst_crossing_in_both_orders(order):
 
 def test_the_table_puts_the_crossing_beside_the_row():
     rc = {"row": "rc_trim", "where": "ff_hot", "value": "2.088", "unit": "%", "netlist": "schematic"}
-    line = next(line for line in table([rc], "a test run", crossings(NOTE, NAMES)).splitlines()
+    line = next(line for line in table([rc], "a test run", crossings(NOTE, NAMES), set(), {}).splitlines()
                 if line.startswith("| rc_trim |"))
     assert line.endswith("| 2.088 % | ff_hot | schematic | 4.631 %, ff_wcs_hot |")
 
@@ -127,3 +130,59 @@ def test_garbled_crossings_fail(text):
 def test_the_committed_crossings_note_reads():
     found = crossings(open("doc/crossings.md").read(), abouts())
     assert at_crossings(found["rc_trim"], "max").endswith("ss_wcs_hot")
+
+
+def report(tmp_path, name, items):
+    path = tmp_path / name
+    path.write_text(json.dumps({"verdict": "OPEN", "checks": {"spec": {"status": "open", "items": items}}}))
+    return path
+
+
+def test_failed_rows_are_those_the_report_judged_failed(tmp_path):
+    first = report(tmp_path, "first.json", [{"name": "swing", "status": "pass"}, {"name": "psrr", "status": "fail"}])
+    second = report(tmp_path, "second.json", [{"name": "rc_trim", "status": "fail"}])
+    assert failed_rows([first]) == {"psrr"}
+    assert failed_rows([first, second]) == failed_rows([second, first]) == {"psrr", "rc_trim"}
+
+
+@pytest.mark.parametrize("text", [
+    "", "{", "[]", json.dumps({"checks": {}}), json.dumps({"checks": {"spec": {"items": []}}}),
+    json.dumps({"checks": {"spec": {"items": [{"name": "swing", "status": "open"}]}}}),
+    json.dumps({"checks": {"spec": {"items": [{"status": "fail"}]}}}),
+])
+def test_garbled_reports_fail(tmp_path, text):
+    path = tmp_path / "report.json"
+    path.write_text(text)
+    with pytest.raises(SystemExit):
+        failed_rows([path])
+
+
+def test_a_missing_report_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        failed_rows([tmp_path / "report.json"])
+
+
+def test_the_report_sits_beside_the_spec_folder():
+    assert str(report_of("build/signoff/nosdmtrim/spec/values.csv")) == "build/signoff/nosdmtrim/report.json"
+
+
+def test_crossing_misses_follow_the_cells_own_verdict():
+    missed = NOTE.replace("4.631 %, met", "6.476 %, missed").replace("| 2, met on", "| 70, failed on")
+    assert crossing_misses(missed, NAMES) == {"rc_trim": ["ff_wcs_hot"], "startup": ["ss_cold"]}
+    assert crossing_misses(NOTE, NAMES) == {}
+
+
+def test_notes_name_each_unmet_row_where_it_is_worst():
+    values = [record(0.6, "ff_hot xin=0.5"), record(0.4, "ss_cold xin=0"), record(1.1, "tt xin=0")]
+    text = "\n".join(notes(values, {"swing"}, {"rc_trim": ["ff_wcs_hot", "ss_wcs_hot"]}))
+    assert "Unmet in these runs: swing at ss_cold xin=0." in text
+    assert "Unmet at the crossings: rc_trim at ff_wcs_hot and ss_wcs_hot." in text
+    assert "20 fF" in text
+    clean = "\n".join(notes(values[::-1], set(), {}))
+    assert "No row is unmet in these runs." in clean and "No row is unmet at the crossings." in clean
+
+
+def test_the_table_carries_its_notes():
+    text = table([record(0.6, "ff_hot xin=0.5")], "a test run", {}, {"swing"}, {})
+    assert "Unmet in these runs: swing at ff_hot xin=0.5." in text
+    assert text.index("Unmet") < text.index("<!-- end of results table -->")

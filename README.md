@@ -100,20 +100,17 @@ Each row at its worst corner of the clean-clone .ci/run of commit 9fdea1b (model
 | flow_hold | sdm_ctrl hold slack, slow and fast corners | at least 0 ns | 0.091 ns | tt | flow | not run |
 | flow_routing | sdm_ctrl routing violations | 0 | 0  | tt | flow | not run |
 
+The rctrim bench, which gives rc_trim, rc_trim_one_step and rc_before_trim, loads integ2's outputs with 20 fF of wire alone. In the macro they also drive the comparator's input filter (10 kohm and 0.5 pF on each side), so the figures of integ2's two paths read low in those rows, and the worst path at every crossing is one of integ2's.
+
+Unmet in these runs: overload_set_at_09 at ff_hot.
+Unmet at the crossings: rc_trim_one_step at ff_wcs_hot and ss_wcs_hot.
+
 <!-- end of results table -->
 
 In the models configuration integ1 is simulated from its reduced extraction and every other block
 as a schematic, and signoff labels those runs schematic. The psrr row of integ1's own configuration
 (integ1 alone, extracted) is labelled layout. The crossings were run outside CI, with the netlists
 and trim of their own run (note Block benches at the crossings, section Runs).
-
-The rctrim bench, which gives rc_trim, rc_trim_one_step and rc_before_trim, loads integ2's outputs
-with 20 fF of wire alone. In the macro they also drive the comparator's input filter (10 kohm and
-0.5 pF on each side), so the figures of integ2's two paths read low in those rows. The worst path
-at every crossing is one of integ2's.
-
-Two rows of the table are unmet and stand in `signoff/pending` with their reasons:
-overload_set_at_09 at ff_hot, and rc_trim_one_step at the two hot crossings with wcs passives.
 
 The whole-modulator benches (modulator, startup, power) run the part as it leaves production
 test. The modulator, power and rctrim benches first run the production trim on the model of the

@@ -79,10 +79,6 @@ crossings. Model rows come from the real-number model on block parameters measur
 corner, and their noise is an estimate from .noise densities. Transistor rows name the netlist
 that was simulated. The first integrator is drawn and simulated
 from its extracted netlist, and the other blocks are schematics with estimated wire loads.
-The rctrim bench, which gives rc_trim, rc_trim_one_step and rc_before_trim, loads integrator 2's
-outputs with 20 fF of wire alone. In the macro they also drive the comparator's input filter
-(10 kohm and 0.5 pF on each side), so the figures of integrator 2's two paths read low in those
-rows. The worst path at every crossing is one of integrator 2's (note Block benches at the crossings).
 
 | Row | Figure | Limit | Worst | Where | Source | Worst at a crossing |
 |---|---|---|---|---|---|---|
@@ -128,8 +124,10 @@ rows. The worst path at every crossing is one of integrator 2's (note Block benc
 | flow_hold | sdm_ctrl hold slack, slow and fast corners | at least 0 ns | 0.091 ns | tt | flow | not run |
 | flow_routing | sdm_ctrl routing violations | 0 | 0  | tt | flow | not run |
 
-Two rows are unmet in that run: overload_set_at_09 at ff_hot, and rc_trim_one_step at the two hot
-crossings with wcs passives.
+The rctrim bench, which gives rc_trim, rc_trim_one_step and rc_before_trim, loads integ2's outputs with 20 fF of wire alone. In the macro they also drive the comparator's input filter (10 kohm and 0.5 pF on each side), so the figures of integ2's two paths read low in those rows, and the worst path at every crossing is one of integ2's.
+
+Unmet in these runs: overload_set_at_09 at ff_hot.
+Unmet at the crossings: rc_trim_one_step at ff_wcs_hot and ss_wcs_hot.
 
 The model's spectrum at the corner of the lowest SNDR (ff_hot):
 

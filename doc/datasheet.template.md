@@ -74,15 +74,8 @@ crossings. Model rows come from the real-number model on block parameters measur
 corner, and their noise is an estimate from .noise densities. Transistor rows name the netlist
 that was simulated. The first integrator is drawn and simulated
 from its extracted netlist, and the other blocks are schematics with estimated wire loads.
-The rctrim bench, which gives rc_trim, rc_trim_one_step and rc_before_trim, loads integrator 2's
-outputs with 20 fF of wire alone. In the macro they also drive the comparator's input filter
-(10 kohm and 0.5 pF on each side), so the figures of integrator 2's two paths read low in those
-rows. The worst path at every crossing is one of integrator 2's (note Block benches at the crossings).
 
 {RESULTS}
-
-Two rows are unmet in that run: overload_set_at_09 at ff_hot, and rc_trim_one_step at the two hot
-crossings with wcs passives.
 
 The model's spectrum at the corner of the lowest SNDR ({WORST_CORNER}):
 
