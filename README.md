@@ -285,5 +285,6 @@ sensitive nets and the first cell's figures against its schematic.
 
 ## Open items
 
-Every part of the specification is built. What is still open stands in `signoff/pending` with its
-reason, and `make pending` prints it.
+Every part of the specification is built except the on-chip decimation filter, which it leaves to
+later work. That filter, the layout of the blocks beyond integ1 with the macro's assembly, and every
+figure still unmet stand in `signoff/pending` with their reasons, and `make pending` prints it.
